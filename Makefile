@@ -1,0 +1,40 @@
+CORNER ?= tt
+CONFIG = signoff/celtam.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: sim linear test crossings measure signoff layout model sweeps datasheet
+
+# DESIGN RUNS
+sim:
+	signoff sim $(CONFIG) sim --corner $(CORNER)
+
+# The whole signed curve at three corners, side by side, without mismatch samples.
+LINEAR_CORNERS = tt slow_cold fast_cold
+linear: $(addprefix linear-,$(LINEAR_CORNERS))
+	for corner in $(LINEAR_CORNERS); do cp build/linear_$$corner/spec/linear/$$corner/linear_curve.csv doc/linear_$$corner.csv; done
+	$(PYTHON) -m celtam.plots doc
+
+# signoff sim exits non-zero on a missed row as well, so the curve file decides whether the run worked.
+linear-%:
+	-CELTAM_LINEAR_CURVE=1 signoff sim $(CONFIG) linear --corner $* --samples 0 --out build/linear_$* > build/linear_$*.log
+	test -s build/linear_$*/spec/linear/$*/linear_curve.csv
+	grep -h "point\|range_mv" build/linear_$*/spec/linear/$*/command.log
+
+# The replica operating point at the process and resistor crossings that the corners do not pair.
+crossings:
+	$(PYTHON) -m celtam.crossings benches/replica.sp
+
+# TESTS AND SIGN-OFF
+test: measure signoff
+
+measure:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# NOT BUILT YET
+layout model sweeps datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending"
+	@exit 1

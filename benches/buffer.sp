@@ -1,0 +1,53 @@
+Celtam output buffer gain into the pin load, A and B driven by a differential current
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.option num_threads=1
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0
+vxn sourcexn 0 dc 0
+vyp sourceyp 0 dc 0
+vyn sourceyn 0 dc 0
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+* CURRENT INTO NODES A AND B
+iinjecta 0 xdut.a dc 0 ac 1u
+iinjectb xdut.b 0 dc 0 ac 1u
+
+.control
+op
+let gm_ms = 1e3 * @n.xdut.xbuffer.xmfp.nsg13_lv_pmos[gm]
+echo "gm_ms = $&gm_ms"
+ac dec 40 10meg 10g
+let gain = mag((v(outp) - v(outn)) / (v(xdut.a) - v(xdut.b)))
+meas ac gain_100mhz find gain at=100e6
+let corner = 0.7071 * gain_100mhz
+meas ac f3db when gain=$&corner fall=1
+let f3db_ghz = f3db / 1e9
+echo "f3db_ghz = $&f3db_ghz"
+.endc
+.end

@@ -1,0 +1,51 @@
+Celtam gain flatness, five centres at a 100 MHz difference
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.param ax=0.05 ay=0.05 fx=4.05e9 fy=3.95e9
+.option num_threads=1 method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0 sin(0 {2*ax} {fx})
+vxn sourcexn 0 dc 0 sin(0 {-2*ax} {fx})
+vyp sourceyp 0 dc 0 sin(0 {2*ay} {fy})
+vyn sourceyn 0 dc 0 sin(0 {-2*ay} {fy})
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+.control
+save v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
+let centre = 0
+foreach megahertz 3750 3875 4000 4125 4250
+  let fxvalue = ($megahertz + 50) * 1e6
+  let fyvalue = ($megahertz - 50) * 1e6
+  alterparam fx = $&fxvalue
+  alterparam fy = $&fyvalue
+  reset
+  tran 2.5p 40n 0 2.5p
+  wrdata flat_$megahertz v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+Celtam output node conductance, with the real sinks and with the load block alone
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.option num_threads=1
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0
+vxn sourcexn 0 dc 0
+vyp sourceyp 0 dc 0
+vyn sourceyn 0 dc 0
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+* CURRENT INTO NODE A
+iinject 0 xdut.a dc 0 ac 1m
+
+* LOAD BLOCK ALONE AT THE SAME NODE VOLTAGES
+* The copies follow nodes A and B in DC and ac, so the copy's current is the load's own conductance and does not load the macro.
+ecopya copya 0 xdut.a 0 1
+ecopyb copyb 0 xdut.b 0 1
+vsensea copya loada dc 0
+xloadcopy loada copyb xdut.nb 0 celtam_load
+
+.control
+ac lin 5 0.5meg 1.5meg
+let total = real(1m / v(xdut.a))
+let sink = real(i(vsensea) / v(xdut.a))
+let share = 100 * sink / (total - sink)
+let node_millisiemens = 1e3 * total
+let sink_microsiemens = 1e6 * sink
+meas ac node_ms find node_millisiemens at=1e6
+meas ac sink_us find sink_microsiemens at=1e6
+meas ac sink_share_pct find share at=1e6
+.endc
+.end

@@ -1,0 +1,55 @@
+Celtam quadrant test, 4.0 GHz tones of 50 mV in the four sign pairs
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.param ax=0.05 ay=0.05 f=4.0e9 signx=0 signy=0
+.option num_threads=1 method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0 sin(0 {2*ax*signx} {f})
+vxn sourcexn 0 dc 0 sin(0 {-2*ax*signx} {f})
+vyp sourceyp 0 dc 0 sin(0 {2*ay*signy} {f})
+vyn sourceyn 0 dc 0 sin(0 {-2*ay*signy} {f})
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+.control
+save v(outp) v(outn)
+* Signs are stored plus one, because compose reads "1 -1" as a subtraction.
+compose signsx values 1 2 2 0 0
+compose signsy values 1 2 0 2 0
+let k = 0
+foreach pair none plusplus plusminus minusplus minusminus
+  let thisx = signsx[k] - 1
+  let thisy = signsy[k] - 1
+  alterparam signx = $&thisx
+  alterparam signy = $&thisy
+  reset
+  tran 2.5p 20n 0 2.5p
+  wrdata quadrant_$pair v(outp) v(outn)
+  let k = k + 1
+end
+.endc
+.end

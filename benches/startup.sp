@@ -1,0 +1,42 @@
+Celtam start-up, VDD and IREF ramped from zero in 100 ns
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE RAMPS
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref vdd iref pwl(0 0 100n 100u)
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0
+vxn sourcexn 0 dc 0
+vyp sourceyp 0 dc 0
+vyn sourceyn 0 dc 0
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+.control
+save v(xdut.y)
+tran 0.1n 3u 0 1n uic
+wrdata startup.txt v(xdut.y)
+.endc
+.end

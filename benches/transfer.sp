@@ -1,0 +1,44 @@
+Celtam y transfer from the follower gates to the quad drains
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/buffer.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.option num_threads=1
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0
+vxn sourcexn 0 dc 0
+vyp sourceyp 0 dc 0 ac 0.1
+vyn sourceyn 0 dc 0 ac 0.1 180
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref vdd 0 celtam
+
+.control
+ac lin 3 3.8g 4.0g
+let follower = mag(v(xdut.xquad.drain1) / v(xdut.gyp))
+let network = mag(v(xdut.gyp) / v(yp))
+meas ac transfer_y find follower at=3.9e9
+meas ac input_y find network at=3.9e9
+.endc
+.end

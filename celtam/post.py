@@ -1,0 +1,111 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from celtam import measure
+from celtam.measure import MeasurementError
+
+SETTLE = 10e-9
+FLAT_CENTRES_MHZ = (3750, 3875, 4000, 4125, 4250)
+QUADRANT_PAIRS = {"plusplus": (1, 1), "plusminus": (1, -1), "minusplus": (-1, 1), "minusminus": (-1, -1)}
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def conversion_of(path, fx, fy):
+    time, pins = measure.read_wrdata(path, 6)
+    return measure.conversion(time, *pins, fx, fy, SETTLE)
+
+
+# BENCHES
+
+def sim(folder):
+    result = conversion_of(folder / "sim.txt", 4.0e9, 3.9e9)
+    return {"ax_mv": result["ax"] * 1e3, "ay_mv": result["ay"] * 1e3,
+            "out_mv": result["a_out"] * 1e3, "gain_db": result["gain_db"]}
+
+
+def flat(folder):
+    gains = {}
+    figures = {}
+    for megahertz in FLAT_CENTRES_MHZ:
+        centre = megahertz * 1e6
+        result = conversion_of(folder / f"flat_{megahertz}", centre + 50e6, centre - 50e6)
+        gains[centre] = result["gain_db"]
+        figures[f"gain_{megahertz}_db"] = result["gain_db"]
+    figures["dev_db"] = measure.flatness(gains)
+    return figures
+
+
+def quadrant(folder):
+    def level(name):
+        time, (outp, outn) = measure.read_wrdata(folder / f"quadrant_{name}", 2)
+        return measure.tone_phasors(time, outp - outn, [4.0e9, 8.0e9], SETTLE)[0]
+
+    no_tone = level("none")
+    pairs = {signs: level(name) for name, signs in QUADRANT_PAIRS.items()}
+    figures = {f"shift_{name}_mv": (pairs[signs] - no_tone) * 1e3
+               for name, signs in QUADRANT_PAIRS.items()}
+    figures["correct"] = measure.quadrants(no_tone, pairs)
+    return figures
+
+
+def noise(folder):
+    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+    if "SPARSE" not in log.upper():
+        raise MeasurementError("the noise run does not name the Sparse solver in run.log")
+    frequency, (density,) = measure.read_wrdata(folder / "noise.txt", 1)
+    return {"out_uvrms": measure.integrated_noise(frequency, density, 1e6, 250e6) * 1e6}
+
+
+def loop(folder):
+    frequency, (v1, i1) = measure.read_wrdata_complex(folder / "loop_voltage.txt", 2)
+    again, (v2, i2) = measure.read_wrdata_complex(folder / "loop_current.txt", 2)
+    if len(again) != len(frequency):
+        raise MeasurementError("the two probe runs have different sweeps")
+    gain = measure.tian_loop_gain(v1, i1, v2, i2)
+    margin, unity = measure.phase_margin(frequency, gain)
+    return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": 20 * math.log10(abs(gain[0]))}
+
+
+def startup(folder):
+    time, (y,) = measure.read_wrdata(folder / "startup.txt", 1)
+    return {"settle_ns": measure.settle_time(time, y) * 1e9, "y_final_v": float(y[-1])}
+
+
+def supply(folder):
+    time, (outp, outn, current) = measure.read_wrdata(folder / "supply.txt", 3)
+    keep = time >= 20e-9
+    if keep.sum() < 10:
+        raise MeasurementError("supply record is shorter than 20 ns")
+    return {"idd_ma": -measure.window_mean(time, current, 20e-9) * 1e3,
+            "offset_mv": measure.window_mean(time, outp - outn, 20e-9) * 1e3,
+            "out_dc_v": measure.window_mean(time, (outp + outn) / 2, 20e-9)}
+
+
+BENCHES = {"sim": sim, "flat": flat, "quadrant": quadrant, "noise": noise, "loop": loop,
+           "startup": startup, "supply": supply}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m celtam.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except (MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

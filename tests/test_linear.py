@@ -1,0 +1,58 @@
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from celtam import linear
+from celtam.measure import MeasurementError
+
+
+def fake_ngspice(shape):
+    """Stands in for ngspice: writes the pins and outputs of a multiplier whose gain follows shape(ax)."""
+
+    def run(argv, cwd, stdout, stderr):
+        deck = (cwd / argv[-1]).read_text()
+        ax = float(re.search(r"\.param ax=(\S+)", deck).group(1))
+        data = re.search(r"wrdata (\S+)", deck).group(1)
+        time = np.linspace(0, 40e-9, 4001)
+        x = ax * np.cos(2 * np.pi * linear.FX * time)
+        y = 0.05 * np.cos(2 * np.pi * linear.FY * time)
+        out = 4.0 * shape(ax) * ax * 0.05 * np.cos(2 * np.pi * 100e6 * time)
+        columns = [x, -x, y, -y, 0.7 + out / 2, 0.7 - out / 2]
+        rows = [" ".join(f"{time[k]:.9e} {c[k]:.9e}" for c in columns) for k in range(time.size)]
+        (cwd / data).write_text("\n".join(rows) + "\n")
+        return subprocess.CompletedProcess(argv, 0)
+
+    return run
+
+
+def test_search_finds_compression_edge(tmp_path):
+    shape = lambda ax: 1 - 0.1 * (ax / 0.16) ** 2
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
+    edge, reached = linear.search(sweep)
+    grid = np.linspace(0.025, 0.25, 4501)
+    signed = shape(grid) / shape(0.025) - 1
+    expected = grid[np.argmax(np.abs(signed) > 0.1)]
+    assert reached
+    assert edge == pytest.approx(expected, abs=0.002)
+    assert len(sweep.points) <= 9
+
+
+def test_search_finds_expansion_edge(tmp_path):
+    # gain rises 12 % by 140 mV and falls back after, as followers with too little gm make it do
+    shape = lambda ax: 1 + 0.12 * np.exp(-((ax - 0.14) / 0.05) ** 2)
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
+    edge, reached = linear.search(sweep)
+    grid = np.linspace(0.025, 0.25, 4501)
+    signed = shape(grid) / shape(0.025) - 1
+    expected = grid[np.argmax(np.abs(signed) > 0.1)]
+    assert reached
+    assert edge == pytest.approx(expected, abs=0.003)
+
+
+def test_search_stops_on_failed_run(tmp_path):
+    failing = lambda argv, cwd, stdout, stderr: subprocess.CompletedProcess(argv, 1)
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=failing)
+    with pytest.raises(MeasurementError):
+        linear.search(sweep)
