@@ -10,8 +10,8 @@ class MeasurementError(RuntimeError):
 
 # WRDATA FILES
 
-def read_wrdata(path, vectors):
-    """Columns of an ngspice wrdata file: the scale, then one column for each named vector."""
+def _table(path, columns):
+    """Rows of numbers from an ngspice wrdata file, each with the given number of columns."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -24,43 +24,30 @@ def read_wrdata(path, vectors):
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 2 * vectors:
-            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {2 * vectors}")
+        if len(values) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         rows.append(values)
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return data
+
+
+def read_wrdata(path, vectors):
+    """Columns of an ngspice wrdata file: the scale, then one column for each named vector."""
+    data = _table(path, 2 * vectors)
     scale = data[:, 0]
     for k in range(1, vectors):
         if not np.allclose(data[:, 2 * k], scale, rtol=0, atol=1e-15 + 1e-9 * np.max(np.abs(scale))):
             raise MeasurementError(f"{path}: vector {k + 1} has its own scale")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: a value is not finite")
     return scale, [data[:, 2 * k + 1] for k in range(vectors)]
 
 
 def read_wrdata_complex(path, vectors):
     """Columns of an ac wrdata file: the frequency, then a complex column for each named vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 3 * vectors:
-            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {3 * vectors}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: a value is not finite")
+    data = _table(path, 3 * vectors)
     frequency = data[:, 0]
     for k in range(1, vectors):
         if not np.allclose(data[:, 3 * k], frequency, rtol=1e-9, atol=0):

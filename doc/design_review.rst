@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Every finding is listed below with the test or run that covers it and what that run gave on the first cut. Figures are from the schematic (no layout exists yet) and come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise.
+The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Every finding is listed below with the test or run that covers it and what that run gave on the first cut. Figures are from the schematic (no layout exists yet) and come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - Follower y transfer short of its budget: a 0.1 mA quad device has 2.95 mS of drain conductance against 7 to 9 mS of follower gm, so the transfer is 0.65 to 0.72 and gain lands at 10 to 11.9 dBV^-1.
      - serious
      - 0.025 mA a quad device (half the corrected plan's 0.05 mA, see ``doc/notes/gain-and-range.md``), 0.47 mA a follower, followers kept on the substrate after a comparison with isolboxes (``doc/notes/follower-wells.md``).
-     - transfer bench (.ac, GYP to a quad drain at 3.9 GHz), sim bench
+     - transfer bench (.ac, GYP to a quad drain at 3.9 GHz) as stretch row budget_y_transfer, sim bench
      - Transfer 0.683 to 0.695 over the five corners, short of the 0.80 and 0.85 budgets. The gain row is met all the same: 12.25 to 13.79 dBV^-1.
    * - 2
      - Transfer falls at cold, where beta rises faster than follower gm; slow_cold gain 11.0 to 11.8 dBV^-1. The quad and gain budgets disagreed.
@@ -35,14 +35,14 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - Overdrive a follows the rppd sheet, because the X generator's drop is IREF times an rppd.
      - serious
      - Budgeted at 10 %; the resistor-ratio remedy waits for the corner work, and needs the reference of case S1 below.
-     - replica bench (every corner), ``make crossings`` (ss with res_bcs and ff with res_wcs, -40 C and 85 C, plain ngspice)
-     - a = 0.143 to 0.154 V over the corners. At the crossings a = 0.130 to 0.169 V (-10 % to +17 %), u = 0.011 to 0.021 V. The case holds.
+     - replica bench as stretch rows budget_overdrive_low and _high, budget_drain_source_low and _high (every corner), ``make crossings`` (ss with res_bcs and ff with res_wcs, -40 C and 85 C, plain ngspice)
+     - a = 0.143 to 0.154 V over the corners. At the crossings a = 0.130 to 0.169 V (-10 % to +17 %), u = 0.011 to 0.021 V. The case holds. u falls below the plan's 0.015 V at the cold corners (0.012 V at slow_cold) since the node current was halved.
    * - 5
      - CI time: 430 transients at 2 core-minutes each would take 108 minutes on 8 cores.
      - serious
      - Linear range by a 25 mV reference and a search (six or seven runs), each 4 GHz transient about 14 s of one core.
      - the timed CI run
-     - All benches at all corners with mismatch samples took 360 s of wall time on 8 cores when run bench by bench; the whole CI run is timed in the closing note of this work.
+     - A clean clone of the first full commit ran ``.ci/run`` in 298 s on 8 cores, of which the spec check took 272 s.
    * - 6
      - Extraction without wiring capacitance makes the extracted core read high.
      - serious
@@ -53,19 +53,19 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - X headroom at slow_cold, with X near 0.97 V.
      - minor
      - V_S at 0.18 V, generator source device at Vdsat of 0.07 V or less.
-     - replica bench at slow_cold
+     - replica bench at slow_cold, stretch row budget_x_headroom
      - V_T at V_S = 0.18 V is 0.45 V at slow_cold, lower than the plan assumed, so X is 0.79 V and VDD - X is 0.29 V. The generator's source device has Vdsat near 0.125 V, above the 0.07 V of the fix, but 0.165 V of margin remains (generator_margin_v).
    * - 8
      - Load budget taken on the wrong conductance.
      - minor
      - 3 % of the node conductance found with ideal sinks.
-     - node bench (.ac into node A, the load block alone at the same node voltages)
+     - node bench (.ac into node A, the load block alone at the same node voltages), stretch row budget_sink_share
      - 0.97 % to 3.28 %. Met except at fast_hot (3.28 %).
    * - 9
      - Buffer level against its gain.
      - minor
      - Wide PMOS near threshold, gm at least 5.5 mS.
-     - buffer bench (.ac from a differential current into A and B, pin loads in place)
+     - buffer bench (.ac from a differential current into A and B, pin loads in place), stretch rows budget_buffer_gm, _gain and _bandwidth
      - gm 5.89 to 8.23 mS, gain 0.942 to 0.950 at 100 MHz, -3 dB at 1.16 to 1.61 GHz. OUT sits at 0.615 V at tt (supply bench), not 0.68 V, which leaves more headroom for the current source.
    * - 10
      - Sweep step biases the range.

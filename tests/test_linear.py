@@ -27,15 +27,18 @@ def fake_ngspice(shape):
     return run
 
 
+def first_crossing(shape):
+    grid = np.linspace(0.025, 0.25, 4501)
+    signed = shape(grid) / shape(0.025) - 1
+    return grid[np.argmax(np.abs(signed) > 0.1)]
+
+
 def test_search_finds_compression_edge(tmp_path):
     shape = lambda ax: 1 - 0.1 * (ax / 0.16) ** 2
     sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
     edge, reached = linear.search(sweep)
-    grid = np.linspace(0.025, 0.25, 4501)
-    signed = shape(grid) / shape(0.025) - 1
-    expected = grid[np.argmax(np.abs(signed) > 0.1)]
     assert reached
-    assert edge == pytest.approx(expected, abs=0.002)
+    assert edge == pytest.approx(first_crossing(shape), abs=0.002)
     assert len(sweep.points) <= 9
 
 
@@ -44,11 +47,8 @@ def test_search_finds_expansion_edge(tmp_path):
     shape = lambda ax: 1 + 0.12 * np.exp(-((ax - 0.14) / 0.05) ** 2)
     sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
     edge, reached = linear.search(sweep)
-    grid = np.linspace(0.025, 0.25, 4501)
-    signed = shape(grid) / shape(0.025) - 1
-    expected = grid[np.argmax(np.abs(signed) > 0.1)]
     assert reached
-    assert edge == pytest.approx(expected, abs=0.003)
+    assert edge == pytest.approx(first_crossing(shape), abs=0.003)
 
 
 def test_search_stops_on_failed_run(tmp_path):

@@ -32,7 +32,7 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | XP, XN | input | 0 V | template x in antiphase, 50 ohm on chip |
 | YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip |
 | OUTP, OUTN | output | 0.615 V | each loaded by 0.5 pF and 10 kohm to 0.6 V |
-| IREF | input | 0.60 V | 100 uA sourced into the pin |
+| IREF | input | about 0.6 V | 100 uA sourced into the pin |
 
 ## Results
 
@@ -49,10 +49,11 @@ Every figure below is from the schematic with the estimated wire loads, from `si
 | replica loop phase margin | 76.6 deg | 73.1 deg (fast_hot) | at least 55 | loop | met |
 | start-up to Y within 1 % | 685 ns | 811 ns (slow_hot) | at most 2000 | startup | met |
 | supply current, VDD and IREF | 3.04 mA | | at most 4.2 (tt) | supply | met |
+| untrimmed output offset, 3 sigma of ten samples (reported only) | 5.09 mV | | at most 20 (stretch) | supply | met |
 | dynamic range (model) | | | at least 32 dB | model | not built |
 | model against transistors, gain | | | at most 1 dB | model | not built |
 
-Every open row, cell and part is listed in `signoff/pending` with its reason.
+Every open row, cell and part is listed in `signoff/pending` with its reason. The plan's block budgets (follower transfer, overdrive, headroom, sink share, buffer and input networks) are stretch rows of signoff/celtam.toml, printed in every sign-off run. The follower transfer is 0.68 to 0.70 against its 0.80 budget, and u falls to 0.012 V at slow_cold against 0.015 V; the others hold at every corner except the sink share at fast_hot (3.28 % against 3 %).
 
 ## Use
 
