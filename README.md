@@ -23,6 +23,8 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | celtam_buffer | spice/buffer.spice | PMOS followers 280u/0.15u with their wells on their sources, 0.35 mA PMOS sources |
 | celtam_replica | spice/replica.spice | IREF mirror, X generator with V_SREF, quarter replica of one quad node, Miller amplifier driving Y, NB and PB masters |
 
+The replica's X generator still takes its drop from IREF through an rppd, so the overdrive a follows the rppd sheet (-10 % to +17 % at the process and resistor crossings). The remedy sets a = V_REF R_A / R_REF, and its voltage reference is not built yet. It must be made inside celtam_replica from kit devices, independent of VDD and of the rppd sheet, with its headroom at 1.08 V, current, spread and start-up budgeted. A VDD divider does not qualify.
+
 ## Ports
 
 | pin | kind | DC level at tt | notes |
@@ -64,7 +66,7 @@ make test            # measurement tests, then signoff run on each configuration
 
 `make linear` writes the signed deviation curve from 25 to 250 mV at tt, slow_cold and fast_cold to doc/linear_CORNER.csv and plots it in doc/linear.png (celtam/plots.py), and `make crossings` runs the replica's operating point at the process and resistor crossings that the corners do not pair. `make layout`, `make model`, `make sweeps` and `make datasheet` are not built yet and say so.
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, and Python with the packages in requirements.txt (numpy, scipy, matplotlib, pytest), which .ci/run installs into build/venv.
+The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, and Python with the packages in requirements.txt (numpy, matplotlib, pytest), which .ci/run installs into build/venv. No measurement uses scipy yet, so it is not installed.
 
 ## Documents
 
