@@ -16,7 +16,7 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 1
      - Follower y transfer short of its budget: a 0.1 mA quad device has 2.95 mS of drain conductance against 7 to 9 mS of follower gm, so the transfer is 0.65 to 0.72 and gain lands at 10 to 11.9 dBV^-1.
      - serious
-     - 0.025 mA a quad device (half the corrected plan's 0.05 mA, see ``doc/notes/gain-and-range.md``), 0.47 mA a follower, followers kept on the substrate after a comparison with isolboxes (``doc/notes/follower-wells.md``).
+     - 0.023 mA a quad device at tt (about half the corrected plan's 0.05 mA, see ``doc/notes/gain-and-range.md``), 0.44 mA a follower with 6.9 mS of gm, followers kept on the substrate after a comparison with isolboxes (``doc/notes/follower-wells.md``).
      - transfer bench (.ac, GYP to a quad drain at 3.9 GHz) as stretch row budget_y_transfer, sim bench
      - Transfer 0.683 to 0.695 over the five corners, short of the 0.80 and 0.85 budgets. The gain row is met all the same: 12.25 to 13.79 dBV^-1.
    * - 2

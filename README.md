@@ -18,8 +18,8 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 |---|---|---|
 | celtam | spice/celtam.spice | top level, no devices of its own |
 | celtam_inbias | spice/inbias.spice | per pin a 50 ohm rppd termination, a 4.06 pF cap_cmim to the gate and a 5.2 kohm rppd to the bias |
-| celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.45 mA |
-| celtam_load | spice/load.spice | rppd-degenerated NMOS sinks of 0.05 mA at A and B |
+| celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.42 mA at tt |
+| celtam_load | spice/load.spice | rppd-degenerated NMOS sinks of 46 uA at tt at A and B |
 | celtam_buffer | spice/buffer.spice | PMOS followers 280u/0.15u with their wells on their sources, 0.35 mA PMOS sources |
 | celtam_replica | spice/replica.spice | IREF mirror, X generator with V_SREF, quarter replica of one quad node, Miller amplifier driving Y, NB and PB masters |
 

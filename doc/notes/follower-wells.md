@@ -1,6 +1,6 @@
 # Followers in isolated wells against followers on the substrate
 
-The plan put each drain follower in an isolbox with its p-well on its source, to remove the body effect (gmb/gm near 0.15). We compared that with the followers on the substrate, the replica's followers changed alike, in the sim and linear benches at the five corners (schematic, no mismatch samples, with the node sinks at 0.05 mA).
+The plan put each drain follower in an isolbox with its p-well on its source, to remove the body effect (gmb/gm near 0.15). We compared that with the followers on the substrate, the replica's followers changed alike, in the sim and linear benches at the five corners (schematic, no mismatch samples, with the node sinks at 0.05 mA nominal).
 
 | corner | gain, isolbox | gain, substrate | linear range, isolbox | linear range, substrate |
 |---|---|---|---|---|

@@ -4,12 +4,12 @@ The first cut, with 0.05 mA a quad device as the corrected plan has it, missed b
 
 ## Cause
 
-- The follower transfer at 3.9 GHz is 0.68 to 0.70, not the 0.85 of the plan. At DC the follower's gm of 7 mS against the quad device's 1.4 to 1.7 mS gives about 0.84. The bleed sink (53 fF) and, in the first cut, the isolbox junction (59 fF) take the rest at 4 GHz.
+- The follower transfer at 3.9 GHz is 0.68 to 0.70, not the 0.85 of the plan. At DC the follower's gm of 7.0 mS against the quad device's 1.37 mS gave about 0.84 in the first cut (isolated wells, tt). In the final cut the follower has 6.9 mS of gm and 0.6 mS of gmb against 1.32 mS, about 0.78. The bleed sink (53 fF) and, in the first cut, the isolbox junction (59 fF) take the rest at 4 GHz.
 - The range ends where the device at X - x leaves the linear region, near x = a - u - T Ay, about 95 mV at tt by hand, and the kit's model bends smoothly past it. For a fixed gain T/a the range grows only with T, so the low transfer limits both rows at once.
 
 ## Attempts
 
-1. Node sinks halved to 0.05 mA a node, which halves u (0.032 V to 0.016 V at tt) and the sinks' conductance. Gain rose by 0.25 to 0.54 dB at every corner and the range by about 5 mV (144 mV at tt). Kept.
+1. Node sinks halved to 0.05 mA a node nominal (46 uA at tt), which halves u (0.032 V to 0.016 V at tt) and the sinks' conductance. Gain rose by 0.25 to 0.54 dB at every corner and the range by about 5 mV (144 mV at tt). Kept.
 2. Bleed sinks at 36u/0.25u in place of 72u/0.5u, to halve their drain capacitance. On the same NB the short device carried much less current, Y fell by 40 mV and the transfer fell to 0.62, and gain fell by 1.2 dB at tt. Reverted.
 3. Followers on the substrate in place of isolboxes (`follower-wells.md`). Gain rose by up to 0.25 dB and the range by up to 1.6 mV. Kept.
 
