@@ -1,58 +1,447 @@
+import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-# The process and resistor corners that the corner table does not pair, at both ends of temperature.
-CROSSINGS = {
-    "ss_bcs_cold": ("ss", "bcs", -40, 1.08),
-    "ss_bcs_hot": ("ss", "bcs", 85, 1.08),
-    "ff_wcs_cold": ("ff", "wcs", -40, 1.32),
-    "ff_wcs_hot": ("ff", "wcs", 85, 1.32),
-}
-CELLS = ("inbias", "quad", "load", "buffer", "replica", "celtam")
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/celtam.toml"
+OUTPUT = "doc/crossings.md"
+COMMAND = "make crossings"
 
 
-def deck_for(bench, process, resistor, temperature, supply):
-    """The bench deck with the crossing's models, temperature and supply in place of the typical ones."""
-    text = Path(bench).read_text()
-    text = re.sub(r"^\.lib cornerMOSlv\.lib \S+", f".lib cornerMOSlv.lib mos_{process}", text, flags=re.M)
-    text = re.sub(r"^\.lib cornerRES\.lib \S+", f".lib cornerRES.lib res_{resistor}", text, flags=re.M)
-    text = re.sub(r"^\.lib cornerCAP\.lib \S+", f".lib cornerCAP.lib cap_{resistor}", text, flags=re.M)
-    text = re.sub(r"^\.lib cornerDIO\.lib \S+", ".lib cornerDIO.lib dio_tt", text, flags=re.M)
-    root = Path(__file__).resolve().parent.parent
-    for cell in CELLS:
-        text = text.replace(f".include ../spice/{cell}.spice", f".include {root}/spice/{cell}.spice")
+# CROSSINGS
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    passives: str
+    supply: float
+    temperature: float
+
+    def about(self):
+        return f"{self.process}, res/cap/hbt {self.passives}, {self.supply:.2f} V, {self.temperature:g} C"
+
+
+CROSSINGS = (
+    Crossing("ss_typ_cold", "ss", "typ", 1.08, -40),
+    Crossing("ff_typ_hot", "ff", "typ", 1.08, 85),
+    Crossing("ss_bcs_cold", "ss", "bcs", 1.08, -40),
+    Crossing("ss_bcs_hot", "ss", "bcs", 1.08, 85),
+    Crossing("ff_wcs_cold", "ff", "wcs", 1.32, -40),
+    Crossing("ff_wcs_hot", "ff", "wcs", 1.32, 85),
+)
+
+
+# BENCHES
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    block: str
+    deck: str
+    post: str | None = None
+
+
+BENCHES = (
+    Bench("network", "celtam_inbias", "benches/network.sp"),
+    Bench("transfer", "celtam_quad", "benches/transfer.sp"),
+    Bench("node", "celtam_load", "benches/node.sp"),
+    Bench("buffer", "celtam_buffer", "benches/buffer.sp"),
+    Bench("replica", "celtam_replica", "benches/replica.sp"),
+    Bench("loop", "celtam_replica", "benches/loop.sp", post="loop"),
+    Bench("startup", "celtam_replica", "benches/startup.sp", post="startup"),
+    Bench("refloop", "celtam_replica", "benches/refloop.sp", post="refloop"),
+)
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+# DECK MAKING
+
+MODELS = ("cornerMOSlv", "cornerRES", "cornerCAP", "cornerHBT", "cornerDIO")
+
+
+def model_sections(crossing):
+    """The kit library sections of a crossing; the diodes follow the MOS process as in signoff's corners."""
+    passives = crossing.passives
+    return {
+        "cornerMOSlv": f"mos_{crossing.process}",
+        "cornerRES": f"res_{passives}",
+        "cornerCAP": f"cap_{passives}",
+        "cornerHBT": f"hbt_{passives}",
+        "cornerDIO": f"dio_{crossing.process}",
+    }
+
+
+def cell_files(config=CONFIG, root=ROOT):
+    """The schematic of every [[cell]] in the configuration, by absolute path, as signoff gives them to a deck."""
+    files = []
+    for cell in read_toml(Path(root) / config).get("cell", []):
+        schematic = cell.get("schematic")
+        if not schematic:
+            raise CrossingError(f"cell {cell.get('name')!r} has no schematic")
+        for path in [schematic] if isinstance(schematic, str) else schematic:
+            path = (Path(root) / path).resolve()
+            if not path.is_file():
+                raise CrossingError(f"the schematic {path} of cell {cell.get('name')!r} does not exist")
+            files.append(path)
+    if not files:
+        raise CrossingError(f"{config} lists no cells")
+    return list(dict.fromkeys(files))
+
+
+def deck_for(text, crossing, deck_folder, cells):
+    """The bench deck with the crossing's models, temperature and supply, and the cells by absolute path.
+
+    As signoff does, the deck's own includes of project cells give way to every cell of the configuration,
+    so that a block added to the configuration reaches a deck that does not name it yet.
+    """
+    cells = [Path(cell).resolve() for cell in cells]
+    sections = model_sections(crossing)
     lines = text.splitlines()
-    lines.insert(1, f".temp {temperature}\n.param vdd={supply}")
-    return "\n".join(lines) + "\n"
-
-
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m celtam.crossings BENCH.sp", file=sys.stderr)
-        return 2
-    bench = Path(argv[1])
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    failed = 0
-    for name, (process, resistor, temperature, supply) in CROSSINGS.items():
-        folder = Path("build/crossings") / bench.stem / name
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        (folder / "run.sp").write_text(deck_for(bench, process, resistor, temperature, supply))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.parent)})
-        (folder / "run.log").write_text(done.stdout + done.stderr)
-        figures = re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.M)
-        if done.returncode != 0 or not figures or re.search(r"^Error", done.stdout + done.stderr, flags=re.M):
-            print(f"{name}: failed, see {folder}/run.log")
-            failed += 1
+    if not lines:
+        raise CrossingError("the deck is empty")
+    title, body = lines[0], lines[1:]
+    made = []
+    placed = set()
+    last_model = None
+    cells_at = None
+    for line in body:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) >= 2:
+            library = Path(words[1]).stem
+            if library in sections:
+                # a second copy of a library would load two corners at once
+                if library not in placed:
+                    made.append(f".lib {library}.lib {sections[library]}")
+                    placed.add(library)
+                last_model = len(made)
+                continue
+            if library.startswith("corner"):
+                raise CrossingError(f"no crossing section for {line.strip()!r}")
+        if keyword == ".temp":
             continue
-        print(f"{name}: " + ", ".join(f"{key}={float(value):.4g}" for key, value in figures))
-    return 1 if failed else 0
+        if keyword == ".param" and re.search(r"(?i)\bvdd\s*=", line):
+            line = re.sub(r"(?i)\s*\bvdd\s*=\s*\S+", "", line)
+            if len(line.split()) < 2:
+                continue
+        if keyword == ".include" and len(words) >= 2:
+            path = Path(words[1].strip("'\""))
+            if not path.is_absolute():
+                path = (deck_folder / path).resolve()
+            if not path.is_file():
+                raise CrossingError(f"the deck includes {words[1]}, which does not exist")
+            if path in cells:
+                if cells_at is None:
+                    cells_at = len(made)
+                continue
+            made.append(f".include {path}")
+            continue
+        made.append(line)
+    where = cells_at if cells_at is not None else (last_model if last_model is not None else 0)
+    made[where:where] = [f".include {cell}" for cell in cells]
+    missing = [f".lib {library}.lib {sections[library]}" for library in MODELS if library not in placed]
+    where = last_model if last_model is not None else 0
+    made[where:where] = missing
+    settings = [f".temp {crossing.temperature:g}", f".param vdd={crossing.supply:g}", ".option seed=1"]
+    if not re.search(r"(?im)^\.option.*\bnum_threads\s*=\s*1\b", text):
+        settings.append(".option num_threads=1")
+    return "\n".join([title, *settings, *made]) + "\n"
+
+
+# FIGURES
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+EMPTY = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*$")
+TROUBLE = re.compile(r"(?im)^\s*(?:stderr\s+)?error\b.*$|^.*(?:timestep too small|simulation\(s\) aborted"
+                     r"|\bmeas(?:ure)?\b.*\bfailed).*$")
+
+
+def figures_of(log, required=True):
+    """Figures printed as name = number; an ngspice error, a garbled value or, where required, no figure fails."""
+    trouble = TROUBLE.search(log)
+    if trouble:
+        raise CrossingError(trouble.group(0).strip())
+    empty = EMPTY.search(log)
+    if empty:
+        raise CrossingError(f"{empty.group(1)} is printed without a value")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{name} is not finite: {text!r}")
+        figures.setdefault(name, []).append(value)
+    if required and not figures:
+        raise CrossingError("no figures printed")
+    return figures
+
+
+# LIMITS
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+
+    def words(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"at most {self.maximum:g}")
+        return " and ".join(parts) + (" (stretch)" if self.stretch else "")
+
+    def broken_by(self, value):
+        if self.minimum is not None and value < self.minimum:
+            return True
+        if self.maximum is not None and value > self.maximum:
+            return True
+        # signoff fails a figure that meets a lone max only by being negative
+        return self.minimum is None and self.maximum is not None and value < 0
+
+
+def read_toml(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def spec_rows(config, root=ROOT):
+    """Every [[spec]] of the configuration and of the files it includes."""
+    data = read_toml(Path(root) / config)
+    rows = list(data.get("spec", []))
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += spec_rows(path, root)
+    return rows
+
+
+def applies(row, crossing):
+    """Rows named for corners and statistics of samples do not hold for one run at a crossing."""
+    if "corners" in row or "statistic" in row:
+        return False
+    for key, wanted in row.get("at", {}).items():
+        values = wanted if isinstance(wanted, list) else [wanted]
+        have = {"temp": crossing.temperature, "vdd": crossing.supply}.get(key)
+        if have is None or not any(math.isclose(have, float(v)) for v in values):
+            return False
+    return True
+
+
+def limits_for(rows, crossing):
+    """The limits at a crossing, by figure BENCH.NAME."""
+    limits = {}
+    for row in rows:
+        if "figure" not in row or "." not in row["figure"]:
+            raise CrossingError(f"spec row {row.get('name')!r} has no BENCH.NAME figure")
+        if "min" not in row and "max" not in row:
+            raise CrossingError(f"spec row {row['name']!r} has neither min nor max")
+        if not applies(row, crossing):
+            continue
+        limit = Limit(row["name"], row.get("min"), row.get("max"), bool(row.get("stretch", False)))
+        limits.setdefault(row["figure"], []).append(limit)
+    return limits
+
+
+# RUNS
+
+@dataclass
+class Result:
+    bench: Bench
+    crossing: Crossing
+    figures: dict
+    failure: str | None = None
+    seconds: float = 0.0
+
+
+def kit_folder():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def run_one(bench, crossing, build, timeout, cells, python=sys.executable):
+    """One ngspice run of a bench at a crossing, in its own folder, then its post function."""
+    start = time.monotonic()
+    folder = Path(build) / bench.name / crossing.name
+    result = Result(bench, crossing, {})
+    try:
+        deck = ROOT / bench.deck
+        if not deck.is_file():
+            raise CrossingError(f"{bench.deck} does not exist")
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        kit = kit_folder()
+        shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+        (folder / "run.sp").write_text(deck_for(deck.read_text(), crossing, deck.parent, cells))
+        environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.parent), "OMP_NUM_THREADS": "1"}
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                  env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise CrossingError(f"ngspice timed out after {timeout} s") from None
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if done.returncode != 0:
+            raise CrossingError(f"ngspice exit {done.returncode}")
+        # a deck with a post function may leave every figure to it
+        result.figures = figures_of(log, required=not bench.post)
+        if bench.post:
+            environment.update({"SIGNOFF_DIR": str(folder.resolve()), "SIGNOFF_CORNER": crossing.name,
+                                "SIGNOFF_PROCESS": crossing.process, "SIGNOFF_VDD": f"{crossing.supply:g}",
+                                "SIGNOFF_TEMP": f"{crossing.temperature:g}"})
+            done = subprocess.run([python, "-m", "celtam.post", bench.post], cwd=ROOT, capture_output=True,
+                                  text=True, env=environment, timeout=timeout)
+            (folder / "post.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0:
+                said = (done.stderr.strip().splitlines() or ["no message"])[-1]
+                raise CrossingError(f"post {bench.post} exit {done.returncode}: {said}")
+            for name, values in figures_of(done.stdout).items():
+                result.figures.setdefault(name, []).extend(values)
+    except (CrossingError, OSError) as error:
+        result.failure = str(error)
+    result.seconds = time.monotonic() - start
+    return result
+
+
+def run_all(benches, crossings, build, jobs, timeout, cells, runner=run_one):
+    """Every bench at every crossing through a pool of at most jobs runs at once."""
+    pairs = [(bench, crossing) for bench in benches for crossing in crossings]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(runner, bench, crossing, build, timeout, cells) for bench, crossing in pairs]
+        results = []
+        for future in futures:
+            result = future.result()
+            state = f"failed: {result.failure}" if result.failure else "ok"
+            print(f"{result.bench.name} {result.crossing.name}: {state} ({result.seconds:.0f} s)", flush=True)
+            results.append(result)
+    return results
+
+
+# TABLE
+
+def cell_text(text):
+    return text.replace("|", "/").replace("\n", " ")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(results, crossings, rows, command=COMMAND):
+    """The doc page: benches by crossings, each figure, with misses and failures marked; and the failure count."""
+    failures = misses = 0
+    by_pair = {(r.bench.name, r.crossing.name): r for r in results}
+    benches = list(dict.fromkeys(r.bench for r in results))
+    limits = {c.name: limits_for(rows, c) for c in crossings}
+    lines = [
+        f"Generated by celtam/crossings.py with `{command}`. Every figure is from the schematic.",
+        "",
+        "# Crossings",
+        "",
+        "Each block's shortest bench runs once at the crossings of supply, temperature and process that the "
+        "signoff corners do not pair. A cell reads the figure, `miss` where it breaks a row of signoff/celtam.toml "
+        "at that crossing, and `failed` where the run gave no figure.",
+        "",
+        "| crossing | models and supply |",
+        "|---|---|",
+    ]
+    lines += [f"| {c.name} | {c.about()} |" for c in crossings]
+    lines += ["", "| bench | block | figure | limit | " + " | ".join(c.name for c in crossings) + " |",
+              "|---|---|---|---|" + "---|" * len(crossings)]
+    for bench in benches:
+        runs = [by_pair[(bench.name, c.name)] for c in crossings]
+        state = []
+        for run in runs:
+            if run.failure:
+                failures += 1
+                state.append(f"failed: {cell_text(run.failure)}")
+            else:
+                state.append("ok")
+        lines.append(f"| {bench.name} | {bench.block} | run | | " + " | ".join(state) + " |")
+        printed = [name for run in runs for name in run.figures]
+        limited = [figure.split(".", 1)[1] for c in crossings for figure in limits[c.name]
+                   if figure.split(".", 1)[0] == bench.name]
+        for name in dict.fromkeys(printed + limited):
+            figure = f"{bench.name}.{name}"
+            words = dict.fromkeys(limit.words() for c in crossings for limit in limits[c.name].get(figure, []))
+            cells = []
+            for run in runs:
+                if run.failure:
+                    cells.append("failed")
+                    continue
+                if name not in run.figures:
+                    failures += 1
+                    cells.append("failed: not printed")
+                    continue
+                marks = []
+                for value in run.figures[name]:
+                    broken = [limit for limit in limits[run.crossing.name].get(figure, []) if limit.broken_by(value)]
+                    misses += bool(broken)
+                    marks.append(number(value) + (" **miss**" if broken else ""))
+                cells.append(", ".join(marks))
+            lines.append(f"| | | {name} | {'; '.join(words)} | " + " | ".join(cells) + " |")
+    lines += ["", f"{len(results)} runs, {failures} failed cells, {misses} misses."]
+    return "\n".join(lines) + "\n", failures
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m celtam.crossings",
+                                     description="each block's shortest bench at the six crossings, into a table")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    parser.add_argument("--timeout", type=int, default=1800, help="seconds before one run counts as failed")
+    parser.add_argument("--build", default="build/crossings", help="run folders")
+    parser.add_argument("--output", default=OUTPUT, help="the generated table")
+    parser.add_argument("--bench", action="append", help="one bench of the table (repeatable); default all")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    benches = BENCHES
+    if options.bench:
+        known = {bench.name: bench for bench in BENCHES}
+        unknown = [name for name in options.bench if name not in known]
+        if unknown:
+            parser.error(f"unknown bench {', '.join(unknown)}; known: {', '.join(known)}")
+        benches = tuple(known[name] for name in options.bench)
+    try:
+        rows = spec_rows(CONFIG)
+        limits_for(rows, CROSSINGS[0])
+        cells = cell_files()
+    except (OSError, tomllib.TOMLDecodeError, CrossingError) as error:
+        print(f"error: {CONFIG} can not be read: {error}", file=sys.stderr)
+        return 1
+    start = time.monotonic()
+    results = run_all(benches, CROSSINGS, ROOT / options.build, options.jobs, options.timeout, cells)
+    command = COMMAND if not options.bench else "python3 -m celtam.crossings " + " ".join(
+        f"--bench {name}" for name in options.bench)
+    text, failures = table(results, CROSSINGS, rows, command)
+    output = ROOT / options.output
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"wrote {options.output}: {len(results)} runs, {failures} failed cells, {time.monotonic() - start:.0f} s")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,47 +12,77 @@ COARSE = (0.025, 0.100, 0.150, 0.200, 0.250)
 CURVE = tuple(round(0.025 + 0.0125 * k, 4) for k in range(19))
 STEP = 0.010
 LIMIT = 0.10
+AY = 0.05
 FX = 4.0e9
 FY = 3.9e9
 
-DECK = """Celtam linearity point, x at {ax_mv:.1f} mV
-.include {header}
-.include {netlist}
-.param ax={ax} ay=0.05 fx={fx} fy={fy}
-.option num_threads=1 method=gear reltol=1e-4
-vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vxp sourcexp 0 dc 0 sin(0 {{2*ax}} {{fx}})
-vxn sourcexn 0 dc 0 sin(0 {{-2*ax}} {{fx}})
-vyp sourceyp 0 dc 0 sin(0 {{2*ay}} {{fy}})
-vyn sourceyn 0 dc 0 sin(0 {{-2*ay}} {{fy}})
-rxp sourcexp xp 50
-rxn sourcexn xn 50
-ryp sourceyp yp 50
-ryn sourceyn yn 50
-vcm cm 0 0.6
-coutp outp 0 0.5p
-coutn outn 0 0.5p
-routp outp cm 10k
-routn outn cm 10k
-xdut xp xn yp yn outp outn iref vdd 0 celtam
-.control
-save v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
-tran 2.5p 40n 0 2.5p
-wrdata {data} v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
-.endc
-.end
-"""
+DECK = Path(__file__).resolve().parent.parent / "benches/sim.sp"
+TONES = ("ax", "ay", "fx", "fy")
+
+
+def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data):
+    """The two-tone sim deck for a command bench: signoff's header and netlist, the tones, and its own wrdata file."""
+    lines = text.splitlines()
+    if not lines:
+        raise MeasurementError("the two-tone deck is empty")
+    made = [f"{lines[0]}; filled with ax={ax:.9g} ay={ay:.9g} fx={fx:.9g} fy={fy:.9g}"]
+    placed = tones = written = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".lib", ".include"):
+            if not placed:
+                made += [f".include {header}", f".include {netlist}"]
+                placed = True
+            continue
+        if keyword == ".param" and re.search(r"(?i)\bax\s*=", line):
+            if tones:
+                raise MeasurementError("the two-tone deck sets ax on more than one .param line")
+            names = _assigned(line)
+            missing = [name for name in TONES if name not in names]
+            if missing:
+                raise MeasurementError(f"the two-tone .param line lacks {', '.join(missing)}")
+            values = dict(zip(TONES, (ax, ay, fx, fy)))
+            line = ".param " + " ".join(f"{name}={values[name]:.9g}" if name in values else f"{name}={value}"
+                                        for name, value in names.items())
+            tones = True
+        if keyword == "wrdata":
+            if written:
+                raise MeasurementError("the two-tone deck has more than one wrdata line")
+            if len(words) < 3:
+                raise MeasurementError(f"the wrdata line names no file and vectors: {line.strip()!r}")
+            line = " ".join(["wrdata", str(data), *words[2:]])
+            written = True
+        made.append(line)
+    if not placed:
+        raise MeasurementError("the two-tone deck has no .lib or .include lines to put the header in place of")
+    if not tones:
+        raise MeasurementError("the two-tone deck has no .param line with ax, ay, fx and fy")
+    if not written:
+        raise MeasurementError("the two-tone deck has no wrdata line")
+    return "\n".join(made) + "\n"
+
+
+def _assigned(line):
+    """Names and values of a .param line, in order."""
+    pairs = {}
+    for word in line.split()[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise MeasurementError(f"a .param word is not name=value: {word!r} in {line.strip()!r}")
+        pairs[name.lower()] = value
+    return pairs
 
 
 class Sweep:
     """Runs the whole macro at one x amplitude at a time, in the run folder signoff gives."""
 
-    def __init__(self, folder, header, netlist, run=subprocess.run):
+    def __init__(self, folder, header, netlist, run=subprocess.run, deck=DECK):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.run = run
+        self.template = Path(deck).read_text()
         self.points = {}
 
     def output(self, ax):
@@ -60,8 +91,7 @@ class Sweep:
         name = f"linear_{ax * 1e3:.2f}mv"
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.txt"
-        deck.write_text(DECK.format(ax_mv=ax * 1e3, header=self.header, netlist=self.netlist,
-                                    ax=ax, fx=FX, fy=FY, data=data.name))
+        deck.write_text(two_tone_deck(self.template, self.header, self.netlist, ax, AY, FX, FY, data.name))
         with open(self.folder / f"{name}.log", "w") as log:
             done = self.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
         if done.returncode != 0:
@@ -108,6 +138,9 @@ def main():
         sweep = Sweep(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: the two-tone deck can not be read: {error}", file=sys.stderr)
         return 1
     try:
         if os.environ.get("CELTAM_LINEAR_CURVE"):

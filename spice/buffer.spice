@@ -1,12 +1,13 @@
 .subckt celtam_buffer A B OUTP OUTN PB VDD VSS
 * FOLLOWERS
-XMFP VSS A OUTP OUTP sg13_lv_pmos w=280u l=0.15u ng=28 $ 280u near threshold, gm above 5.5 mS at 0.35 mA at every corner
-XMFN VSS B OUTN OUTN sg13_lv_pmos w=280u l=0.15u ng=28 $ 280u near threshold, gm above 5.5 mS at 0.35 mA at every corner
-* The followers use l=0.15u, not the minimum, because at 0.13u their gds holds the gain at 0.935.
+XMFP VSS A OUTP OUTP sg13_lv_pmos w=420u l=0.2u ng=42 $ near threshold, gm above 5.5 mS at 0.35 mA at every corner
+XMFN VSS B OUTN OUTN sg13_lv_pmos w=420u l=0.2u ng=42 $ near threshold, gm above 5.5 mS at 0.35 mA at every corner
+* The followers use l=0.2u because their gds, 4 % of gm at 0.15u, held the gain at 0.945 at fast_hot (0.958 at 0.2u).
+* At 0.25u the gate capacitance on A and B took the -3 dB point below 1 GHz at slow_hot.
 * CURRENT SOURCES
 XMSP OUTP PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
 XMSN OUTN PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
 * n-well to substrate estimate
-CWELLP OUTP VSS 50f
-CWELLN OUTN VSS 50f
+CWELLP OUTP VSS 75f
+CWELLN OUTN VSS 75f
 .ends celtam_buffer

@@ -56,3 +56,50 @@ def test_search_stops_on_failed_run(tmp_path):
     sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=failing)
     with pytest.raises(MeasurementError):
         linear.search(sweep)
+
+
+# TWO-TONE DECK
+
+SIM = """Celtam two-tone test deck
+.lib cornerMOSlv.lib mos_tt
+.include ../spice/celtam.spice
+.param ax=0.05 ay=0.05 fx=4.0e9 fy=3.9e9
+vxp sourcexp 0 dc 0 sin(0 {2*ax} {fx})
+.control
+tran 2.5p 40n 0 2.5p
+wrdata sim.txt v(xp) v(outp)
+.endc
+.end
+"""
+
+
+def test_two_tone_deck_fills_header_tones_and_data():
+    deck = linear.two_tone_deck(SIM, "/run/header.spice", "/run/cells.spice", 0.15, 0.04, 4.1e9, 4.0e9, "point.txt")
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".lib" not in deck and "../spice" not in deck
+    assert ".param ax=0.15 ay=0.04 fx=4.1e+09 fy=4e+09" in lines
+    assert "wrdata point.txt v(xp) v(outp)" in lines
+    assert "sim.txt" not in deck
+
+
+@pytest.mark.parametrize("broken", [
+    "",
+    SIM.replace(".param ax=0.05 ay=0.05 fx=4.0e9 fy=3.9e9\n", ""),
+    SIM.replace(" fy=3.9e9", ""),
+    SIM.replace("wrdata sim.txt v(xp) v(outp)\n", ""),
+    SIM.replace(".lib cornerMOSlv.lib mos_tt\n.include ../spice/celtam.spice\n", ""),
+])
+def test_two_tone_deck_without_filled_lines_fails(broken):
+    with pytest.raises(MeasurementError):
+        linear.two_tone_deck(broken, "h", "n", 0.1, 0.05, 4e9, 3.9e9, "d.txt")
+
+
+def test_sweep_fills_the_sim_bench(tmp_path):
+    shape = lambda ax: np.ones_like(ax)
+    sweep = linear.Sweep(tmp_path, "/run/header.spice", "/run/cells.spice", run=fake_ngspice(shape))
+    sweep.output(0.1)
+    deck = (tmp_path / "linear_100.00mv.sp").read_text()
+    assert ".param ax=0.1 ay=0.05 fx=4e+09 fy=3.9e+09" in deck.splitlines()
+    assert "wrdata linear_100.00mv.txt " in deck
+    assert deck.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
