@@ -21,9 +21,10 @@ linear-%:
 	test -s build/linear_$*/spec/linear/$*/linear_curve.csv
 	grep -h "point\|range_mv" build/linear_$*/spec/linear/$*/command.log
 
-# The replica operating point at the process and resistor crossings that the corners do not pair.
+# Each block's shortest bench at the six crossings that the corners do not pair, into doc/crossings.md.
+CROSSINGS_JOBS ?= 2
 crossings:
-	$(PYTHON) -m celtam.crossings benches/replica.sp
+	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF
 test: measure signoff
@@ -34,7 +35,13 @@ measure:
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# LAYOUT
+# The kit's PCells load only inside klayout, so the core is built there; the rule script needs klayout.db in $(PYTHON).
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(PYTHON) layout/rules.py build/gds/celtam_core.gds
+
 # NOT BUILT YET
-layout model sweeps datasheet:
+model sweeps datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

@@ -29,12 +29,4 @@ xr10 bleed2 VSS VSS rppd w=18u l=3.5u
 xr11 bleed3 VSS VSS rppd w=18u l=3.5u
 xr12 bleed4 VSS VSS rppd w=18u l=3.5u
 
-* WIRE ESTIMATES
-cw1 drain1 VSS 6f
-cw2 drain2 VSS 6f
-cw3 drain3 VSS 6f
-cw4 drain4 VSS 6f
-cwa A VSS 8f
-cwb B VSS 8f
-
 .ends celtam_quad
