@@ -2,11 +2,14 @@ Celtam replica loop gain by a Tian probe at the amplifier output
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include ../spice/inbias.spice
 .include ../spice/quad.spice
 .include ../spice/load.spice
+.include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param current=0
@@ -37,10 +40,9 @@ routn outn cm 10k
 * The blocks are wired as in celtam, but the amplifier output (drive) reaches the followers' net (sense) through the probe.
 xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn sense 0 celtam_inbias
-xquad gxp gxn gyp gyn a b nb vdd 0 celtam_quad
-xload a b nb 0 celtam_load
+xcore gxp gxn gyp gyn a b nb vdd 0 celtam_core
 xbuffer a b outp outn pb vdd 0 celtam_buffer
-xreplica iref x drive sense nb pb vdd 0 celtam_replica
+xreplica iref x drive sense reference_control reference_control nb pb vdd 0 celtam_replica
 
 * TIAN PROBE
 vprobe drive sense dc 0 ac {1-current}

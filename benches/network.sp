@@ -2,11 +2,14 @@ Celtam input networks: loss from each pin pair to its gates, and the high-pass c
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include ../spice/inbias.spice
 .include ../spice/quad.spice
 .include ../spice/load.spice
+.include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param drivex=1

@@ -2,11 +2,14 @@ Celtam conversion gain, 4.0 and 3.9 GHz tones of 50 mV
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include ../spice/inbias.spice
 .include ../spice/quad.spice
 .include ../spice/load.spice
+.include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param ax=0.05 ay=0.05 fx=4.0e9 fy=3.9e9

@@ -2,18 +2,22 @@ Celtam start-up, VDD and IREF ramped from zero in 100 ns
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include ../spice/inbias.spice
 .include ../spice/quad.spice
 .include ../spice/load.spice
+.include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .option num_threads=1 method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE RAMPS
-vdd vdd 0 pwl(0 0 100n {vdd})
-iref vdd iref pwl(0 0 100n 100u)
+* The dc values serve the started operating point, the ramps the transient.
+vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+iref vdd iref dc 100u pwl(0 0 100n 100u)
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0
@@ -34,9 +38,24 @@ routn outn cm 10k
 
 xdut xp xn yp yn outp outn iref vdd 0 celtam
 
+* STARTED STATE
+* Guesses in the started state, so that the operating point is the started one and not the zero state.
+* The ramp's transient starts from zero (uic) and does not see them.
+.nodeset v(xdut.reference_control)={vdd-0.5}
+.nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65
+.nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.3
+
 .control
-save v(xdut.y)
+* Y, the reference's output current I_X (one of its two copy devices), and the drop across R_1, which shows
+* that the junctions conduct
+save v(xdut.y) @n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids] v(xdut.xreplica.xreference.ratio_node) v(xdut.xreplica.xreference.ratio_emitter)
+op
+let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
+let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)
+wrdata started.txt v(xdut.y) output ptat
 tran 0.1n 3u 0 1n uic
-wrdata startup.txt v(xdut.y)
+let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
+let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)
+wrdata startup.txt v(xdut.y) output ptat
 .endc
 .end

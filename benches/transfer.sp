@@ -2,11 +2,14 @@ Celtam y transfer from the follower gates to the quad drains
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include ../spice/inbias.spice
 .include ../spice/quad.spice
 .include ../spice/load.spice
+.include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .option num_threads=1
@@ -36,7 +39,8 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 
 .control
 ac lin 3 3.8g 4.0g
-let follower = mag(v(xdut.xquad.drain1) / v(xdut.gyp))
+* The core is simulated from its extracted layout, whose nets are flat, so drain1 of xquad is xquad_drain1.
+let follower = mag(v(xdut.xcore.xquad_drain1) / v(xdut.gyp))
 let network = mag(v(xdut.gyp) / v(yp))
 meas ac transfer_y find follower at=3.9e9
 meas ac input_y find network at=3.9e9

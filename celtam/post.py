@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from celtam import measure
 from celtam.measure import MeasurementError
 
@@ -74,9 +76,52 @@ def loop(folder):
     return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
+def refloop(folder):
+    frequency, (v1, i1) = measure.read_wrdata_complex(folder / "refloop_voltage.txt", 2)
+    again, (v2, i2) = measure.read_wrdata_complex(folder / "refloop_current.txt", 2)
+    if len(again) != len(frequency) or not np.allclose(again, frequency, rtol=1e-9, atol=0):
+        raise MeasurementError("the two probe runs have different sweeps")
+    gain = measure.tian_loop_gain(v1, i1, v2, i2)
+    margin, unity = measure.phase_margin(frequency, gain)
+    return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": 20 * math.log10(abs(gain[0]))}
+
+
 def startup(folder):
-    time, (y,) = measure.read_wrdata(folder / "startup.txt", 1)
-    return {"settle_ns": measure.settle_time(time, y) * 1e9, "y_final_v": float(y[-1])}
+    # the started operating point is one row of wrdata pairs: Y, half of I_X and the R_1 drop
+    path = folder / "started.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 6:
+        raise MeasurementError(f"{path}: expected one row of six columns")
+    try:
+        started_y, started_output, started_ptat = (float(field) for field in rows[0][1::2])
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number in {' '.join(rows[0])!r}") from None
+    if not all(math.isfinite(v) for v in (started_y, started_output, started_ptat)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    # The drop across R_1 exists only when the junctions conduct: under 30 mV the operating point has not started.
+    if started_ptat < 0.03:
+        raise MeasurementError(f"the started operating point has {started_ptat * 1e3:.1f} mV across R_1, so it has not started")
+
+    time, (y, output, ptat) = measure.read_wrdata(folder / "startup.txt", 3)
+
+    def settle(value, target, name, tolerance=0.01, final_window=100e-9):
+        """Last entry into the band of tolerance about the started value, which it must hold to the end."""
+        if time[-1] - time[0] < 2 * final_window:
+            raise MeasurementError("record too short for its final window")
+        outside = np.flatnonzero(np.abs(value - target) > tolerance * abs(target))
+        if outside.size == 0:
+            return time[0]
+        if time[outside[-1]] >= time[-1] - final_window:
+            raise MeasurementError(f"{name} ends at {value[-1]:.4g}, not within 1 % of its started {target:.4g}")
+        return time[outside[-1] + 1]
+
+    return {"settle_ns": settle(y, started_y, "Y") * 1e9,
+            "reference_settle_ns": settle(output, started_output, "the reference's output current") * 1e9,
+            "y_final_v": float(y[-1]), "y_started_v": started_y,
+            "output_final_ua": float(output[-1]) * 1e6, "output_started_ua": started_output * 1e6,
+            "ptat_final_v": float(ptat[-1]), "ptat_started_v": started_ptat}
 
 
 def supply(folder):
@@ -90,7 +135,7 @@ def supply(folder):
 
 
 BENCHES = {"sim": sim, "flat": flat, "quadrant": quadrant, "noise": noise, "loop": loop,
-           "startup": startup, "supply": supply}
+           "refloop": refloop, "startup": startup, "supply": supply}
 
 
 def main(argv):

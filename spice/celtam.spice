@@ -5,14 +5,14 @@ xinputx XP XN GXP GXN X VSS celtam_inbias
 xinputy YP YN GYP GYN Y VSS celtam_inbias
 
 * CORE
-xquad GXP GXN GYP GYN A B NB VDD VSS celtam_quad
-xload A B NB VSS celtam_load
+xcore GXP GXN GYP GYN A B NB VDD VSS celtam_core
 
 * OUTPUT BUFFERS
 xbuffer A B OUTP OUTN PB VDD VSS celtam_buffer
 
 * BIAS
-* The replica's follower gates leave the block as YREPLICA and join Y here, so that the loop bench can open the loop at this net.
-xreplica IREF X Y Y NB PB VDD VSS celtam_replica
+* The replica's follower gates (YREPLICA) join Y here, and the reference's amplifier output joins its mirror gate
+* at reference_control, so that the loop and refloop benches can open each loop at these nets.
+xreplica IREF X Y Y reference_control reference_control NB PB VDD VSS celtam_replica
 
 .ends celtam

@@ -1,4 +1,4 @@
-.subckt celtam_replica IREF X Y YREPLICA NB PB VDD VSS
+.subckt celtam_replica IREF X Y YREPLICA REFERENCE_AMPLIFIER REFERENCE_MIRROR NB PB VDD VSS
 
 * REFERENCE MIRROR
 * The outputs sit about 0.3 V above the diode, so the devices are long to keep the copies within 4 % at typical.
@@ -20,39 +20,72 @@ xm6 NB pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA
 xm7 NB NB nb_source VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ the sink unit that every sink on NB copies
 xr7 nb_source VSS VSS rppd w=1u l=3.5u
 
+* OVERDRIVE REFERENCE
+* The amplifier output and the mirror gate leave the block as REFERENCE_AMPLIFIER and REFERENCE_MIRROR and join in
+* celtam, so that the refloop bench can open that loop with every load in place.
+* The reference's amplifier and start-up take their tails from the IREF mirror.
+xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_reference
+
 * X GENERATOR
-* One 25 uA branch sets both V_SREF and X, so X - V_SREF does not depend on a second mirror.
-xm8 X pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, Vdsat 0.13 V under 0.29 V of headroom at slow_cold
-xr8 X generator_gate VSS rppd w=1u l=17u $ about 4.5 kohm, the overdrive drop less the V_GS - V_T of xm9
-xm9 generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device at half its current, V_GS 0.03 V above V_T
-xr9 SREF VSS VSS rppd w=1u l=27u $ about 7.1 kohm, V_SREF near 0.18 V
+* X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 28 uA at tt) from the reference's own mirror.
+* I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
+* diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
+xr8 X generator_gate VSS rppd w=1u l=27.05u $ R_A, about 7 kohm; the one resistor that sets a
+xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, about 23 uA
+* Four quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
+xm9 generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9b generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9c generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9d generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xr9 SREF VSS VSS rppd w=1u l=9.3u $ about 2.5 kohm, V_SREF near 0.18 V with 73 uA
+* A further IREF copy into V_SREF lowers the resistor that X charges the x bias network through:
+* with the diode's 23 uA alone (8.4 kohm), Y took 1.7 us to settle at slow_cold.
+xm33 SREF pmos_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, 50 uA
+
+* I_X SINK
+* A second copy of I_X from the reference's gate, turned round by an NMOS mirror at generator_gate.
+* Its error reaches a only through the diode: 1 % of I_X moves a by about 0.4 mV.
+xm40 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ two reference units, as the I_X copy
+xm41 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8
+xm42 bypass_gate bypass_gate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ long, and its drain near the sink's at generator_gate
+xm43 generator_gate bypass_gate VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+
+* DIODE CURRENT MASTER
+* Its own master with a cascoded NMOS copy, gate on the IREF pin, so the copy's drain does not follow VDD.
+* Taken from pmos_gate, the copy rose 4.4 % from 1.08 to 1.32 V and moved a by 1.5 mV.
+xm30 diode_gate diode_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit
+xm31 diode_gate IREF diode_cascode VSS sg13_lv_nmos w=4u l=0.5u ng=1
+xm32 diode_cascode reference_gate diode_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA
+xr32 diode_sink VSS VSS rppd w=1u l=3.5u
 
 * REPLICA HALF
-* quarter of one quad node
-xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=2.5u l=0.25u ng=1
-xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=2.5u l=0.25u ng=1
-xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ quarter follower
-xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ quarter follower
-xm14 replica_drain1 NB replica_bleed1 VSS sg13_lv_nmos w=18u l=0.5u ng=4 $ 4.5 sink units, quarter bleed
-xm15 replica_drain2 NB replica_bleed2 VSS sg13_lv_nmos w=18u l=0.5u ng=4 $ 4.5 sink units, quarter bleed
-xr14 replica_bleed1 VSS VSS rppd w=4.5u l=3.5u
-xr15 replica_bleed2 VSS VSS rppd w=4.5u l=3.5u
-xm16 replica_node NB replica_sink VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ half a sink unit, quarter of a node sink
+* half of one quad node
+xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=5u l=0.25u ng=2
+xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=5u l=0.25u ng=2
+xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ half follower
+xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ half follower
+xm14 replica_drain1 NB replica_bleed1 VSS sg13_lv_nmos w=36u l=0.5u ng=9 $ 9 sink units, half bleed
+xm15 replica_drain2 NB replica_bleed2 VSS sg13_lv_nmos w=36u l=0.5u ng=9 $ 9 sink units, half bleed
+xr14 replica_bleed1 VSS VSS rppd w=9u l=3.5u
+xr15 replica_bleed2 VSS VSS rppd w=9u l=3.5u
+xm16 replica_node NB replica_sink VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ half a sink unit, half of a node sink
 xr16 replica_sink VSS VSS rppd w=0.5u l=3.5u
 
 * LOOP AMPLIFIER
 xm17 tail pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA tail
 * PMOS pair in its own well, because both inputs sit near 0.18 V
-xm18 first_diode replica_node tail tail sg13_lv_pmos w=20u l=1u ng=4
-xm19 first_output SREF tail tail sg13_lv_pmos w=20u l=1u ng=4
-xm20 first_diode first_diode VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-xm21 first_output first_diode VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-xm22 Y first_output VSS VSS sg13_lv_nmos w=24u l=1u ng=6 $ six load devices, 75 uA at the load's density
+* 80 um^2 each for 0.35 mV sigma of the pair
+xm18 first_diode replica_node tail tail sg13_lv_pmos w=40u l=2u ng=8
+xm19 first_output SREF tail tail sg13_lv_pmos w=40u l=2u ng=8
+* long at W/L = 1 for low gm, so its 0.92 mV of pair sigma reaches the input at about 0.4
+xm20 first_diode first_diode VSS VSS sg13_lv_nmos w=6u l=6u ng=1
+xm21 first_output first_diode VSS VSS sg13_lv_nmos w=6u l=6u ng=1
+xm22 Y first_output VSS VSS sg13_lv_nmos w=36u l=6u ng=6 $ six load devices, 75 uA at the load's density
 xm23 Y pmos_gate VDD VDD sg13_lv_pmos w=240u l=2u ng=24 $ three PMOS units, 75 uA
 * Miller compensation
 * The bottom plate goes on Y, where the second stage swamps its substrate capacitance.
-xc24 compensation Y cap_cmim w=30u l=30u $ 1.35 pF, phase margin above 70 deg at every corner
-xr24 first_output compensation VSS rppd w=1u l=3u $ about 0.85 kohm, near 1/gm of xm22 to cancel the right-half-plane zero
+xc24 compensation Y cap_cmim w=45u l=45u $ about 3 pF for the slower second stage of 36u/6u
+xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm of xm22, so the zero sits in the left half-plane near the unity gain
 
 * WIRE ESTIMATES
 cw1 X VSS 10f

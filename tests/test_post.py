@@ -60,3 +60,87 @@ def test_main_fails_without_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "sim"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# REFERENCE START-UP AND LOOP
+
+def started_file(folder, y, output, ptat):
+    # wrdata after an operating point: each vector as a pair of scale and value on one row
+    folder.joinpath("started.txt").write_text(f" 1 {y:.9e} 1 {output:.9e} 1 {ptat:.9e}\n")
+
+
+def startup_files(folder, y_final, output_final, y_tau=150e-9, output_tau=300e-9):
+    time = np.linspace(0, 3e-6, 3001)
+    y = y_final * (1 - np.exp(-time / y_tau))
+    output = output_final * (1 - np.exp(-time / output_tau))
+    write(folder / "startup.txt", time, y, output, np.full(time.size, 0.055))
+
+
+def test_startup_settles_to_started_value(tmp_path):
+    started_file(tmp_path, 0.65, 14e-6, 0.055)
+    startup_files(tmp_path, 0.65, 14e-6)
+    figures = post.startup(tmp_path)
+    # 1 % of an exponential is reached after ln(100) time constants
+    assert figures["settle_ns"] == pytest.approx(150 * np.log(100), abs=2)
+    assert figures["reference_settle_ns"] == pytest.approx(300 * np.log(100), abs=2)
+
+
+def test_startup_stuck_reference_fails(tmp_path):
+    # the transient rests at half the started value, as a core held in its dead zone would
+    started_file(tmp_path, 0.65, 14e-6, 0.055)
+    startup_files(tmp_path, 0.65, 7e-6)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def test_startup_unstarted_operating_point_fails(tmp_path):
+    started_file(tmp_path, 0.65, 1e-9, 0.0)
+    startup_files(tmp_path, 0.65, 1e-9)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def test_startup_missing_or_garbled_started_point_fails(tmp_path):
+    startup_files(tmp_path, 0.65, 14e-6)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+    tmp_path.joinpath("started.txt").write_text(" 1 0.65 1 nan-ish 1 0.055\n")
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def refloop_files(folder, loop_gain, frequency):
+    # With no current in the first run and no voltage in the second, the probe formula reduces to
+    # T = -1 / (1 - 1 / v1), so v1 = T / (1 + T) gives back T.
+    v1 = loop_gain / (1 + loop_gain)
+    zero = np.zeros(frequency.size)
+    for name, (v, i) in {"refloop_voltage.txt": (v1, zero), "refloop_current.txt": (zero, zero)}.items():
+        rows = [f"{f:.9e} {a.real:.9e} {a.imag:.9e} {f:.9e} {b.real:.9e} {b.imag:.9e}"
+                for f, a, b in zip(frequency, v, i)]
+        folder.joinpath(name).write_text("\n".join(rows) + "\n")
+
+
+def two_pole_margin(gain, first, second):
+    # margin of gain / ((1 + jf/first)(1 + jf/second)) from its unity-gain frequency, solved on a fine grid
+    f = np.geomspace(first, 1e3 * second, 200001)
+    magnitude = gain / np.sqrt((1 + (f / first) ** 2) * (1 + (f / second) ** 2))
+    unity = f[np.argmin(np.abs(magnitude - 1))]
+    return 180 - np.degrees(np.arctan(unity / first) + np.arctan(unity / second))
+
+
+def test_refloop_phase_margin_of_two_poles(tmp_path):
+    frequency = np.geomspace(10, 1e10, 361)
+    s = 1j * frequency
+    loop_gain = 100 / ((1 + s / 1e5) * (1 + s / 1e7))
+    refloop_files(tmp_path, loop_gain, frequency)
+    figures = post.refloop(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(two_pole_margin(100, 1e5, 1e7), abs=0.5)
+    assert figures["dc_gain_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_refloop_missing_run_fails(tmp_path):
+    frequency = np.geomspace(10, 1e10, 361)
+    refloop_files(tmp_path, 100 / (1 + 1j * frequency / 1e5), frequency)
+    tmp_path.joinpath("refloop_current.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.refloop(tmp_path)
