@@ -6,7 +6,8 @@ PYTHON ?= python3
 .PHONY: sim linear test crossings measure signoff layout model sweeps datasheet
 
 # DESIGN RUNS
-sim:
+# Every bench simulates the drawn core from its layout, so the runs that use signoff build it first.
+sim: layout
 	signoff sim $(CONFIG) sim --corner $(CORNER)
 
 # The whole signed curve at three corners, side by side, without mismatch samples.
@@ -16,7 +17,7 @@ linear: $(addprefix linear-,$(LINEAR_CORNERS))
 	$(PYTHON) -m celtam.plots doc
 
 # signoff sim exits non-zero on a missed row as well, so the curve file decides whether the run worked.
-linear-%:
+linear-%: layout
 	-CELTAM_LINEAR_CURVE=1 signoff sim $(CONFIG) linear --corner $* --samples 0 --out build/linear_$* > build/linear_$*.log
 	test -s build/linear_$*/spec/linear/$*/linear_curve.csv
 	grep -h "point\|range_mv" build/linear_$*/spec/linear/$*/command.log
@@ -32,7 +33,7 @@ test: measure signoff
 measure:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT

@@ -18,10 +18,14 @@ FY = 3.9e9
 
 DECK = Path(__file__).resolve().parent.parent / "benches/sim.sp"
 TONES = ("ax", "ay", "fx", "fy")
+# The top level is no listed cell (a listed parent would hide the core's layout), so the netlist lacks it.
+TOP_LEVEL = "celtam.spice"
 
 
-def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data):
-    """The two-tone sim deck for a command bench: signoff's header and netlist, the tones, and its own wrdata file."""
+def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data, folder=DECK.parent):
+    """The two-tone sim deck for a command bench: signoff's header and netlist, the tones, and its own wrdata file.
+
+    Models and listed cells come from the header and netlist; the top level's include stays, made absolute."""
     lines = text.splitlines()
     if not lines:
         raise MeasurementError("the two-tone deck is empty")
@@ -34,6 +38,8 @@ def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data):
             if not placed:
                 made += [f".include {header}", f".include {netlist}"]
                 placed = True
+            if keyword == ".include" and len(words) > 1 and Path(words[1]).name == TOP_LEVEL:
+                made.append(f".include {(Path(folder) / words[1]).resolve()}")
             continue
         if keyword == ".param" and re.search(r"(?i)\bax\s*=", line):
             if tones:

@@ -84,7 +84,7 @@ xq71 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq72 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 * R_1, R_2 and the X generator's R_A are rppd of one width, so a = R_A I_X is a ratio times junction voltages.
 * R_1 sets the PTAT share and is the one resistor to change for the slope of a(T).
-xr1 ratio_node ratio_emitter VSS rppd w=1u l=38.3u $ R_1, about 10 kohm, PTAT share near 0.4 at 27 C
+xr1 ratio_node ratio_emitter VSS rppd w=1u l=44.7u $ R_1, about 11.7 kohm; sets the slope of a(T)
 xr2 single_node VSS VSS rppd w=1u l=300u $ R_2, about 78 kohm
 xr3 ratio_node VSS VSS rppd w=1u l=300u $ R_2, about 78 kohm
 * Node 1 carries more capacitance than node 2, so the positive path through node 1 fades first.

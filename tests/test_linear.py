@@ -62,6 +62,7 @@ def test_search_stops_on_failed_run(tmp_path):
 
 SIM = """Celtam two-tone test deck
 .lib cornerMOSlv.lib mos_tt
+.include ../spice/quad.spice
 .include ../spice/celtam.spice
 .param ax=0.05 ay=0.05 fx=4.0e9 fy=3.9e9
 vxp sourcexp 0 dc 0 sin(0 {2*ax} {fx})
@@ -74,10 +75,11 @@ wrdata sim.txt v(xp) v(outp)
 
 
 def test_two_tone_deck_fills_header_tones_and_data():
-    deck = linear.two_tone_deck(SIM, "/run/header.spice", "/run/cells.spice", 0.15, 0.04, 4.1e9, 4.0e9, "point.txt")
+    deck = linear.two_tone_deck(SIM, "/run/header.spice", "/run/cells.spice", 0.15, 0.04, 4.1e9, 4.0e9, "point.txt",
+                                folder="/project/benches")
     lines = deck.splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".lib" not in deck and "../spice" not in deck
+    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".include /project/spice/celtam.spice"]
+    assert ".lib" not in deck and "../spice" not in deck and "quad.spice" not in deck
     assert ".param ax=0.15 ay=0.04 fx=4.1e+09 fy=4e+09" in lines
     assert "wrdata point.txt v(xp) v(outp)" in lines
     assert "sim.txt" not in deck
@@ -88,7 +90,7 @@ def test_two_tone_deck_fills_header_tones_and_data():
     SIM.replace(".param ax=0.05 ay=0.05 fx=4.0e9 fy=3.9e9\n", ""),
     SIM.replace(" fy=3.9e9", ""),
     SIM.replace("wrdata sim.txt v(xp) v(outp)\n", ""),
-    SIM.replace(".lib cornerMOSlv.lib mos_tt\n.include ../spice/celtam.spice\n", ""),
+    SIM.replace(".lib cornerMOSlv.lib mos_tt\n.include ../spice/quad.spice\n.include ../spice/celtam.spice\n", ""),
 ])
 def test_two_tone_deck_without_filled_lines_fails(broken):
     with pytest.raises(MeasurementError):
