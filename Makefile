@@ -24,7 +24,8 @@ linear-%: layout
 
 # Each block's shortest bench at the six crossings that the corners do not pair, into doc/crossings.md.
 CROSSINGS_JOBS ?= 2
-crossings:
+crossings: layout
+	signoff extract $(CONFIG) celtam_core
 	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF

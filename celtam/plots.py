@@ -18,7 +18,7 @@ def linear_curves(folder, corners=("tt", "slow_cold", "fast_cold"), output="doc/
     axes.axvline(150, color="0.4", linestyle="--", linewidth=0.8)
     axes.set_xlabel("x amplitude at the pin (mV)")
     axes.set_ylabel("deviation from the line (%)")
-    axes.set_title("Linear range, 50 mV y tone (schematic, make linear)", fontsize=9)
+    axes.set_title("Linear range, 50 mV y tone (extracted core, make linear)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -107,14 +107,19 @@ def startup(folder):
     time, (y, output, ptat) = measure.read_wrdata(folder / "startup.txt", 3)
 
     def settle(value, target, name, tolerance=0.01, final_window=100e-9):
-        """Last entry into the band of tolerance about the started value, which it must hold to the end."""
+        """Last entry into the band of tolerance about the started value, which it must hold to the end.
+
+        A value still outside the band in the final window has not started within the record, so the record's
+        length is given, which no settle limit shorter than the record passes."""
         if time[-1] - time[0] < 2 * final_window:
             raise MeasurementError("record too short for its final window")
         outside = np.flatnonzero(np.abs(value - target) > tolerance * abs(target))
         if outside.size == 0:
             return time[0]
         if time[outside[-1]] >= time[-1] - final_window:
-            raise MeasurementError(f"{name} ends at {value[-1]:.4g}, not within 1 % of its started {target:.4g}")
+            print(f"note: {name} ends at {value[-1]:.4g}, not within 1 % of its started {target:.4g}; "
+                  f"the record's length is given", file=sys.stderr)
+            return time[-1]
         return time[outside[-1] + 1]
 
     return {"settle_ns": settle(y, started_y, "Y") * 1e9,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Every finding is listed below with the test or run that covers it and what that run gave on the first cut. Figures are from the schematic (no layout exists yet) and come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
+The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24). Every finding is listed below with the test or run that covers it and what that run gave. Rows 1 to 12 give the first cut's figures (schematic with wire estimates) unless they say otherwise, and rows 4, 6, 12, S1 and 13 to 24 give those of the design with the overdrive reference and the drawn core, where every bench simulates the extracted core and the other blocks as schematics. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - serious
      - Budgeted at 10 %; the resistor-ratio remedy waits for the corner work, and needs the reference of case S1 below.
      - replica bench as stretch rows budget_overdrive_low and _high, budget_drain_source_low and _high (every corner), ``make crossings`` (ss with res_bcs and ff with res_wcs, -40 C and 85 C, plain ngspice)
-     - a = 0.143 to 0.154 V over the corners. At the crossings a = 0.130 to 0.169 V (-10 % to +17 %), u = 0.011 to 0.021 V. The case holds. u falls below the plan's 0.015 V at the cold corners (0.012 V at slow_cold) since the node current was halved.
+     - First cut: a = 0.143 to 0.154 V over the corners and 0.130 to 0.169 V at the crossings (-10 % to +17 %), so the case held. With the overdrive reference (case S1) a lies within 0.9 % of its target a(T) at the five corners (stretch row budget_overdrive), and ``make crossings`` gives the crossings in doc/crossings.md.
    * - 5
      - CI time: 430 transients at 2 core-minutes each would take 108 minutes on 8 cores.
      - serious
@@ -46,9 +46,9 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 6
      - Extraction without wiring capacitance makes the extracted core read high.
      - serious
-     - The extracted netlist will carry Magic's wiring capacitance.
-     - the drawn core's extraction
-     - Not run: the core is not drawn yet (listed in ``signoff/pending``).
+     - The core is drawn as celtam_core and every bench simulates Magic's extraction, with its wiring capacitance.
+     - ``signoff extract`` of celtam_core, sim bench before and after extraction (doc/notes/core-wiring-capacitance.md)
+     - The drains carry 25.2 to 27.8 fF against the 6 fF estimate, so the estimate was low. A and B carry 7.0 and 7.2 fF against 12 fF. The extracted core gives 0.16 to 0.20 dB less gain than the schematic with its estimates.
    * - 7
      - X headroom at slow_cold, with X near 0.97 V.
      - minor
@@ -84,10 +84,82 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - minor
      - None.
      - linear bench, ten samples at tt
-     - The spread is larger than estimated: sigma 6.4 mV, 135.2 to 157.4 mV. The mismatch row is missed and stays pending.
+     - First cut: sigma 6.4 mV, 135.2 to 157.4 mV. With the overdrive reference and the mismatch sizing of findings 14 and 22: sigma 3.48 mV, 154.7 to 165.1 mV, so the row is met.
    * - S1
      - The resistor-ratio remedy of case 4 needs a V_REF that the macro does not have. IREF through rppd brings the sheet back, and a VDD divider passes the slow rows only because ss is paired with 1.08 V.
      - serious
-     - Not built yet. The rule for the replica: V_REF is generated inside celtam_replica from kit devices, independent of VDD and of the rppd sheet, with its headroom budgeted at 1.08 V, its current, spread and start-up stated, and no VDD divider.
-     - ``make crossings`` shows the spread that the reference must remove
-     - a spans -10 % to +17 % at the crossings. The reference is listed in ``signoff/pending``.
+     - celtam_reference, a current-mode bandgap of npn13G2 junctions inside celtam_replica, sets I_X, and a = R_A I_X plus the diode's overdrive. No VDD divider.
+     - replica bench (budget_overdrive, budget_reference_current), refloop and startup benches, ``make crossings``
+     - a within 0.9 % of a(T) at the corners. The reference draws 40.8 uA at tt (at most 60). Its rows are met (findings 15 and 19).
+   * - 13
+     - The transfer levers do not reach 0.78 within 4.2 mA, since the drain admittance is mostly conductance.
+     - serious
+     - The transfer is no target. a is held by the reference, the losses between quad and pins are recovered, and gain is traded into a.
+     - transfer, sim and linear benches at every corner, doc/notes/gain-and-range.md (attempt 4)
+     - Transfer 0.640 to 0.663 (extracted core). Gain 12.14 to 12.64 dBV^-1 and range 152.3 to 183.8 mV, both rows met at every corner.
+   * - 14
+     - The ten-sample range row has no margin: the lowest of ten samples lies near the mean less 1.54 sigma.
+     - serious
+     - a within 2 % of its target, reference amplifier offset at most 1 mV sigma, mismatch sized source by source.
+     - linear bench, ten samples at tt, with a per-sample table of X - V_S, u and range in doc/notes/gain-and-range.md
+     - Sigma 3.48 mV, lowest sample 154.7 mV. The reference amplifier's offset is 0.37 mV sigma (a copy with one V_T moved), and the junction nodes differ by 0.43 mV sigma in ten samples (budget_reference_offset).
+   * - 15
+     - The reference start-up has a dead zone in which the amplifier sees only its offset.
+     - serious
+     - The injector feeds node 1, the single-junction node, and releases on the drop across R_1. Current fed on the R_1 side reads to the amplifier as too much current and holds the core off, so that node is not used (doc/notes/overdrive-reference.md). Started, the injector carries at most 1e-11 A. The locked rows cover ten samples.
+     - startup bench at every corner and in ten samples at each corner, against a started operating point; the planted fault startup_injector_node
+     - reference_settle_ns 576 to 889 ns over the corners, and at most 903 ns in the ten samples at slow_cold and fast_hot (limit 2000). The fault, with the injector on the R_1 side, is caught by reference_startup.
+   * - 16
+     - LVS of the drawn core sees the wire estimates.
+     - minor
+     - The drawn cells lose their wire estimates.
+     - LVS of celtam_core (``signoff run signoff/celtam_core.toml``)
+     - LVS matches. The planted fault quad_source_swap is caught by LVS.
+   * - 17
+     - X headroom table out of date.
+     - minor
+     - The table carries the measured operating point.
+     - replica bench at slow_cold after a is raised
+     - VDD - X is 0.26 V and VDD - Y 0.32 V at slow_cold, with a at 0.175 V.
+   * - 18
+     - A flat a can not meet gain and range at both ends of the temperature range.
+     - serious
+     - a falls from 0.1757 V at -40 C to 0.1493 V at 85 C, set from the corners, and the hot corners' product is raised by a smaller u and recovered losses.
+     - sim and linear at the five corners, doc/notes/gain-and-range.md
+     - Gain and range met at every corner. Product of gain and range over the 0.597 needed: +15.9 % at tt, +27.0 and +27.1 % cold, +8.1 % at slow_hot and +6.1 % at fast_hot (first cut +0.9 %). The hot corners keep 1.5 to 1.6 % on their binding rows.
+   * - 19
+     - The bandgap fixes only the resistor part of a. The diode's overdrive, the I_X copy and the node against V_SREF move with process and supply.
+     - serious
+     - I_X leaves below R_A through a copy, so the four-device diode carries only an IREF copy from a cascoded master, in weak inversion. Mirrors are 4u long.
+     - replica bench at the corners, at ss with 1.08 V and ff with 1.32 V with typical resistors, and at the crossings
+     - a at the corners within 0.9 % of its target, and a at fast_hot 2.5 mV above slow_hot. The spread of a between ss at 1.08 V and ff at 1.32 V, typical resistors, was measured before the final R_1 and R_A: 1.8 to 1.9 % at worst.
+   * - 20
+     - A PTAT share of 0.3 gives about 5 % of fall, not 12 %.
+     - serious
+     - The share follows the whole a. The diode's V_GS - V_T in weak inversion falls about 25 mV over the range, so the share is near 0.4 and was then set with R_A from the corners.
+     - replica bench at the five corners against a(T)
+     - a = 0.175 and 0.176 V at -40 C, 0.1585 V at 27 C, 0.148 and 0.151 V at 85 C.
+   * - 21
+     - 0.6 dB of recovery is not within the current that is left.
+     - serious
+     - Longer buffer devices, one node sink unit, larger y coupling caps.
+     - buffer, node and network benches at fast_hot, supply bench
+     - Recovered at fast_hot: buffer 0.12 dB (gain 0.945 to 0.958), y network 0.13 dB (loss 0.257 to 0.128 dB), node sinks about 0.14 dB (share 3.28 to 1.66 %). Supply current 3.35 mA at tt. The buffer's -3 dB point is 1.01 GHz at slow_hot.
+   * - 22
+     - The sigma allowance was misstated, and the reference's mirror and R_2 pair were left out.
+     - minor
+     - Both stated, with a target near 2.5 mV.
+     - linear bench, ten samples, per-sample table
+     - Range sigma 3.48 mV in ten samples, above the 2.5 mV target, and the lowest sample (154.7 mV) holds 4.7 mV over the row. The junction area mismatch is the largest part of the reference's share (doc/notes/overdrive-reference.md).
+   * - 23
+     - The u bound was out of date.
+     - minor
+     - Replaced by finding 24.
+     - replica bench at slow_cold
+     - u = 0.0042 V at slow_cold.
+   * - 24
+     - u rises with temperature and costs the hot corners most of their product.
+     - serious
+     - Node current halved (one sink unit at A and B, half a unit in the half-scale replica). The u budget is now 0.003 to 0.012 V.
+     - replica bench at the five corners and in ten samples, then sim and linear
+     - u = 0.0042 V (slow_cold), 0.0063 V (tt) and 0.0085 V (fast_hot); 0.0046 to 0.0074 V in ten samples at tt.

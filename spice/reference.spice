@@ -88,7 +88,7 @@ xr1 ratio_node ratio_emitter VSS rppd w=1u l=44.7u $ R_1, about 11.7 kohm; sets 
 xr2 single_node VSS VSS rppd w=1u l=300u $ R_2, about 78 kohm
 xr3 ratio_node VSS VSS rppd w=1u l=300u $ R_2, about 78 kohm
 * Node 1 carries more capacitance than node 2, so the positive path through node 1 fades first.
-xc1 single_node VSS cap_cmim w=30u l=30u $ about 1.35 pF, which also lifts the margin at slow_cold from 57 to 60 deg
+xc1 single_node VSS cap_cmim w=36u l=36u $ about 1.95 pF; 1.35 pF left 56 deg at slow_cold, 3 pF slowed its start-up to 1.8 us
 
 * OUTPUT MIRROR
 * two core units, about 28 uA at tt. Its drain (X) moves with VDD as the core's drains do, so no cascode is needed

@@ -15,8 +15,8 @@ DECK = """Celtam test deck
 vdd vdd 0 {vdd}
 .end
 """
-COLD = Crossing("ss_bcs_cold", "ss", "bcs", 1.08, -40)
-HOT = Crossing("ff_wcs_hot", "ff", "wcs", 1.32, 85)
+COLD = Crossing("ss_bcs_cold", "ss", "bcs", "wcs", 1.08, -40)
+HOT = Crossing("ff_wcs_hot", "ff", "wcs", "bcs", 1.32, 85)
 
 
 def project(tmp_path):
@@ -50,7 +50,8 @@ def test_deck_takes_crossing_models_temperature_and_supply(tmp_path):
 def test_deck_adds_hbt_line_once(tmp_path):
     deck = crossings.deck_for(DECK, HOT, project(tmp_path), cells(tmp_path))
     assert deck.count("cornerHBT") == 1
-    assert ".lib cornerHBT.lib hbt_wcs" in deck.splitlines()
+    assert ".lib cornerHBT.lib hbt_bcs" in deck.splitlines()
+    assert ".lib cornerRES.lib res_wcs" in deck.splitlines()
     with_hbt = DECK.replace(".lib cornerDIO", ".lib cornerHBT.lib hbt_typ\n.lib cornerDIO")
     again = tmp_path / "again"
     assert crossings.deck_for(with_hbt, HOT, project(again), cells(again)).count("cornerHBT") == 1
@@ -62,13 +63,50 @@ def test_deck_includes_every_cell_by_absolute_path(tmp_path):
     includes = [line for line in lines if line.startswith(".include")]
     assert includes == [f".include {tmp_path / 'spice/quad.spice'}", f".include {tmp_path / 'spice/reference.spice'}",
                         f".include {tmp_path / 'spice/other.spice'}"]
-    assert lines.index(".lib cornerHBT.lib hbt_bcs") < lines.index(includes[0])
+    assert lines.index(".lib cornerHBT.lib hbt_wcs") < lines.index(includes[0])
 
 
-def test_cell_files_of_project_configuration():
-    files = crossings.cell_files()
-    assert crossings.ROOT / "spice/quad.spice" in files
-    assert all(path.is_absolute() and path.is_file() for path in files)
+CONFIGURATION = """
+[[cell]]
+name = "celtam_core"
+layout = "build/gds/celtam_core.gds"
+schematic = ["spice/core.spice", "spice/quad.spice"]
+
+[[cell]]
+name = "celtam_buffer"
+schematic = "spice/buffer.spice"
+"""
+
+
+def drawn_project(tmp_path, extracted=True):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/own.toml").write_text(CONFIGURATION)
+    (tmp_path / "spice").mkdir()
+    for name in ("core", "quad", "buffer"):
+        (tmp_path / f"spice/{name}.spice").write_text(f".subckt celtam_{name}\n.ends\n")
+    if extracted:
+        (tmp_path / "build/extracted").mkdir(parents=True)
+        (tmp_path / "build/extracted/celtam_core.spice").write_text(".subckt celtam_core\n.ends\n")
+    return tmp_path
+
+
+def test_cell_files_take_the_drawn_cell_from_its_extraction(tmp_path):
+    root = drawn_project(tmp_path)
+    files = crossings.cell_files("signoff/own.toml", root)
+    assert files == [root / "build/extracted/celtam_core.spice", root / "spice/buffer.spice"]
+
+
+def test_cell_files_without_extraction_fail(tmp_path):
+    root = drawn_project(tmp_path, extracted=False)
+    with pytest.raises(CrossingError, match="no extraction"):
+        crossings.cell_files("signoff/own.toml", root)
+
+
+def test_cell_files_of_project_configuration_name_real_files():
+    for cell in crossings.read_toml(crossings.ROOT / crossings.CONFIG)["cell"]:
+        if not cell.get("layout"):
+            paths = [cell["schematic"]] if isinstance(cell["schematic"], str) else cell["schematic"]
+            assert all((crossings.ROOT / path).is_file() for path in paths)
 
 
 def test_deck_with_missing_include_fails(tmp_path):

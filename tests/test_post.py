@@ -85,12 +85,21 @@ def test_startup_settles_to_started_value(tmp_path):
     assert figures["reference_settle_ns"] == pytest.approx(300 * np.log(100), abs=2)
 
 
-def test_startup_stuck_reference_fails(tmp_path):
+def test_startup_stuck_reference_gives_the_record_length(tmp_path):
     # the transient rests at half the started value, as a core held in its dead zone would
     started_file(tmp_path, 0.65, 14e-6, 0.055)
     startup_files(tmp_path, 0.65, 7e-6)
-    with pytest.raises(MeasurementError):
-        post.startup(tmp_path)
+    figures = post.startup(tmp_path)
+    assert figures["reference_settle_ns"] == pytest.approx(3000)
+    assert figures["settle_ns"] == pytest.approx(150 * np.log(100), abs=2)
+
+
+def test_startup_stuck_loop_gives_the_record_length(tmp_path):
+    # Y held at the supply, as with the core off
+    started_file(tmp_path, 0.65, 14e-6, 0.055)
+    startup_files(tmp_path, 1.2, 14e-6)
+    figures = post.startup(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(3000)
 
 
 def test_startup_unstarted_operating_point_fails(tmp_path):

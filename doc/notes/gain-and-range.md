@@ -1,10 +1,10 @@
 # Gain and linear range against each other
 
-The first cut, with 0.05 mA a quad device as the corrected plan has it, missed both rows that the plan names as its main risk. Gain was 11.57 and 11.63 dBV^-1 at fast_hot and slow_hot, and the linear range was 139 mV at tt (sim and linear benches, schematic). The signed curve compresses from the start, -5 % at 100 mV at tt, and never expands.
+The first cut, with 0.05 mA a quad device as the corrected plan had it, missed both rows that the plan named as its main risk. Gain was 11.57 and 11.63 dBV^-1 at fast_hot and slow_hot, and the linear range was 139 mV at tt (sim and linear benches, schematic). The signed curve compresses from the start, -5 % at 100 mV at tt, and never expands.
 
 ## Cause
 
-- The follower transfer at 3.9 GHz is 0.68 to 0.70, not the 0.85 of the plan. At DC the follower's gm of 7.0 mS against the quad device's 1.37 mS gave about 0.84 in the first cut (isolated wells, tt). In the final cut the follower has 6.9 mS of gm and 0.6 mS of gmb against 1.32 mS, about 0.78. The bleed sink (53 fF) and, in the first cut, the isolbox junction (59 fF) take the rest at 4 GHz.
+- The follower transfer at 3.9 GHz is 0.68 to 0.70, not the 0.85 of the plan. At DC the follower's gm of 7.0 mS against the quad device's 1.37 mS gave about 0.84 in the first cut (isolated wells, tt). In the landed first cut the follower has 6.9 mS of gm and 0.6 mS of gmb against 1.32 mS, about 0.78. The bleed sink (53 fF) and, in the first cut, the isolbox junction (59 fF) take the rest at 4 GHz.
 - The range ends where the device at X - x leaves the linear region, near x = a - u - T Ay, about 95 mV at tt by hand, and the kit's model bends smoothly past it. For a fixed gain T/a the range grows only with T, so the low transfer limits both rows at once.
 
 ## Attempts
@@ -12,7 +12,84 @@ The first cut, with 0.05 mA a quad device as the corrected plan has it, missed b
 1. Node sinks halved to 0.05 mA a node nominal (46 uA at tt), which halves u (0.032 V to 0.016 V at tt) and the sinks' conductance. Gain rose by 0.25 to 0.54 dB at every corner and the range by about 5 mV (144 mV at tt). Kept.
 2. Bleed sinks at 36u/0.25u in place of 72u/0.5u, to halve their drain capacitance. On the same NB the short device carried much less current, Y fell by 40 mV and the transfer fell to 0.62, and gain fell by 1.2 dB at tt. Reverted.
 3. Followers on the substrate in place of isolboxes (`follower-wells.md`). Gain rose by up to 0.25 dB and the range by up to 1.6 mV. Kept.
+4. The design change of the overdrive reference, in four steps below: a smaller u, the losses between the quad and the pins, the drawn core, and a target a(T). Kept. Both range rows are met with it.
+
+## Attempt 4, step by step
+
+### Smaller u
+
+The node sink at A and at B is one sink unit (about 23 uA at tt), half of attempt 1, and the replica is at half scale of one node with half a unit as its node sink. u went from 0.012, 0.016 and 0.020 V (slow_cold, tt, fast_hot) to 0.0042, 0.0063 and 0.0085 V (replica bench, final design).
+
+### Losses between the quad and the pins
+
+Measured at fast_hot on the block benches (schematic):
+
+| block | before | after | recovered |
+|---|---|---|---|
+| buffer followers, 280u/0.15u to 420u/0.2u | gain 0.945 at 100 MHz | 0.958 | 0.12 dB |
+| y input network, coupling caps 4.06 to 8.2 pF | loss 0.257 dB at 4.25 GHz | 0.128 dB | 0.13 dB |
+| node sinks, two units to one | sink share 3.28 % | 1.66 % | about 0.14 dB |
+
+At 0.25u the buffer gained another 0.03 dB, but its -3 dB point fell to 0.96 GHz at slow_hot, under the 1 GHz budget, so we kept 0.2u.
+
+### Where the rest of the hot loss lies
+
+At a fixed a the first cut lost 1.5 to 1.8 dB of gain from -40 to 85 C. We read the quad device M1 at its operating point (a copy of the replica deck that prints gm, gds and gmb of M1 and the follower, at slow_cold and fast_hot) and took the overdrive that the triode channel itself sees, gds / beta + u with beta = gm / u:
+
+| corner | a from the model's V_T | gds / beta + u | ratio |
+|---|---|---|---|
+| slow_cold | 0.1539 V | 0.1214 V | 0.79 |
+| fast_hot | 0.1426 V | 0.1353 V | 0.95 |
+
+The gain goes as 1 over that effective overdrive, so at the same a the hot corner loses 20 log(0.95 / 0.79), about 1.6 dB. That is the whole loss. The follower transfer (0.672 at slow_cold, 0.675 at fast_hot, transfer bench) and the node sinks (0.49 % and 1.66 % of the node conductance, node bench) move by under 0.2 dB. The loss therefore lies in the quad devices, whose triode conduction does not follow the model's V_T over temperature, and a that falls with temperature is the remedy.
+
+### Drawn core
+
+Magic finds 25 to 28 fF on each quad drain against the 6 fF estimate (`core-wiring-capacitance.md`). The extracted core gives 0.16 to 0.20 dB less gain than the schematic with its estimates, about the same at every corner.
+
+### Target a(T)
+
+With the extracted core we ran sim and linear at the five corners (run v1 below), took the slope of gain and range against a from a pair of runs 20 mV of a apart on a schematic copy (0.046 to 0.056 dB and 1.1 to 1.3 mV of range for each mV of a), and moved R_1 and R_A so that both rows keep the same margin at each temperature. At 85 C the window is set by the spread of a between ss and ff: a at fast_hot lies 2.5 mV above slow_hot, so the best split leaves about 1.5 % on both rows there. The cold corners keep far more, and tt is held high for the mismatch row.
+
+| target a(T) | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| a | 0.1757 V | 0.1585 V | 0.1493 V |
+
+The replica bench prints a against this target as `a_error_pct` (stretch row budget_overdrive, within 2 %).
+
+## Results
+
+Sim, linear and replica benches, `signoff sim` at each corner, extracted core. v1 is before the R_1 and R_A change, v2 the final design.
+
+| corner | a (v1) | gain (v1) | range (v1) | a (v2) | u (v2) | gain (v2) | range (v2) | product over the 0.597 needed (v2) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.1587 V | 12.64 dBV^-1 | 161.5 mV | 0.1585 V | 0.0063 V | 12.64 dBV^-1 | 161.4 mV | +15.9 % |
+| slow_cold | 0.1724 | 12.69 | 175.3 | 0.1750 | 0.0042 | 12.55 | 178.9 | +27.0 % |
+| slow_hot | 0.1504 | 12.43 | 154.7 | 0.1480 | 0.0083 | 12.54 | 152.3 | +8.1 % |
+| fast_cold | 0.1738 | 12.46 | 179.9 | 0.1764 | 0.0047 | 12.32 | 183.8 | +27.1 % |
+| fast_hot | 0.1532 | 12.02 | 159.4 | 0.1506 | 0.0085 | 12.14 | 156.6 | +6.1 % |
+
+The first cut had +9.2, +17.9, +4.7, +15.2 and +0.9 % of product at these corners (schematic with its estimates).
+
+### Ten mismatch samples at tt
+
+The range is the linear bench's ten samples in the v1 run (a at tt 0.15865 V against 0.15853 V in v2). X - V_S and u are the replica bench's ten samples of v2, with the same sample seeds. X - V_S is given in place of a because the bench reads V_T from a probe copy of M1, which draws its own mismatch. The quad's own V_T moves the range little (-0.21 mV for each mV in the sensitivity table of "Celtam architecture", section Gain and linear range, measured on the first cut).
+
+| sample | X - V_S | u | range |
+|---|---|---|---|
+| 1 | 526.8 mV | 5.7 mV | 163.8 mV |
+| 2 | 517.2 | 7.4 | 154.7 |
+| 3 | 525.2 | 6.5 | 163.4 |
+| 4 | 526.9 | 4.6 | 163.5 |
+| 5 | 524.0 | 5.4 | 162.5 |
+| 6 | 521.7 | 6.0 | 155.7 |
+| 7 | 522.7 | 6.7 | 159.7 |
+| 8 | 526.7 | 5.4 | 165.1 |
+| 9 | 524.2 | 5.5 | 161.1 |
+| 10 | 521.6 | 6.0 | 160.2 |
+
+The range sigma is 3.48 mV (6.4 mV in the first cut), the lowest sample 154.7 mV, and the nominal run gives X - V_S = 524.6 mV. The offsets of the two amplifiers were measured on copies with one device's V_T moved (`overdrive-reference.md`): 0.37 mV sigma for the reference's amplifier and 0.60 mV for the loop amplifier, against 1 mV and 0.7 mV.
 
 ## Where it stands
 
-Gain is met at every corner (12.25 dBV^-1 at slow_hot is the lowest). The linear range is 140.6 mV at fast_cold, 144.3 mV at tt and 135.2 mV in the worst of ten mismatch samples, so both range rows stay pending. A larger a does not close it. By the estimate above (a hand calculation, not a run) the range moves about 1.5 times as fast as a, so the 6.7 % missing at fast_cold costs about 0.4 dB of gain, and slow_hot has 0.25 dB. The next lever is the follower transfer itself (bleed capacitance, quad width against sink current), within the 1.16 mA left under the supply limit.
+Both range rows are met, and gain is met at every corner, on the extracted core. The hot corners hold the least: 1.6 % of gain at fast_hot and 1.5 % of range at slow_hot. The spread of a between ss and ff at 85 C (2.5 mV) costs about 2 % there, and the next lever is the X generator diode against M1's V_T.

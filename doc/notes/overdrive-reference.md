@@ -41,8 +41,9 @@ PMOS went from 2u to 4u long, which took another 0.2 % of spread out.
 Cause: the diode's V_GS - V_T in weak inversion falls about 25 mV from -40 to 85 C against the 5 to 7 mV the plan
 assumed, so a share of 0.16 gave a fall of 39 mV against the 20 mV targeted.
 
-Fix: R_1 = 38.3 um (share near 0.4 at 27 C); R_A = 27.05 um sets the level. The target's steps (10 mV over 67 K,
-then over 58 K) are not linear in T, which leaves about 0.7 % at 27 C that no pair of R_1 and R_A removes.
+Fix: a PTAT share near 0.4 at 27 C (R_1 = 38.3 um) with R_A = 27.05 um. The target a(T) was then set from the
+gain and range of the extracted core at the five corners (`gain-and-range.md`), which took R_1 to 44.7 um and R_A
+to 28.75 um.
 
 ## Loop amplifier offset and margin
 
@@ -74,3 +75,9 @@ sigma and I_X 1.6 % in ten tt samples.
 
 Fix: 8 against 64 repeated instances; 1.05 mV and 0.9 % now. The junctions are still the largest source of the
 reference's mismatch.
+
+## Reference loop margin inside the macro
+
+Cause: with the refloop bench opening the loop inside the whole macro, in place of a copy of the X generator with ideal IREF sources, and with R_1 raised for the target a(T), the margin fell to 56.2 deg at slow_cold with 1.35 pF on node 1.
+
+Fix: 1.95 pF on node 1 (36u by 36u) gives 57.9 deg at slow_cold and 56.0 deg at the ff_wcs_cold crossing. 3 pF gave 60.4 deg but slowed the reference's start-up at slow_cold from 889 to 1766 ns, and 2.4 pF gave 57.1 deg at ff_wcs_cold with up to 1019 ns in ten samples at slow_cold. The margin stays the thinnest of the reference's rows.

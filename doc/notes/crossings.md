@@ -1,0 +1,26 @@
+# Crossings
+
+`make crossings` runs each block's shortest bench as a plain ngspice deck at the six crossings of doc/crossings.md, with the drawn core from its extraction (`signoff extract`) and the other blocks from their schematics. On the final design every run gives its figures and no row or budget is missed. These are the failures we met on the way.
+
+## Bare decks lacked the reference block
+
+- Seen: network, transfer, node and buffer stopped at all six crossings with `unknown subckt ... celtam_reference`.
+- Cause: celtam_replica places celtam_reference, and those decks did not include its file. signoff was not affected, since it supplies the cells of signoff/celtam.toml itself.
+- Fix: the runner drops a deck's includes of listed cells and includes every [[cell]] of signoff/celtam.toml, as signoff does. Every bench now also includes spice/reference.spice and spice/core.spice. Run by hand on the schematic, transfer and replica still fail, since they probe the extracted core's nets.
+
+## Probes of the extracted core
+
+- Seen: transfer and replica failed at every crossing (`meas ... transfer_y ... failed`, no vector `xdut.xcore.xquad_drain1`).
+- Cause: the benches probe the core's inner nets by their extracted names, which are flat (xquad_drain1), while the runner gave the core's schematic, where the net is xquad.drain1.
+- Fix: the runner takes a drawn cell from build/extracted/CELL.spice, so the crossings simulate the same core as the corner runs, and `make crossings` extracts it first.
+
+## HBT corner against the MOS corner
+
+- Seen: with res, cap and hbt all at the passives' corner, a missed its target by -2.6 % at ss_bcs_hot and +2.5 % at ff_wcs_hot (budget_overdrive allows 2 %).
+- Cause: a depends on the junctions' V_BE through the CTAT part V_BE / R_2. A copy of the ss_bcs_hot deck gave a = 0.1487 V with hbt wcs and 0.1454 V with hbt bcs, while the resistors moved it by only 0.6 mV (res wcs against bcs).
+- Fix: the HBTs are transistors, so in the crossings of passives against transistors they stay with the MOS corner (hbt wcs with ss, bcs with ff), as the signoff corners pair them. a then lies within 1 % of its target at every crossing.
+- Open: a slow MOS corner with a fast HBT corner, which neither the corners nor the crossings run, moves a by about 2 % at 85 C, and the range and gain rows were not run there.
+
+## Reference loop margin at ff_wcs_cold
+
+The reference loop keeps 56.0 deg at ff_wcs_cold, the least of all runs (limit 55). With 2.4 pF on node 1 in place of 1.95 pF it rose to 57.1 deg on a copy, while the reference's start-up at slow_cold in ten samples rose from at most 903 ns to at most 1019 ns. We kept 1.95 pF (doc/notes/overdrive-reference.md).
