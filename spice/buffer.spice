@@ -7,7 +7,7 @@ XMFN VSS B OUTN OUTN sg13_lv_pmos w=420u l=0.2u ng=42 $ near threshold, gm above
 * CURRENT SOURCES
 XMSP OUTP PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
 XMSN OUTN PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
-* n-well to substrate estimate
+* n-well to substrate estimate, scaled with the followers' area from 50 fF at 280u/0.15u
 CWELLP OUTP VSS 75f
 CWELLN OUTN VSS 75f
 .ends celtam_buffer

@@ -1,7 +1,7 @@
 .subckt celtam_reference IX DRIVE GATE BIAS VDD VSS
 
 * BANDGAP CORE
-* I = dV_BE / R_1 + V_BE / R_2 in each branch, about 14 uA at tt. The PTAT share is near 0.4 at 27 C, not 0.16,
+* I = dV_BE / R_1 + V_BE / R_2 in each branch, about 13 uA at tt. The PTAT share is near 0.36 at 27 C, not 0.16,
 * because the X generator's diode (weak inversion) falls 25 mV from -40 to 85 C and the drop must make up for it.
 * npn13G2 in place of pnpMPA: 0.78 V at -40 C and wcs against 0.86 V leaves 0.3 V for the PMOS mirror at 1.08 V.
 * Self-heating is off on every junction (selft=0), because the kit's thermal node stalls at zero current and in
@@ -91,7 +91,7 @@ xr3 ratio_node VSS VSS rppd w=1u l=300u $ R_2, about 78 kohm
 xc1 single_node VSS cap_cmim w=36u l=36u $ about 1.95 pF; 1.35 pF left 56 deg at slow_cold, 3 pF slowed its start-up to 1.8 us
 
 * OUTPUT MIRROR
-* two core units, about 28 uA at tt. Its drain (X) moves with VDD as the core's drains do, so no cascode is needed
+* two core units, about 26 uA at tt. Its drain (X) moves with VDD as the core's drains do, so no cascode is needed
 * (0.27 V at slow_cold leaves no room for one). At 2u long the copy error moved a by about 1.3 mV between ss and ff.
 xm3 IX GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8
 xm4 IX GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8

@@ -27,7 +27,7 @@ xr7 nb_source VSS VSS rppd w=1u l=3.5u
 xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_reference
 
 * X GENERATOR
-* X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 28 uA at tt) from the reference's own mirror.
+* X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
 * I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
 * diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
 xr8 X generator_gate VSS rppd w=1u l=28.75u $ R_A, about 7.5 kohm; the one resistor that sets the level of a

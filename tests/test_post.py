@@ -85,21 +85,18 @@ def test_startup_settles_to_started_value(tmp_path):
     assert figures["reference_settle_ns"] == pytest.approx(300 * np.log(100), abs=2)
 
 
-def test_startup_stuck_reference_gives_the_record_length(tmp_path):
-    # the transient rests at half the started value, as a core held in its dead zone would
+# A reference resting at half its started current, as a core held in its dead zone would, and Y held at the supply,
+# as with the core off, each give the record's length; the other figure settles as usual.
+@pytest.mark.parametrize("y_final, output_final, stuck, settled, tau", [
+    (0.65, 7e-6, "reference_settle_ns", "settle_ns", 150),
+    (1.2, 14e-6, "settle_ns", "reference_settle_ns", 300),
+])
+def test_startup_stuck_gives_the_record_length(tmp_path, y_final, output_final, stuck, settled, tau):
     started_file(tmp_path, 0.65, 14e-6, 0.055)
-    startup_files(tmp_path, 0.65, 7e-6)
+    startup_files(tmp_path, y_final, output_final)
     figures = post.startup(tmp_path)
-    assert figures["reference_settle_ns"] == pytest.approx(3000)
-    assert figures["settle_ns"] == pytest.approx(150 * np.log(100), abs=2)
-
-
-def test_startup_stuck_loop_gives_the_record_length(tmp_path):
-    # Y held at the supply, as with the core off
-    started_file(tmp_path, 0.65, 14e-6, 0.055)
-    startup_files(tmp_path, 1.2, 14e-6)
-    figures = post.startup(tmp_path)
-    assert figures["settle_ns"] == pytest.approx(3000)
+    assert figures[stuck] == pytest.approx(3000)
+    assert figures[settled] == pytest.approx(tau * np.log(100), abs=2)
 
 
 def test_startup_unstarted_operating_point_fails(tmp_path):

@@ -52,7 +52,7 @@ Every figure below is from `signoff sim signoff/celtam.toml BENCH` at the five c
 | conversion gain in celtam_core's configuration (core_gain), same bench | | 12.14 (fast_hot) | at least 12 | sim | met at fast_hot; the other corners run in `make test` |
 | gain flatness about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | flat | met |
 | linear range, 50 mV y tone | 161.4 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | linear | met |
-| linear range, worst of ten mismatch samples at tt | 154.7 mV (sigma 3.48 mV) | | at least 150 | linear | met |
+| linear range, worst of ten mismatch samples at tt | 154.65 mV | | at least 150 | linear | met |
 | quadrants correct | 4 | 4 | 4 | quadrant | met |
 | output noise 1 to 250 MHz at 85 C (estimate from .noise at the operating point) | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | noise | met |
 | replica loop phase margin | 72.9 deg | 70.7 deg (fast_hot) | at least 55 | loop | met |
@@ -61,11 +61,11 @@ Every figure below is from `signoff sim signoff/celtam.toml BENCH` at the five c
 | start-up of the reference within 1 % of its started value | 663 ns | 889 ns (slow_cold) | at most 2000 | startup | met |
 | the same in ten mismatch samples at slow_cold and fast_hot | | 903 ns (slow_cold) | at most 2000 | startup | met |
 | supply current, VDD and IREF | 3.35 mA | | at most 4.2 (tt) | supply | met |
-| untrimmed output offset, 3 sigma of ten samples (reported only) | 4.8 mV | | at most 20 (stretch) | supply | met |
+| untrimmed output offset, 3 sigma of ten samples (reported only) | 4.57 mV | | at most 20 (stretch) | supply | met |
 | dynamic range (model) | | | at least 32 dB | model | not built |
 | model against transistors, gain | | | at most 1 dB | model | not built |
 
-The sim and linear figures are from the final design. The ten range samples were run just before the last change of R_1 and R_A, which moved a at tt by 0.1 mV. The linear, startup and refloop figures of every corner and sample are also run by `make test`, whose own figures decide.
+The ten-sample range and the offset are from `make test` on the final design (a clean clone's CI run), which gave the same worst-corner figures as the `signoff sim` runs above. The start-up samples at slow_cold and fast_hot are from `signoff sim` alone, since `make test` runs the samples at tt. `make test`'s own figures decide.
 
 signoff/celtam_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench on the extracted core. `make layout` counts zero LU.b and zero wide-metal spacing violations (layout/rules.py). The drains carry 25 to 28 fF of wiring against the 6 fF that the schematic estimated, which costs 0.16 to 0.20 dB of gain (doc/notes/core-wiring-capacitance.md).
 

@@ -88,7 +88,7 @@ The range is the linear bench's ten samples in the v1 run (a at tt 0.15865 V aga
 | 9 | 524.2 | 5.5 | 161.1 |
 | 10 | 521.6 | 6.0 | 160.2 |
 
-The range sigma is 3.48 mV (6.4 mV in the first cut), the lowest sample 154.7 mV, and the nominal run gives X - V_S = 524.6 mV. The offsets of the two amplifiers were measured on copies with one device's V_T moved (`overdrive-reference.md`): 0.37 mV sigma for the reference's amplifier and 0.60 mV for the loop amplifier, against 1 mV and 0.7 mV.
+The range sigma is 3.48 mV (6.4 mV in the first cut), the lowest sample 154.7 mV, and the nominal run gives X - V_S = 524.6 mV. On the final design `make test` gave 154.65 to 164.83 mV over the same ten samples. The offsets of the two amplifiers were measured on copies with one device's V_T moved (`overdrive-reference.md`): 0.37 mV sigma for the reference's amplifier and 0.60 mV for the loop amplifier, against 1 mV and 0.7 mV.
 
 ## Where it stands
 

@@ -42,7 +42,7 @@ Cause: the diode's V_GS - V_T in weak inversion falls about 25 mV from -40 to 85
 assumed, so a share of 0.16 gave a fall of 39 mV against the 20 mV targeted.
 
 Fix: a PTAT share near 0.4 at 27 C (R_1 = 38.3 um) with R_A = 27.05 um. The target a(T) was then set from the
-gain and range of the extracted core at the five corners (`gain-and-range.md`), which took R_1 to 44.7 um and R_A
+gain and range of the extracted core at the five corners (`gain-and-range.md`), which took R_1 to 44.7 um (share near 0.36) and R_A
 to 28.75 um.
 
 ## Loop amplifier offset and margin
