@@ -10,11 +10,13 @@ PYTHON ?= python3
 sim: layout
 	signoff sim $(CONFIG) sim --corner $(CORNER)
 
-# The whole signed curve at three corners, side by side, without mismatch samples.
+# The whole signed curve at three corners, side by side, without mismatch samples, into build/linear.
+# make sweeps records it at all five corners in doc/sweeps.
 LINEAR_CORNERS = tt slow_cold fast_cold
 linear: $(addprefix linear-,$(LINEAR_CORNERS))
-	for corner in $(LINEAR_CORNERS); do cp build/linear_$$corner/spec/linear/$$corner/linear_curve.csv doc/linear_$$corner.csv; done
-	$(PYTHON) -m celtam.plots doc
+	mkdir -p build/linear
+	for corner in $(LINEAR_CORNERS); do cp build/linear_$$corner/spec/linear/$$corner/linear_curve.csv build/linear/linear_$$corner.csv; done
+	$(PYTHON) -m celtam.plots build/linear
 
 # signoff sim exits non-zero on a missed row as well, so the curve file decides whether the run worked.
 linear-%: layout
@@ -43,7 +45,29 @@ layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	$(PYTHON) layout/rules.py build/gds/celtam_core.gds
 
-# NOT BUILT YET
-model sweeps datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"
-	@exit 1
+# MODEL
+# Fits the model to the transistors at one corner and prints its agreement and dynamic range.
+model: layout
+	-signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER) > build/model_$(CORNER).log
+	test -s build/model_$(CORNER)/spec/model/$(CORNER)/model.json
+	grep -h "range_mv\|gain_error_db\|dr_db" build/model_$(CORNER)/spec/model/$(CORNER)/command.log
+
+# SWEEPS
+# The runs that CI is too short for, failures included, into doc/sweeps (make -j3 sweeps runs three at once).
+SWEEPS = linear gain mismatch model correlation loops startup
+SWEEP_JOBS ?= 4
+sweeps: $(addprefix sweeps-,$(SWEEPS))
+
+sweeps-%: layout
+	$(PYTHON) -m celtam.sweeps $* --jobs $(SWEEP_JOBS)
+
+# DATASHEET
+# From the last sign-off run's figures and the sweep records; make test leaves the figures.
+VALUES = build/signoff/celtam/spec/values.csv
+CORE_VALUES = build/signoff/celtam_core/spec/values.csv
+
+$(VALUES) $(CORE_VALUES):
+	$(MAKE) signoff
+
+datasheet: $(VALUES) $(CORE_VALUES)
+	$(PYTHON) -m celtam.datasheet --values $(VALUES) --core-values $(CORE_VALUES)

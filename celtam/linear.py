@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from celtam import measure
@@ -10,6 +11,7 @@ from celtam.measure import MeasurementError
 REFERENCE = 0.025
 COARSE = (0.025, 0.100, 0.150, 0.200, 0.250)
 CURVE = tuple(round(0.025 + 0.0125 * k, 4) for k in range(19))
+CURVE_JOBS = 4
 STEP = 0.010
 LIMIT = 0.10
 AY = 0.05
@@ -22,16 +24,13 @@ TONES = ("ax", "ay", "fx", "fy")
 TOP_LEVEL = "celtam.spice"
 
 
-def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data, folder=DECK.parent):
-    """The two-tone sim deck for a command bench: signoff's header and netlist, the tones, and its own wrdata file.
+def swap_includes(lines, header, netlist, folder=DECK.parent):
+    """A deck's lines with signoff's header and netlist in place of its .lib and .include lines.
 
-    Models and listed cells come from the header and netlist; the top level's include stays, made absolute."""
-    lines = text.splitlines()
-    if not lines:
-        raise MeasurementError("the two-tone deck is empty")
-    made = [f"{lines[0]}; filled with ax={ax:.9g} ay={ay:.9g} fx={fx:.9g} fy={fy:.9g}"]
-    placed = tones = written = False
-    for line in lines[1:]:
+    The top level's include stays, made absolute, since no listed cell holds it."""
+    made = []
+    placed = False
+    for line in lines:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword in (".lib", ".include"):
@@ -41,6 +40,22 @@ def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data, folder=DECK.paren
             if keyword == ".include" and len(words) > 1 and Path(words[1]).name == TOP_LEVEL:
                 made.append(f".include {(Path(folder) / words[1]).resolve()}")
             continue
+        made.append(line)
+    if not placed:
+        raise MeasurementError("the deck has no .lib or .include lines to put the header in place of")
+    return made
+
+
+def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data, folder=DECK.parent):
+    """The two-tone sim deck for a command bench: signoff's header and netlist, the tones, and its own wrdata file."""
+    lines = text.splitlines()
+    if not lines:
+        raise MeasurementError("the two-tone deck is empty")
+    made = [f"{lines[0]}; filled with ax={ax:.9g} ay={ay:.9g} fx={fx:.9g} fy={fy:.9g}"]
+    tones = written = False
+    for line in swap_includes(lines[1:], header, netlist, folder):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
         if keyword == ".param" and re.search(r"(?i)\bax\s*=", line):
             if tones:
                 raise MeasurementError("the two-tone deck sets ax on more than one .param line")
@@ -60,8 +75,6 @@ def two_tone_deck(text, header, netlist, ax, ay, fx, fy, data, folder=DECK.paren
             line = " ".join(["wrdata", str(data), *words[2:]])
             written = True
         made.append(line)
-    if not placed:
-        raise MeasurementError("the two-tone deck has no .lib or .include lines to put the header in place of")
     if not tones:
         raise MeasurementError("the two-tone deck has no .param line with ax, ay, fx and fy")
     if not written:
@@ -150,8 +163,9 @@ def main():
         return 1
     try:
         if os.environ.get("CELTAM_LINEAR_CURVE"):
-            for ax in CURVE:
-                sweep.output(ax)
+            # the whole curve is for make linear and make sweeps, outside CI, so its points run four at a time
+            with ThreadPoolExecutor(max_workers=CURVE_JOBS) as pool:
+                list(pool.map(sweep.output, CURVE))
         edge, reached = search(sweep)
         amplitudes, outputs = sweep.measured()
         amplitudes, signed = measure.deviation(amplitudes, outputs, REFERENCE)

@@ -125,11 +125,14 @@ def conversion(time, xp, xn, yp, yn, outp, outn, fx, fy, start, stop=None):
     x = (np.asarray(xp) - np.asarray(xn)) / 2
     y = (np.asarray(yp) - np.asarray(yn)) / 2
     out = np.asarray(outp) - np.asarray(outn)
-    ax = tone_amplitude(time, x, fx, start, stop, [fy])
-    ay = tone_amplitude(time, y, fy, start, stop, [fx])
+    _, (x_phasor, _) = tone_phasors(time, x, [fx, fy], start, stop)
+    _, (y_phasor, _) = tone_phasors(time, y, [fy, fx], start, stop)
     _, phasors = tone_phasors(time, out, [difference, *tones], start, stop)
-    a_out = abs(phasors[0])
-    return {"ax": ax, "ay": ay, "a_out": a_out, "gain_db": gain_db(a_out, ax, ay)}
+    ax, ay, a_out = abs(x_phasor), abs(y_phasor), abs(phasors[0])
+    # a positive product's difference tone has the phase of x less that of y (of y less x when fy > fx)
+    expected = x_phasor * np.conj(y_phasor) if fx > fy else y_phasor * np.conj(x_phasor)
+    sign = 1 if (phasors[0] * np.conj(expected)).real >= 0 else -1
+    return {"ax": ax, "ay": ay, "a_out": a_out, "gain_db": gain_db(a_out, ax, ay), "sign": sign}
 
 
 # LINEAR RANGE

@@ -139,8 +139,68 @@ def supply(folder):
             "out_dc_v": measure.window_mean(time, (outp + outn) / 2, 20e-9)}
 
 
+def deck_parameters(path, names):
+    """Values of the named .param entries of a deck, in seconds, hertz or volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                found[name.lower()] = value
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasurementError(f"{path}: no .param {name}")
+        text = found[name].lower()
+        scale = 1.0
+        for suffix in sorted(suffixes, key=len, reverse=True):
+            if text.endswith(suffix) and not text.endswith("e" + suffix[-1:]):
+                text, scale = text[:-len(suffix)], suffixes[suffix]
+                break
+        try:
+            values[name] = float(text) * scale
+        except ValueError:
+            raise MeasurementError(f"{path}: .param {name}={found[name]} is not a number") from None
+    return values
+
+
+def correlation_curve(time, difference, period, slide, start, pulses, settle=2e-9):
+    """Mean output of each template period less the idle period's, against the pulse's delay from its template."""
+    baseline = measure.window_mean(time, difference, settle, period)
+    delays = start + slide * np.arange(int(pulses))
+    values = np.array([measure.window_mean(time, difference, period * (k + 1), period * (k + 2)) - baseline
+                       for k in range(int(pulses))])
+    return delays, values
+
+
+def correlation_phase(delays, values, carrier, sigma):
+    """Amplitude and phase of R(tau) = A exp(-tau^2 / 4 sigma^2) cos(2 pi fc tau + phase), by least squares.
+
+    The phase is the x path's less the y path's at the carrier, since the product's mean follows their difference."""
+    envelope = np.exp(-np.asarray(delays) ** 2 / (4 * sigma ** 2))
+    angle = 2 * np.pi * carrier * np.asarray(delays)
+    basis = np.column_stack([envelope * np.cos(angle), envelope * np.sin(angle)])
+    (a, b), *_ = np.linalg.lstsq(basis, np.asarray(values), rcond=None)
+    return math.hypot(a, b), math.degrees(math.atan2(-b, a))
+
+
+def correlation(folder):
+    names = ("period", "slide", "start", "pulses", "sigma", "carrier")
+    p = deck_parameters(folder / "run.sp", names)
+    time, (outp, outn) = measure.read_wrdata(folder / "correlation.txt", 2)
+    if time[-1] < p["period"] * (p["pulses"] + 1) * (1 - 1e-6):
+        raise MeasurementError(f"the record ends at {time[-1]:g} s, before its last pulse period")
+    delays, values = correlation_curve(time, outp - outn, p["period"], p["slide"], p["start"], p["pulses"])
+    amplitude, phase = correlation_phase(delays, values, p["carrier"], p["sigma"])
+    return {"peak_mv": amplitude * 1e3, "phase_deg": phase}
+
+
 BENCHES = {"sim": sim, "flat": flat, "quadrant": quadrant, "noise": noise, "loop": loop,
-           "refloop": refloop, "startup": startup, "supply": supply}
+           "refloop": refloop, "startup": startup, "supply": supply, "correlation": correlation}
 
 
 def main(argv):

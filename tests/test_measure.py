@@ -66,6 +66,15 @@ def test_conversion_catches_factor_of_two():
     assert result["gain_db"] == pytest.approx(20 * math.log10(8.0), abs=0.01)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tones", [(4.0e9, 3.9e9), (3.9e9, 4.0e9)])
+def test_conversion_gives_the_product_sign(sign, tones):
+    time, *pins = product_run(4.0, 0.05, 0.05, *tones, sign=sign)
+    result = measure.conversion(time, *pins, *tones, 10e-9)
+    assert result["sign"] == sign
+    assert result["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+
+
 def test_tone_window_without_whole_periods():
     time = np.linspace(0, 37.3e-9, 9000)
     value = 0.03 * np.sin(2 * np.pi * 3.925e9 * time) + 0.01 * np.cos(2 * np.pi * 3.825e9 * time) + 0.2

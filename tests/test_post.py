@@ -150,3 +150,47 @@ def test_refloop_missing_run_fails(tmp_path):
     tmp_path.joinpath("refloop_current.txt").unlink()
     with pytest.raises(MeasurementError):
         post.refloop(tmp_path)
+
+
+# PULSE CORRELATION
+
+def stepped_record(period, slide, start, pulses, carrier, sigma, amplitude, phase, offset=0.5e-3):
+    """Output difference that holds each period's known correlation value, on a constant offset."""
+    delays = start + slide * np.arange(pulses)
+    values = (amplitude * np.exp(-delays ** 2 / (4 * sigma ** 2))
+              * np.cos(2 * np.pi * carrier * delays + np.radians(phase)))
+    time = np.linspace(0, period * (pulses + 1), 200 * (pulses + 1) + 1)
+    index = np.floor(time / period).astype(int) - 1
+    difference = offset + np.where(index >= 0, values[np.clip(index, 0, pulses - 1)], 0.0)
+    return time, difference, delays, values
+
+
+@pytest.mark.parametrize("amplitude,phase", [(3e-3, 30.0), (-3e-3, 30.0), (2e-3, -75.0)])
+def test_correlation_known_curve_and_flipped_sign(amplitude, phase):
+    time, difference, delays, values = stepped_record(10e-9, 20e-12, -0.8e-9, 81, 4e9, 0.966e-9, amplitude, phase)
+    found_delays, found = post.correlation_curve(time, difference, 10e-9, 20e-12, -0.8e-9, 81)
+    assert np.allclose(found_delays, delays)
+    assert np.allclose(found, values, atol=2e-5)
+    peak, found_phase = post.correlation_phase(found_delays, found, 4e9, 0.966e-9)
+    assert peak == pytest.approx(abs(amplitude), rel=0.01)
+    expected = phase if amplitude > 0 else phase - 180
+    assert (found_phase - expected + 180) % 360 - 180 == pytest.approx(0, abs=0.5)
+
+
+def test_correlation_deck_parameters(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param period=10n slide=20p start=-0.8n pulses=81 sigma=0.966n carrier=4.0e9\n")
+    values = post.deck_parameters(deck, ("period", "slide", "start", "pulses", "sigma", "carrier"))
+    assert values == pytest.approx({"period": 10e-9, "slide": 20e-12, "start": -0.8e-9, "pulses": 81,
+                                    "sigma": 0.966e-9, "carrier": 4.0e9})
+
+
+def test_correlation_deck_garbled_or_missing(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param period=ten slide=20p\n")
+    with pytest.raises(MeasurementError):
+        post.deck_parameters(deck, ("period",))
+    with pytest.raises(MeasurementError):
+        post.deck_parameters(deck, ("carrier",))
+    with pytest.raises(MeasurementError):
+        post.deck_parameters(tmp_path / "none.sp", ("period",))

@@ -1,0 +1,330 @@
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from celtam import model, plots, post
+from celtam.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = {"celtam": ROOT / "signoff/celtam.limits.toml", "celtam_core": ROOT / "signoff/celtam_core.limits.toml"}
+SWEEPS = ROOT / "doc/sweeps"
+OUTPUT = ROOT / "doc/datasheet.md"
+FIGURES = ROOT / "doc/datasheet"
+LINEAR_CORNERS = ("tt", "slow_hot", "fast_cold")
+TRANSISTORS = "transistors: extracted core, schematic blocks"
+SOURCES = {
+    "model": "model, fitted to the transistors (extracted core, schematic blocks) at the same corner",
+    "noise": TRANSISTORS + "; estimate from .noise at the operating point",
+    "core_gain": "transistors: extracted core alone in its configuration, schematic blocks around it",
+}
+
+
+# FIGURES OF THE SIGN-OFF RUN
+
+def read_values(path):
+    """Rows of signoff's spec/values.csv: {row: [(where, value, unit)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file; make signoff (or make test) leaves it")
+    values = {}
+    with open(path) as source:
+        table = csv.DictReader(source)
+        if table.fieldnames is None or not {"row", "where", "value", "unit"} <= set(table.fieldnames):
+            raise MeasurementError(f"{path}: not a values file (row, where, value, unit)")
+        for record in table:
+            try:
+                value = float(record["value"]) if record["value"] not in ("", None) else None
+            except ValueError:
+                raise MeasurementError(f"{path}: value {record['value']!r} of {record['row']} is not a number") from None
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return values
+
+
+def limit_rows(path):
+    with open(path, "rb") as source:
+        return tomllib.load(source).get("spec", [])
+
+
+def judge(spec, entries):
+    """Worst figure, its corner, margin and status of one row; a row with no figure is not measured."""
+    measured = [(where, value) for where, value, _ in entries if value is not None and math.isfinite(value)]
+    if not measured:
+        return None, "", None, "not measured"
+    if "min" in spec:
+        where, value = min(measured, key=lambda item: item[1])
+        margin = value - spec["min"]
+    else:
+        where, value = max(measured, key=lambda item: item[1])
+        margin = spec["max"] - value
+    met = margin >= 0
+    status = ("met" if met else "unmet") + (" (stretch)" if spec.get("stretch") else "")
+    return value, where, margin, status
+
+
+def source(spec):
+    if spec["figure"].startswith("model."):
+        return SOURCES["model"]
+    return SOURCES.get(spec["name"], TRANSISTORS)
+
+
+def number(value, digits=4):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}"
+
+
+def results_table(values_by_config):
+    lines = ["| row | figure | limit | worst | where | margin | source | status |", "|---|---|---|---|---|---|---|---|"]
+    for config, values in values_by_config.items():
+        for spec in limit_rows(LIMITS[config]):
+            value, where, margin, status = judge(spec, values.get(spec["name"], []))
+            unit = spec.get("unit", "")
+            limit = f"at least {number(spec['min'])}" if "min" in spec else f"at most {number(spec['max'])}"
+            samples = f", {spec['samples']} samples" + (f" ({spec['statistic']})" if "statistic" in spec else "") \
+                if "samples" in spec else ""
+            about = spec.get("about", spec["name"]).replace("|", "/")
+            lines.append(f"| {spec['name']} | {about}{samples} | {limit} {unit} | {number(value)} | {where} | "
+                         f"{number(margin, 3)} | {source(spec)} | {status} |")
+    return lines
+
+
+# SWEEP RECORDS
+
+def sweep(name):
+    path = SWEEPS / f"{name}.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record; make sweeps writes it")
+    with open(path) as source:
+        lines = source.read().splitlines()
+    comments = [line[2:] for line in lines if line.startswith("# ")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    return rows, comments
+
+
+def failures(rows, key):
+    failed = [row for row in rows if not row["status"].startswith("ok")]
+    return [f"- {row[key] or 'run'}: {row['status']}" for row in failed]
+
+
+def command_of(comments):
+    return next((c[len("command: "):] for c in comments if c.startswith("command: ")), "unknown")
+
+
+def gain_section(rows, comments):
+    centres = sorted({row["centre_mhz"] for row in rows if row["status"] == "ok"}, key=float)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    lines = ["| corner | " + " | ".join(f"{float(c) / 1e3:g} GHz" for c in centres) + " | flatness |",
+             "|---|" + "---|" * (len(centres) + 1)]
+    for corner in corners:
+        mine = {row["centre_mhz"]: row for row in rows if row["corner"] == corner and row["status"] == "ok"}
+        if not mine:
+            continue
+        flatness = next(iter(mine.values()))["flatness_db"]
+        lines.append(f"| {corner} | " + " | ".join(number(float(mine[c]["gain_db"])) if c in mine else ""
+                                                  for c in centres) + f" | {number(float(flatness), 3)} dB |")
+    return lines + [""] + failures(rows, "corner") + [f"Gain in dBV^-1, from `{command_of(comments)}`."]
+
+
+def linear_section(rows, comments, model_rows):
+    ranges = {row["corner"]: row["range_mv"] for row in rows if row["status"] == "ok"}
+    modelled = {row["corner"]: row["range_mv"] for row in model_rows if row["status"] == "ok"}
+    corners = list(dict.fromkeys([row["corner"] for row in rows] + list(modelled)))
+    lines = ["| corner | linear bench (transistors) | model's fitted curve |", "|---|---|---|"]
+    for corner in corners:
+        bench = f"{float(ranges[corner]):.1f} mV" if corner in ranges else "failed"
+        fitted = f"{float(modelled[corner]):.1f} mV" if corner in modelled else "failed"
+        lines.append(f"| {corner} | {bench} | {fitted} |")
+    return lines + [""] + failures(rows, "corner") + [f"Linear bench from `{command_of(comments)}`."]
+
+
+def mismatch_section(rows, comments):
+    ranges = np.array([float(row["range_mv"]) for row in rows if row["status"] == "ok"])
+    lines = [f"- samples run: {len(rows)}, measured: {ranges.size}, failed: {len(rows) - ranges.size}"]
+    if ranges.size:
+        lines += [f"- mean {ranges.mean():.1f} mV, sigma {ranges.std(ddof=1) if ranges.size > 1 else 0:.2f} mV, "
+                  f"lowest {ranges.min():.1f} mV, highest {ranges.max():.1f} mV",
+                  f"- below the 150 mV limit: {int((ranges < 150).sum())} of {ranges.size}"]
+    return lines + failures(rows, "sample") + [f"- from `{command_of(comments)}`"]
+
+
+def model_section(rows, comments):
+    lines = ["| corner | K (V^-1) | k3 (V^-2) | y pole (GHz) | output pole (MHz) | noise (uVrms) | range (mV) | "
+             "dr_db | gain_error_db |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["status"] != "ok":
+            lines.append(f"| {row['corner']} | {row['status']} |||||||")
+            continue
+        y_pole = float(row["y_pole"])
+        lines.append(f"| {row['corner']} | {number(float(row['gain']))} | {number(float(row['cubic']))} | "
+                     f"{number(y_pole / 1e9) if math.isfinite(y_pole) else 'none in band'} | "
+                     f"{number(float(row['output_pole']) / 1e6)} | {number(float(row['noise_uvrms']))} | "
+                     f"{float(row['range_mv']):.1f} | {float(row['dr_db']):.1f} | {float(row['gain_error_db']):.3f} |")
+    return lines + [""] + [f"From `{command_of(comments)}`."]
+
+
+def parameters_of(row):
+    names = ("gain", "cubic", "x_gain", "x_pole", "x_delay", "y_gain", "y_pole", "y_delay", "output_pole")
+    return model.Parameters(**{name: float(row[name]) for name in names}, noise_frequency=(1e6, 3e8),
+                            noise_density=(1e-9, 1e-9))
+
+
+# DOCUMENT
+
+def build(values_path, core_values_path):
+    values = {"celtam": read_values(values_path), "celtam_core": read_values(core_values_path)}
+    gain_rows, gain_comments = sweep("gain")
+    linear_rows, linear_comments = sweep("linear")
+    mismatch_rows, mismatch_comments = sweep("mismatch")
+    model_rows, model_comments = sweep("model")
+    noise_rows, _ = sweep("noise")
+    correlation_rows, correlation_comments = sweep("correlation")
+    sweep("loops")
+    sweep("startup")
+
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    plots.gain_centre(SWEEPS / "gain.csv", FIGURES / "gain_centre.png")
+    plots.sweep_linear(SWEEPS / "linear.csv", LINEAR_CORNERS, FIGURES / "linear.png")
+    plots.noise_spectrum(SWEEPS / "noise.csv", FIGURES / "noise.png")
+    plots.loop_gains(SWEEPS / "loops.csv", FIGURES / "loops.png")
+    plots.startup(SWEEPS / "startup.csv", FIGURES / "startup.png")
+
+    # correlation: the transistor run's deck gives the pulses, the model at tt runs the same ones
+    deck = post.deck_parameters(ROOT / "benches/correlation.sp", ("period", "sigma", "carrier", "template", "pulse"))
+    if abs(deck["sigma"] - model.PULSE_SIGMA) > 1e-3 * model.PULSE_SIGMA or deck["carrier"] != model.CARRIER \
+            or deck["template"] != model.TEMPLATE or deck["pulse"] != model.PULSE:
+        raise MeasurementError("the correlation deck's pulses differ from the model's")
+    tt = next((row for row in model_rows if row["corner"] == "tt" and row["status"] == "ok"), None)
+    if tt is None:
+        raise MeasurementError("the model record has no tt fit")
+    measured = [(float(r["delay_ps"]) * 1e-12, float(r["output_mv"]) * 1e-3) for r in correlation_rows
+                if r["status"] == "ok"]
+    delays = np.array([d for d, _ in measured]) if measured else np.arange(-800e-12, 801e-12, 20e-12)
+    modelled = model.correlation(parameters_of(tt), delays, period=deck["period"])
+    plots.correlation(SWEEPS / "correlation.csv", delays * 1e12, modelled * 1e3, FIGURES / "correlation.png")
+    model_peak, model_phase = post.correlation_phase(delays, modelled, deck["carrier"], deck["sigma"])
+    if measured:
+        peak, phase = post.correlation_phase(delays, np.array([v for _, v in measured]), deck["carrier"],
+                                             deck["sigma"])
+        correlation_lines = [
+            f"| transistors, one sliding-pulse run at tt | {peak * 1e3:.3f} mV | {phase:.1f} deg |",
+            f"| model at tt | {model_peak * 1e3:.3f} mV | {model_phase:.1f} deg |",
+            f"| .ac of the x and y paths at 4.0 GHz (model bench, tt) | | {float(tt['xy_phase_deg']):.1f} deg |"]
+    else:
+        correlation_lines = [f"| transistors | {correlation_rows[0]['status']} | |",
+                             f"| model at tt | {model_peak * 1e3:.3f} mV | {model_phase:.1f} deg |"]
+
+    text = [
+        "# Celtam datasheet",
+        "",
+        "Generated by celtam/datasheet.py (`make datasheet`) from the sign-off run's figures "
+        f"({Path(values_path).relative_to(ROOT) if Path(values_path).is_absolute() else values_path} and "
+        f"{Path(core_values_path).relative_to(ROOT) if Path(core_values_path).is_absolute() else core_values_path}) "
+        "and the records in doc/sweeps; do not edit.",
+        "",
+        "Celtam is a four-quadrant multiplier macro in IHP SG13G2 for the impulse-radio UWB receiver of a "
+        "real-time-locating tag. Four triode NMOS devices under NMOS source followers multiply a template x by the "
+        "received pulse band y (3.75 to 4.25 GHz) into a baseband product for the tag's integrator. It runs from "
+        "1.08 to 1.32 V over -40 to 85 C and takes a 100 uA reference current. A replica loop and a bandgap-set "
+        "overdrive hold the quad on its target a(T).",
+        "",
+        "## Pins",
+        "",
+        "| pin | kind | DC level at tt | notes |",
+        "|---|---|---|---|",
+        "| VDD | supply | 1.2 V | 1.08 to 1.32 V |",
+        "| VSS | ground | 0 V | substrate |",
+        "| XP, XN | input | 0 V | template x in antiphase, 50 ohm on chip, ac-coupled |",
+        "| YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip, ac-coupled |",
+        "| OUTP, OUTN | output | about 0.6 V | baseband product, each into 0.5 pF and 10 kohm to 0.6 V |",
+        "| IREF | input | about 0.6 V | 100 uA sourced into the pin |",
+        "",
+        "## Rows",
+        "",
+        "Every row of the specification at its worst corner (the five corners, or the samples where a row has them). "
+        "Margin is in the row's unit, positive when met. Noise is an estimate from .noise at the operating point, "
+        "since ngspice has no noise in transient.",
+        "",
+        *results_table(values),
+        "",
+        "## Gain against centre frequency",
+        "",
+        "![gain against centre](datasheet/gain_centre.png)",
+        "",
+        *gain_section(gain_rows, gain_comments),
+        "",
+        "## Linear range",
+        "",
+        "![signed linear curve](datasheet/linear.png)",
+        "",
+        *linear_section(linear_rows, linear_comments, model_rows),
+        "",
+        "The model's edge is read off its own fitted curve (four x amplitudes, 25 to 200 mV, with a cubic term).",
+        "",
+        f"### {len(mismatch_rows)} mismatch samples at tt",
+        "",
+        *mismatch_section(mismatch_rows, mismatch_comments),
+        "",
+        "## Model",
+        "",
+        "out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g and y_d the pins through a single pole and a delay "
+        "each, h_o a single output pole and n the .noise density at 85 C (celtam/model.py). dr_db is the rms "
+        "difference tone at the model's range edge with a 50 mV y tone over the noise from 1 to 250 MHz, from one "
+        "20 us record with a fixed seed; gain_error_db is the model's gain against the transistors' at the "
+        "4.25 GHz centre with Ax = 100 mV, a point that the fit does not use.",
+        "",
+        *model_section(model_rows, model_comments),
+        "",
+        "![output noise](datasheet/noise.png)",
+        "",
+        "## Pulse correlation",
+        "",
+        "Carrier-locked Gaussian pulses at 4.0 GHz (-10 dB band 3.75 to 4.25 GHz), 100 mV template on x, 50 mV "
+        "pulse on y, mean output over each 10 ns period against the pulse's delay. The phase is the x path's less "
+        "the y path's at the carrier, fitted as R(tau) = A exp(-tau^2 / 4 sigma^2) cos(2 pi fc tau + phase).",
+        "",
+        "![pulse correlation](datasheet/correlation.png)",
+        "",
+        "| source | peak | phase |",
+        "|---|---|---|",
+        *correlation_lines,
+        "",
+        f"Transistor run from `{command_of(correlation_comments)}`.",
+        "",
+        "## Loops and start-up",
+        "",
+        "![loop gain](datasheet/loops.png)",
+        "",
+        "![start-up](datasheet/startup.png)",
+        "",
+        "## Layout",
+        "",
+        "![celtam_core layout](core_layout.png)",
+        "",
+        "celtam_core (quad, followers, bleed and load sinks) is drawn by layout/core.py; the other blocks are "
+        "schematics.",
+        "",
+    ]
+    OUTPUT.write_text("\n".join(text))
+    print(f"{OUTPUT.relative_to(ROOT)} written")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes doc/datasheet.md and its plots.")
+    parser.add_argument("--values", required=True)
+    parser.add_argument("--core-values", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.values, arguments.core_values)
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

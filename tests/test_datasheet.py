@@ -1,0 +1,65 @@
+import pytest
+
+from celtam import datasheet, sweeps
+from celtam.measure import MeasurementError
+
+
+# ROW JUDGEMENT
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_floor_row_takes_the_lowest_corner_in_either_order(order):
+    entries = [("tt", 12.6, "dB"), ("fast_hot", 12.1, "dB"), ("slow_cold", 12.9, "dB")][::order]
+    value, where, margin, status = datasheet.judge({"name": "gain", "min": 12}, entries)
+    assert (value, where, status) == (12.1, "fast_hot", "met")
+    assert margin == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ceiling_row_takes_the_highest_corner_and_misses(order):
+    entries = [("tt", 0.4, "dB"), ("slow_hot", 1.3, "dB")][::order]
+    value, where, margin, status = datasheet.judge({"name": "model_agreement", "max": 1.0}, entries)
+    assert (value, where, status) == (1.3, "slow_hot", "unmet")
+    assert margin == pytest.approx(-0.3)
+
+
+def test_row_without_figures_is_not_measured():
+    assert datasheet.judge({"name": "dynamic_range", "min": 32}, [("tt", None, "dB")])[3] == "not measured"
+
+
+def test_stretch_row_says_so():
+    assert datasheet.judge({"name": "x", "min": 200, "stretch": True}, [("tt", 161.0, "mV")])[3] == "unmet (stretch)"
+
+
+def test_values_file_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(tmp_path / "values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,twelve,dB,schematic\n")
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(path)
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(path)
+
+
+def test_values_file_known_rows(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,12.6,dB,schematic\ngain,fast_hot,12.1,dB,schematic\n"
+                    "dynamic_range,tt,,dB,schematic\n")
+    values = datasheet.read_values(path)
+    assert values["gain"] == [("tt", 12.6, "dB"), ("fast_hot", 12.1, "dB")]
+    assert values["dynamic_range"] == [("tt", None, "dB")]
+
+
+# SWEEP LOGS
+
+def test_sweep_log_figures_and_error(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("point   25.00 mV   +0.00 %\nruns = 7\nrange_mv = 161.40\nerror: ngspice failed on x.sp (exit 1)\n")
+    found, error = sweeps.figures(log)
+    assert found == {"runs": 7.0, "range_mv": 161.4}
+    assert error == "ngspice failed on x.sp (exit 1)"
+
+
+def test_sweep_log_missing_is_a_failure(tmp_path):
+    assert sweeps.failure(tmp_path / "command.log") == "failed: no command.log"
