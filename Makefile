@@ -31,7 +31,7 @@ crossings: layout
 	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF
-test: measure signoff
+test: measure signoff datasheet
 
 measure:
 	$(PYTHON) -m pytest -q tests
@@ -66,8 +66,6 @@ sweeps-%: layout
 VALUES = build/signoff/celtam/spec/values.csv
 CORE_VALUES = build/signoff/celtam_core/spec/values.csv
 
-$(VALUES) $(CORE_VALUES):
-	$(MAKE) signoff
-
-datasheet: $(VALUES) $(CORE_VALUES)
+datasheet:
+	test -s $(VALUES) && test -s $(CORE_VALUES) || $(MAKE) signoff
 	$(PYTHON) -m celtam.datasheet --values $(VALUES) --core-values $(CORE_VALUES)

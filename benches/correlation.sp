@@ -12,7 +12,7 @@ Celtam pulse correlation against template delay, sliding 4.0 GHz pulses, one tra
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.param period=10n slide=20p start=-0.8n pulses=81 sigma=0.966n carrier=4.0e9 template=0.1 pulse=0.05
+.param period=8n slide=20p start=-0.6n pulses=61 sigma=0.966n carrier=4.0e9 template=0.1 pulse=0.05
 .option num_threads=1 method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
@@ -46,7 +46,7 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 
 .control
 save v(outp) v(outn)
-tran 2.5p 820n 0 2.5p
+tran 2.5p 496n 0 2.5p
 wrdata correlation.txt v(outp) v(outn)
 .endc
 .end

@@ -127,7 +127,7 @@ def gain_section(rows, comments):
         flatness = next(iter(mine.values()))["flatness_db"]
         lines.append(f"| {corner} | " + " | ".join(number(float(mine[c]["gain_db"])) if c in mine else ""
                                                   for c in centres) + f" | {number(float(flatness), 3)} dB |")
-    return lines + [""] + failures(rows, "corner") + [f"Gain in dBV^-1, from `{command_of(comments)}`."]
+    return lines + [""] + failures(rows, "corner") + ["", f"Gain in dBV^-1, from `{command_of(comments)}`."]
 
 
 def linear_section(rows, comments, model_rows):
@@ -139,7 +139,7 @@ def linear_section(rows, comments, model_rows):
         bench = f"{float(ranges[corner]):.1f} mV" if corner in ranges else "failed"
         fitted = f"{float(modelled[corner]):.1f} mV" if corner in modelled else "failed"
         lines.append(f"| {corner} | {bench} | {fitted} |")
-    return lines + [""] + failures(rows, "corner") + [f"Linear bench from `{command_of(comments)}`."]
+    return lines + [""] + failures(rows, "corner") + ["", f"Linear bench from `{command_of(comments)}`."]
 
 
 def mismatch_section(rows, comments):
@@ -284,7 +284,7 @@ def build(values_path, core_values_path):
         "## Pulse correlation",
         "",
         "Carrier-locked Gaussian pulses at 4.0 GHz (-10 dB band 3.75 to 4.25 GHz), 100 mV template on x, 50 mV "
-        "pulse on y, mean output over each 10 ns period against the pulse's delay. The phase is the x path's less "
+        "pulse on y, mean output over each pulse period against the pulse's delay. The phase is the x path's less "
         "the y path's at the carrier, fitted as R(tau) = A exp(-tau^2 / 4 sigma^2) cos(2 pi fc tau + phase).",
         "",
         "![pulse correlation](datasheet/correlation.png)",

@@ -124,29 +124,58 @@ class Sweep:
         pairs = sorted(self.points.values())
         return [p[0] for p in pairs], [p[1] for p in pairs]
 
-    def outside(self, ax):
+    def signed(self, ax):
         amplitudes, outputs = self.measured()
         _, signed = measure.deviation(amplitudes, outputs, REFERENCE)
-        return abs(signed[amplitudes.index(self.points[ax][0])]) > LIMIT
+        return signed[amplitudes.index(self.points[ax][0])]
+
+    def outside(self, ax):
+        return abs(self.signed(ax)) > LIMIT
+
+
+def predicted(sweep, ax):
+    """The crossing that an inside point predicts if the deviation grows with ax^2 - REFERENCE^2, or None."""
+    deviation = abs(sweep.signed(ax))
+    if deviation == 0:
+        return None
+    return ((REFERENCE ** 2 + LIMIT / deviation * (ax ** 2 - REFERENCE ** 2)) ** 0.5)
 
 
 def search(sweep):
-    """The 10 % crossing: coarse points first, then halving the bracket to at most STEP."""
+    """The 10 % crossing: coarse points first, each inside one followed by a pair STEP apart about the crossing
+    that it predicts where that lies before the next coarse point, then halving the bracket to at most STEP."""
     sweep.output(REFERENCE)
     inside = REFERENCE
-    for ax in COARSE[1:]:
+    bracket = None
+    for k, ax in enumerate(COARSE[1:], 1):
         sweep.output(ax)
         if sweep.outside(ax):
-            low, high = inside, ax
-            while high - low > STEP:
-                middle = round((low + high) / 2, 5)
-                sweep.output(middle)
-                if sweep.outside(middle):
-                    high = middle
-                else:
-                    low = middle
+            bracket = inside, ax
             break
         inside = ax
+        guess = predicted(sweep, ax)
+        following = COARSE[k + 1] if k + 1 < len(COARSE) else None
+        if guess is None or following is None or not ax < guess < following:
+            continue
+        lower = max(round(guess - STEP / 2, 5), ax)
+        probes = [value for value in (lower, round(lower + STEP, 5)) if ax < value < following]
+        for probe in probes:
+            sweep.output(probe)
+            if sweep.outside(probe):
+                bracket = inside, probe
+                break
+            inside = probe
+        if bracket:
+            break
+    if bracket:
+        low, high = bracket
+        while high - low > STEP + 1e-9:
+            middle = round((low + high) / 2, 5)
+            sweep.output(middle)
+            if sweep.outside(middle):
+                high = middle
+            else:
+                low = middle
     amplitudes, outputs = sweep.measured()
     return measure.linear_range(amplitudes, outputs, REFERENCE, LIMIT)
 

@@ -51,8 +51,8 @@ class Parameters:
     """out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g = h_x * x and y_d = h_y * y at the pins.
 
     h_x and h_y are single poles with gains x_gain and y_gain and a delay each for the phase that the pole leaves
-    at the carrier, h_o is a single pole of unity gain at DC, and n has
-    the one-sided density noise_density (V/sqrt(Hz)) at noise_frequency."""
+    at the carrier, h_o is a single pole of unity gain at DC, and n has the one-sided density noise_density
+    (V/sqrt(Hz)) at noise_frequency."""
     gain: float
     cubic: float
     x_gain: float

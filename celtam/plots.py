@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 SIZE = (5.5, 3.4)
-DPI = 110
+DPI = 90
 
 
 def records(path):
@@ -131,7 +131,7 @@ def correlation(path, delays_ps, model_mv, output):
                   linestyle="none", label="transistors, tt (one sliding-pulse run)")
     axes.plot(delays_ps, model_mv, label="model, tt")
     axes.set_xlabel("pulse delay from the template (ps)")
-    axes.set_ylabel("mean output over a 10 ns period (mV)")
+    axes.set_ylabel("mean output over each pulse period (mV)")
     finish(figure, axes, "Pulse correlation against template delay, 4.0 GHz carrier", output)
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24). Every finding is listed below with the test or run that covers it and what that run gave. Rows 1 to 12 give the first cut's figures (schematic with wire estimates) unless they say otherwise, and rows 4, 6, 12, S1 and 13 to 24 give those of the design with the overdrive reference and the drawn core, where every bench simulates the extracted core and the other blocks as schematics. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
+The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24). Every finding is listed below with the test or run that covers it and what that run gave. Each result gives the final design's figures, where every bench simulates the extracted core and the other blocks as schematics; where a first-cut figure (schematic with wire estimates) is kept for comparison, the row says so. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - serious
      - 0.023 mA a quad device at tt (about half the corrected plan's 0.05 mA, see ``doc/notes/gain-and-range.md``), 0.44 mA a follower with 6.9 mS of gm, followers kept on the substrate after a comparison with isolboxes (``doc/notes/follower-wells.md``).
      - transfer bench (.ac, GYP to a quad drain at 3.9 GHz) as stretch row budget_y_transfer, sim bench
-     - Transfer 0.683 to 0.695 over the five corners, short of the 0.80 and 0.85 budgets. The gain row is met all the same: 12.25 to 13.79 dBV^-1.
+     - Final design: transfer 0.640 to 0.663 over the five corners, short of the 0.80 and 0.85 budgets, which finding 13 retired. The gain row is met all the same: 12.14 (fast_hot) to 12.64 dBV^-1 (tt). First cut: transfer 0.683 to 0.695, gain 12.25 to 13.79 dBV^-1.
    * - 2
      - Transfer falls at cold, where beta rises faster than follower gm; slow_cold gain 11.0 to 11.8 dBV^-1. The quad and gain budgets disagreed.
      - serious
      - One budget, 0.85 at -40 C and 0.80 at 85 C.
      - transfer bench at slow_cold and fast_cold (-40 C), sim bench at both
-     - Transfer 0.683 at slow_cold and 0.692 at fast_cold, below 0.85. Gain 13.64 and 13.79 dBV^-1, the highest of the five corners, so the cold corners are not the ones at risk in this design.
+     - Final design: gain 12.55 dBV^-1 at slow_cold and 12.32 at fast_cold, above the hot corners' 12.14 and 12.54, so the cold corners are not the ones at risk; the transfer stays within 0.640 to 0.663 at every corner. First cut: transfer 0.683 and 0.692, gain 13.64 and 13.79 dBV^-1.
    * - 3
      - Linear range ends on expansion when follower gm/beta is 0.34 V.
      - serious
      - Range measured from the signed deviation in both directions.
-     - linear bench (every corner, ten mismatch samples), ``make linear`` for the signed curve at tt, slow_cold and fast_cold, measurement tests ``test_linear_range_expanding_curve`` and ``test_search_finds_expansion_edge``
-     - gm/beta is about 0.54 V at tt. The signed curve compresses from the first point (-4.4 % at 100 mV at tt) and shows no expansion. Range 140.6 to 152.6 mV over corners, so the row is missed and stays pending.
+     - linear bench (every corner, ten mismatch samples), ``make sweeps-linear`` for the signed curve from 25 to 250 mV at the five corners (doc/sweeps/linear.csv), measurement tests ``test_linear_range_expanding_curve`` and ``test_search_finds_expansion_edge``
+     - Final design: the signed curve compresses from the first point at all five corners and never expands (-2.3 % at slow_cold to -4.2 % at slow_hot near 100 mV). Range 152.3 mV (slow_hot) to 183.8 mV (fast_cold), met at every corner. First cut: -4.4 % at 100 mV at tt, range 140.6 to 152.6 mV.
    * - 4
      - Overdrive a follows the rppd sheet, because the X generator's drop is IREF times an rppd.
      - serious
@@ -54,31 +54,31 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - minor
      - V_S at 0.18 V, generator source device at Vdsat of 0.07 V or less.
      - replica bench at slow_cold, stretch row budget_x_headroom
-     - V_T at V_S = 0.18 V is 0.45 V at slow_cold, lower than the plan assumed, so X is 0.79 V and VDD - X is 0.29 V. The generator's source device has Vdsat near 0.125 V, above the 0.07 V of the fix, but 0.165 V of margin remains (generator_margin_v).
+     - Final design: VDD - X is 0.26 V at slow_cold with a at 0.175 V (finding 17). First cut: V_T at V_S = 0.18 V was 0.45 V at slow_cold, lower than the plan assumed, so X was 0.79 V and VDD - X 0.29 V; the generator's source device had Vdsat near 0.125 V, above the 0.07 V of the fix, with 0.165 V of margin (generator_margin_v).
    * - 8
      - Load budget taken on the wrong conductance.
      - minor
      - 3 % of the node conductance found with ideal sinks.
      - node bench (.ac into node A, the load block alone at the same node voltages), stretch row budget_sink_share
-     - 0.97 % to 3.28 %. Met except at fast_hot (3.28 %).
+     - Final design (one sink unit at A and B): 0.42 % to 1.55 % (fast_hot), met at every corner. First cut: 0.97 % to 3.28 %, missed at fast_hot.
    * - 9
      - Buffer level against its gain.
      - minor
      - Wide PMOS near threshold, gm at least 5.5 mS.
      - buffer bench (.ac from a differential current into A and B, pin loads in place), stretch rows budget_buffer_gm, _gain and _bandwidth
-     - gm 5.89 to 8.23 mS, gain 0.942 to 0.950 at 100 MHz, -3 dB at 1.16 to 1.61 GHz. OUT sits at 0.615 V at tt (supply bench), not 0.68 V, which leaves more headroom for the current source.
+     - Final design (followers 420u/0.2u): gm 6.03 to 8.66 mS, gain 0.955 to 0.963 at 100 MHz, -3 dB at 1.01 GHz (slow_hot) to 1.45 GHz, all met. OUT sits at 0.604 V at tt (supply bench), not 0.68 V, which leaves more headroom for the current source. First cut: gm 5.89 to 8.23 mS, gain 0.942 to 0.950, -3 dB at 1.16 to 1.61 GHz.
    * - 10
      - Sweep step biases the range.
      - minor
-     - Interpolated crossing.
-     - ``test_linear_range_known_crossing`` (known crossing at 160 mV), ``test_search_finds_compression_edge``
-     - Both pass.
+     - Interpolated crossing within a bracket of at most 10 mV. The search now places a pair 10 mV apart about the crossing that the last inside point predicts, so a typical corner takes five runs in place of seven.
+     - ``test_linear_range_known_crossing`` (known crossing at 160 mV), ``test_search_finds_compression_edge``, ``test_search_finds_expansion_edge``, ``test_search_predicts_the_crossing_in_five_runs``
+     - All pass.
    * - 11
      - Two centres: gain at 3.95 GHz, flatness about 4.0 GHz.
      - minor
      - The datasheet states the centre of each figure.
-     - README results table
-     - Stated there.
+     - doc/datasheet.md (``make datasheet``) and the README results table
+     - The gain row is stated at the 3.95 GHz centre, flatness and the gain sweep at centres from 3.75 to 4.25 GHz about 4.0 GHz, and gain_error_db at the 4.25 GHz centre.
    * - 12
      - Mismatch moves the range by about 1.5 mV.
      - minor

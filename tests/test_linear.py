@@ -105,3 +105,13 @@ def test_sweep_fills_the_sim_bench(tmp_path):
     assert ".param ax=0.1 ay=0.05 fx=4e+09 fy=3.9e+09" in deck.splitlines()
     assert "wrdata linear_100.00mv.txt " in deck
     assert deck.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+
+
+def test_search_predicts_the_crossing_in_five_runs(tmp_path):
+    # a curve that compresses with ax^2, as the extracted core's does, needs the three coarse points and one pair
+    shape = lambda ax: 1 - 4.2 * ax ** 2
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
+    edge, reached = linear.search(sweep)
+    assert reached
+    assert edge == pytest.approx(first_crossing(shape), abs=0.001)
+    assert len(sweep.points) == 5

@@ -44,46 +44,61 @@ The drawn core (doc/core_layout.png, written by layout/core.py) is 118 by 32 um.
 
 ## Results
 
-Every figure below is from `signoff sim signoff/celtam.toml BENCH` at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C). The drawn core is simulated from its extracted layout (Magic, wiring capacitance only) and the other blocks from their schematics. Mismatch figures are ten fixed-seed samples.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots; `make datasheet` writes it from `make test`'s figures. The table below gives every row of the specification with its source. Transistor rows are from `signoff sim signoff/celtam.toml BENCH` at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the drawn core simulated from its extracted layout (Magic, wiring capacitance only) and the other blocks from their schematics. Model rows are from the model bench at the five corners (`make sweeps-model`), fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
 
-| figure | tt | worst corner | limit | bench | status |
-|---|---|---|---|---|---|
-| conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 12.64 dBV^-1 | 12.14 (fast_hot) | at least 12 | sim | met |
-| conversion gain in celtam_core's configuration (core_gain), same bench | | 12.14 (fast_hot) | at least 12 | sim | met at fast_hot; the other corners run in `make test` |
-| gain flatness about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | flat | met |
-| linear range, 50 mV y tone | 161.4 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | linear | met |
-| linear range, worst of ten mismatch samples at tt | 154.65 mV | | at least 150 | linear | met |
-| quadrants correct | 4 | 4 | 4 | quadrant | met |
-| output noise 1 to 250 MHz at 85 C (estimate from .noise at the operating point) | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | noise | met |
-| replica loop phase margin | 72.9 deg | 70.7 deg (fast_hot) | at least 55 | loop | met |
-| reference loop phase margin | 65.7 deg | 57.9 deg (slow_cold) | at least 55 | refloop | met |
-| start-up to Y within 1 % of its started value | 893 ns | 1148 ns (slow_cold) | at most 2000 | startup | met |
-| start-up of the reference within 1 % of its started value | 663 ns | 889 ns (slow_cold) | at most 2000 | startup | met |
-| the same in ten mismatch samples at slow_cold and fast_hot | | 903 ns (slow_cold) | at most 2000 | startup | met |
-| supply current, VDD and IREF | 3.35 mA | | at most 4.2 (tt) | supply | met |
-| untrimmed output offset, 3 sigma of ten samples (reported only) | 4.57 mV | | at most 20 (stretch) | supply | met |
-| dynamic range (model) | | | at least 32 dB | model | not built |
-| model against transistors, gain | | | at most 1 dB | model | not built |
+| row | figure | tt | worst corner | limit | source | status |
+|---|---|---|---|---|---|---|
+| function_tt, function | quadrants correct | 4 | 4 | 4 | transistors (quadrant) | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 12.64 dBV^-1 | 12.14 (fast_hot) | at least 12 | transistors (sim) | met |
+| core_gain | the same in celtam_core's configuration | | 12.14 (fast_hot) | at least 12 | transistors, extracted core (sim) | met |
+| flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
+| linear_range, linear_range_stretch | linear range, 50 mV y tone | 161.4 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
+| linear_range_mismatch | lowest of ten samples at tt | 154.65 mV | | at least 150 | transistors (linear) | met |
+| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | transistors (noise) | met |
+| dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.2 dB (slow_hot) | at least 32 | model | met |
+| model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.014 dB | 0.027 dB (fast_hot) | at most 1 | model against transistors | met |
+| loop_phase_margin | replica loop phase margin | 72.9 deg | 70.7 deg (fast_hot) | at least 55 | transistors (loop) | met |
+| reference_phase_margin | reference loop phase margin | 65.7 deg | 57.9 deg (slow_cold) | at least 55 | transistors (refloop) | met |
+| loop_startup | start-up to Y within 1 % of its started value | 893 ns | 1148 ns (slow_cold) | at most 2000 | transistors (startup) | met |
+| reference_startup | start-up of the reference within 1 % of its started value | 663 ns | 889 ns (slow_cold) | at most 2000 | transistors (startup) | met |
+| reference_startup_mismatch | the same in ten samples at tt | 667 ns | | at most 2000 | transistors (startup) | met |
+| supply_current | supply current, VDD and IREF | 3.35 mA | | at most 4.2 (tt) | transistors (supply) | met |
+| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.57 mV | | at most 20 | transistors (supply) | met |
 
-The ten-sample range and the offset are from `make test` on the final design (a clean clone's CI run), which gave the same worst-corner figures as the `signoff sim` runs above. The start-up samples at slow_cold and fast_hot are from `signoff sim` alone, since `make test` runs the samples at tt. `make test`'s own figures decide.
+The transistor rows' figures are those of the last issue's clean-clone CI run and its `signoff sim` runs, on the same circuits; this issue changed no circuit, only the linear bench's search (a bracket of at most 10 mV as before, in five runs where it took seven). The linear figures of tt and slow_hot are also given by the signed curves of `make sweeps-linear` (161.38 mV at tt). The ten-sample start-up figure at tt is from `make test`; `signoff sim` runs at slow_cold and fast_hot gave at most 903 ns. `make test`'s own figures decide.
 
 signoff/celtam_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench on the extracted core. `make layout` counts zero LU.b and zero wide-metal spacing violations (layout/rules.py). The drains carry 25 to 28 fF of wiring against the 6 fF that the schematic estimated, which costs 0.16 to 0.20 dB of gain (doc/notes/core-wiring-capacitance.md).
 
-Every open row, cell and part is listed in `signoff/pending` with its reason. The plan's block budgets are stretch rows of signoff/celtam.toml, printed in every sign-off run. The follower transfer (0.64 to 0.66) is no budget any more. The overdrive stays within 0.9 % of its target a(T), u lies between 0.0042 V (slow_cold) and 0.0085 V (fast_hot), and the reference draws 40.8 uA at tt with 0.43 mV sigma between its junction nodes.
+Nothing is open: `signoff/pending` is empty. The plan's block budgets are stretch rows of signoff/celtam.toml, printed in every sign-off run. The follower transfer (0.64 to 0.66) is no budget any more. The overdrive stays within 0.9 % of its target a(T), u lies between 0.0042 V (slow_cold) and 0.0085 V (fast_hot), and the reference draws 40.8 uA at tt with 0.43 mV sigma between its junction nodes.
 
 ## Use
 
 ```
-make sim CORNER=tt   # the whole macro with tones at 4.0 and 3.9 GHz, gain at 100 MHz
-make test            # measurement tests, then signoff run on each configuration in signoff/
+make sim CORNER=tt     # the whole macro with tones at 4.0 and 3.9 GHz, gain at 100 MHz
+make model CORNER=tt   # fits the model at one corner, prints its range edge, gain_error_db and dr_db
+make test              # measurement tests, signoff run on each configuration in signoff/, then make datasheet
+make -j3 sweeps        # the long runs into doc/sweeps, failures included (about two hours on 8 cores)
+make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 
-`make layout` builds build/gds/celtam_core.gds and doc/core_layout.png with layout/core.py and counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first. `make linear` writes the signed deviation curve from 25 to 250 mV at tt, slow_cold and fast_cold to doc/linear_CORNER.csv and plots it in doc/linear.png (celtam/plots.py). The committed curves are still the first cut's (schematic, before the overdrive reference): a rerun on this design passed signoff's 30-minute limit of a command run at tt and slow_cold while the machine was loaded, and the run has not been repeated. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and writes doc/crossings.md. `make model`, `make sweeps` and `make datasheet` are not built yet and say so.
+`make layout` builds build/gds/celtam_core.gds and doc/core_layout.png with layout/core.py and counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first.
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen for the drawn core, and Python with the packages in requirements.txt (numpy, matplotlib, pytest, klayout), which .ci/run installs into build/venv. No measurement uses scipy yet, so it is not installed.
+`make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once. The model is
+
+    out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n
+
+with x_g and y_d the pin signals through a single pole and a delay each (fitted to the .ac), h_o the output pole, and n the .noise density. From these it prints the range edge of its own fitted curve, gain_error_db (its gain against the check run, a point that the fit does not use) and dr_db (the rms difference tone at the range edge over the noise from 1 to 250 MHz, from a 20 us record with a fixed seed). It also runs a 20 us pulse-train record (4.0 GHz carrier-locked pulses, 100 mV template, 50 mV pulse with in-band noise 20 dB below it) and prints the mean output and its spread.
+
+`make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv) and the start-up at tt and slow_cold (startup.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and writes doc/crossings.md.
+
+`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from build/signoff/celtam/spec/values.csv and build/signoff/celtam_core/spec/values.csv, which make test leaves (it runs make signoff when they are missing), and from doc/sweeps.
+
+The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen for the drawn core, and Python with the packages in requirements.txt (numpy, matplotlib, pytest, klayout), which .ci/run installs into build/venv. No measurement uses scipy, so it is not installed.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet with its plots in doc/datasheet/, generated by `make datasheet`.
+- doc/sweeps/: the long runs' records, generated by `make sweeps`.
 - doc/design_review.rst: the review findings, each with its test or run and result.
-- doc/notes/: one note for each design failure met, with its cause and fix. doc/notes/gain-and-range.md has the steps that met the range rows.
+- doc/notes/: one note for each design failure met, with its cause and fix. doc/notes/gain-and-range.md has the steps that met the range rows, doc/notes/model-fit.md the model's fit against the transistors.
 - doc/crossings.md: each block's shortest bench at the crossings, generated by `make crossings`.
