@@ -111,6 +111,11 @@ def failures(rows, key):
     return [f"- {row[key] or 'run'}: {row['status']}" for row in failed]
 
 
+def listed(lines):
+    """A list followed by the blank line that ends it, or nothing."""
+    return lines + [""] if lines else []
+
+
 def command_of(comments):
     return next((c[len("command: "):] for c in comments if c.startswith("command: ")), "unknown")
 
@@ -127,7 +132,7 @@ def gain_section(rows, comments):
         flatness = next(iter(mine.values()))["flatness_db"]
         lines.append(f"| {corner} | " + " | ".join(number(float(mine[c]["gain_db"])) if c in mine else ""
                                                   for c in centres) + f" | {number(float(flatness), 3)} dB |")
-    return lines + [""] + failures(rows, "corner") + ["", f"Gain in dBV^-1, from `{command_of(comments)}`."]
+    return lines + [""] + listed(failures(rows, "corner")) + [f"Gain in dBV^-1, from `{command_of(comments)}`."]
 
 
 def linear_section(rows, comments, model_rows):
@@ -139,7 +144,7 @@ def linear_section(rows, comments, model_rows):
         bench = f"{float(ranges[corner]):.1f} mV" if corner in ranges else "failed"
         fitted = f"{float(modelled[corner]):.1f} mV" if corner in modelled else "failed"
         lines.append(f"| {corner} | {bench} | {fitted} |")
-    return lines + [""] + failures(rows, "corner") + ["", f"Linear bench from `{command_of(comments)}`."]
+    return lines + [""] + listed(failures(rows, "corner")) + [f"Linear bench from `{command_of(comments)}`."]
 
 
 def mismatch_section(rows, comments):
