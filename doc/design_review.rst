@@ -42,7 +42,7 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - serious
      - Linear range by a 25 mV reference and a search (six or seven runs), each 4 GHz transient about 14 s of one core.
      - the timed CI run
-     - A clean clone of the first full commit ran ``.ci/run`` in 298 s on 8 cores, of which the spec check took 272 s.
+     - A clean clone of the first full commit ran ``.ci/run`` in 298 s on 8 cores, of which the spec check took 272 s. The drawn-core design with the overdrive reference took 34 minutes, most of it the linear bench at fast_cold and its ten samples; the linear search now takes five runs where it took seven, and the model bench and its fault run in CI as well.
    * - 6
      - Extraction without wiring capacitance makes the extracted core read high.
      - serious
@@ -83,8 +83,8 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - Mismatch moves the range by about 1.5 mV.
      - minor
      - None.
-     - linear bench, ten samples at tt
-     - First cut: sigma 6.4 mV, 135.2 to 157.4 mV. With the overdrive reference and the mismatch sizing of findings 14 and 22: sigma 3.48 mV, 154.7 to 165.1 mV, so the row is met.
+     - linear bench, ten samples at tt; 100 samples at tt by ``make sweeps-mismatch`` (doc/sweeps/mismatch.csv)
+     - Final design: 100 samples give a mean of 161.2 mV, sigma 3.84 mV and 154.5 to 172.9 mV, none below 150 mV and none failed; the ten samples of the row give 154.6 to 164.8 mV. First cut: sigma 6.4 mV, 135.2 to 157.4 mV in ten samples.
    * - S1
      - The resistor-ratio remedy of case 4 needs a V_REF that the macro does not have. IREF through rppd brings the sheet back, and a VDD divider passes the slow rows only because ss is paired with 1.08 V.
      - serious

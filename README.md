@@ -53,7 +53,7 @@ The datasheet, doc/datasheet.md, gives every row at its worst corner with its ma
 | core_gain | the same in celtam_core's configuration | | 12.14 (fast_hot) | at least 12 | transistors, extracted core (sim) | met |
 | flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
 | linear_range, linear_range_stretch | linear range, 50 mV y tone | 161.4 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt | 154.65 mV | | at least 150 | transistors (linear) | met |
+| linear_range_mismatch | lowest of ten samples at tt (of 100 in `make sweeps-mismatch`: 154.46 mV, sigma 3.84 mV) | 154.65 mV | | at least 150 | transistors (linear) | met |
 | noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | transistors (noise) | met |
 | dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.2 dB (slow_hot) | at least 32 | model | met |
 | model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.014 dB | 0.027 dB (fast_hot) | at most 1 | model against transistors | met |
@@ -77,7 +77,7 @@ Nothing is open: `signoff/pending` is empty. The plan's block budgets are stretc
 make sim CORNER=tt     # the whole macro with tones at 4.0 and 3.9 GHz, gain at 100 MHz
 make model CORNER=tt   # fits the model at one corner, prints its range edge, gain_error_db and dr_db
 make test              # measurement tests, signoff run on each configuration in signoff/, then make datasheet
-make -j3 sweeps        # the long runs into doc/sweeps, failures included (about two hours on 8 cores)
+make -j3 sweeps        # the long runs into doc/sweeps, failures included (about two and a half hours on 8 cores)
 make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 
