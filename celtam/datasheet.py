@@ -173,7 +173,8 @@ def model_section(rows, comments):
 
 
 def parameters_of(row):
-    names = ("gain", "cubic", "x_gain", "x_pole", "x_delay", "y_gain", "y_pole", "y_delay", "output_pole")
+    names = ("gain", "cubic", "x_gain", "x_pole", "x_zero", "x_delay", "y_gain", "y_pole", "y_zero", "y_delay",
+             "output_pole")
     return model.Parameters(**{name: float(row[name]) for name in names}, noise_frequency=(1e6, 3e8),
                             noise_density=(1e-9, 1e-9))
 
@@ -276,8 +277,8 @@ def build(values_path, core_values_path):
         "",
         "## Model",
         "",
-        "out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g and y_d the pins through a single pole and a delay "
-        "each, h_o a single output pole and n the .noise density at 85 C (celtam/model.py). dr_db is the rms "
+        "out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g and y_d the pins through a single pole or zero and a "
+        "delay each, h_o a single output pole and n the .noise density at 85 C (celtam/model.py). dr_db is the rms "
         "difference tone at the model's range edge with a 50 mV y tone over the noise from 1 to 250 MHz, from one "
         "20 us record with a fixed seed; gain_error_db is the model's gain against the transistors' at the "
         "4.25 GHz centre with Ax = 100 mV, a point that the fit does not use.",

@@ -50,28 +50,28 @@ SEEDS = {"dynamic_range": 1, "pulse_output": 2, "pulse_input": 3}
 class Parameters:
     """out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g = h_x * x and y_d = h_y * y at the pins.
 
-    h_x and h_y are single poles with gains x_gain and y_gain and a delay each for the phase that the pole leaves
-    at the carrier, h_o is a single pole of unity gain at DC, and n has the one-sided density noise_density
+    h_x and h_y are a single pole or a single zero (the other infinite) with gains x_gain and y_gain, and a delay
+    each for the phase that these leave at the carrier, h_o is a single pole of unity gain at DC, and n has the one-sided density noise_density
     (V/sqrt(Hz)) at noise_frequency."""
     gain: float
     cubic: float
     x_gain: float
     x_pole: float
+    x_zero: float
     x_delay: float
     y_gain: float
     y_pole: float
+    y_zero: float
     y_delay: float
     output_pole: float
     noise_frequency: tuple
     noise_density: tuple
 
     def x_path(self, frequency):
-        frequency = np.asarray(frequency)
-        return self.x_gain * np.exp(-2j * np.pi * frequency * self.x_delay) / (1 + 1j * frequency / self.x_pole)
+        return path(frequency, self.x_gain, self.x_pole, self.x_zero, self.x_delay)
 
     def y_path(self, frequency):
-        frequency = np.asarray(frequency)
-        return self.y_gain * np.exp(-2j * np.pi * frequency * self.y_delay) / (1 + 1j * frequency / self.y_pole)
+        return path(frequency, self.y_gain, self.y_pole, self.y_zero, self.y_delay)
 
     def output_path(self, frequency):
         return 1 / (1 + 1j * np.asarray(frequency) / self.output_pole)
@@ -131,28 +131,50 @@ def run(parameters, x, y, noise_seed=None, rate=RATE):
 
 # MEASUREMENTS
 
-FLAT = 0.02
+def path(frequency, gain, pole, zero, delay=0.0):
+    """G (1 + j f/z) / (1 + j f/p) exp(-j 2 pi f delay)."""
+    frequency = np.asarray(frequency)
+    return gain * (1 + 1j * frequency / zero) * np.exp(-2j * np.pi * frequency * delay) / (1 + 1j * frequency / pole)
 
 
-def fit_pole(frequency, response):
-    """Gain and pole of a single-pole magnitude fitted to a path's response: 1/|H|^2 = (1 + (f/p)^2) / G^2.
+FLAT = 0.001
 
-    A path that does not fall, but moves by less than FLAT over the band, has no pole there and gets an infinite one."""
+
+def fit_pole(frequency, response, tolerance=None):
+    """Gain and pole of a single-pole magnitude fitted to a path's response: 1/|H|^2 = (1 + (f/p)^2) / G^2."""
+    gain, pole, zero = fit_path(frequency, response, tolerance)
+    if math.isfinite(zero):
+        raise MeasurementError("the path's magnitude rises, so no single pole fits it")
+    return gain, pole
+
+
+def fit_path(frequency, response, tolerance=0.01):
+    """Gain, pole and zero of a path's magnitude in the band: a single pole where it falls, a single zero where it
+    rises, 1/|H|^2 = (1 + (f/p)^2) / G^2 or |H|^2 = G^2 (1 + (f/z)^2), the other left infinite.
+
+    A path that moves by less than FLAT over the band gets neither. One that neither form fits within tolerance
+    (of |H|^2, at every point) fails; the output path, fitted over a wider band, is held to no tolerance."""
     frequency = np.asarray(frequency, float)
     magnitude = np.abs(np.asarray(response))
     if frequency.size < 3 or np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
         raise MeasurementError("a path needs three or more points of finite, nonzero response")
-    slope, intercept = np.polyfit(frequency ** 2, 1 / magnitude ** 2, 1)
-    if intercept > 0 and slope > 0:
-        return 1 / math.sqrt(intercept), math.sqrt(intercept / slope)
     if magnitude.max() - magnitude.min() < FLAT * magnitude.mean():
-        return float(magnitude.mean()), math.inf
-    raise MeasurementError("the path's magnitude does not fall like a single pole in the band")
+        return float(magnitude.mean()), math.inf, math.inf
+    for inverse in (True, False):
+        power = 1 / magnitude ** 2 if inverse else magnitude ** 2
+        slope, intercept = np.polyfit(frequency ** 2, power, 1)
+        residual = np.max(np.abs((intercept + slope * frequency ** 2) / power - 1))
+        if intercept > 0 and slope > 0 and (tolerance is None or residual < tolerance):
+            corner = math.sqrt(intercept / slope)
+            if inverse:
+                return 1 / math.sqrt(intercept), corner, math.inf
+            return math.sqrt(intercept), math.inf, corner
+    raise MeasurementError("the path's magnitude fits neither a single pole nor a single zero in the band")
 
 
-def excess_delay(frequency, response, pole, at=CARRIER):
-    """The path's phase at the carrier beyond its pole's, as a delay (negative for a lead)."""
-    phase = np.angle(np.interp(at, frequency, response)) + math.atan(at / pole)
+def excess_delay(frequency, response, pole, zero=math.inf, at=CARRIER):
+    """The path's phase at the carrier beyond its pole's and zero's, as a delay (negative for a lead)."""
+    phase = np.angle(np.interp(at, frequency, response)) + math.atan(at / pole) - math.atan(at / zero)
     return -phase / (2 * math.pi * at)
 
 
@@ -178,20 +200,20 @@ def fit(points, x_response, y_response, output_response, noise_spectrum, tones=F
     points: (Ax, Ay, A_out) at the pins from the two-tone fit runs, A_out signed; x_response, y_response: (frequency, H) of the input
     paths; output_response: (frequency, Z) from node current to output; noise_spectrum: (frequency, density)."""
     fx, fy = tones
-    x_gain, x_pole = fit_pole(*x_response)
-    y_gain, y_pole = fit_pole(*y_response)
+    x_gain, x_pole, x_zero = fit_path(*x_response)
+    y_gain, y_pole, y_zero = fit_path(*y_response)
     frequency, impedance = output_response
     keep = (np.asarray(frequency) >= BAND[0]) & (np.asarray(frequency) <= 1e9)
     _, output_pole = fit_pole(np.asarray(frequency)[keep], np.asarray(impedance)[keep])
     # each run's output is taken per volt of its own Ay, since the pins' termination moves with the corner
     slope, relative = fit_cubic([ax for ax, _, _ in points], [out / ay for _, ay, out in points])
-    x_at = abs(x_gain / (1 + 1j * fx / x_pole))
-    y_at = abs(y_gain / (1 + 1j * fy / y_pole))
+    x_at = abs(path(fx, x_gain, x_pole, x_zero))
+    y_at = abs(path(fy, y_gain, y_pole, y_zero))
     o_at = abs(1 / (1 + 1j * abs(fx - fy) / output_pole))
     noise_frequency, density = noise_spectrum
     return Parameters(gain=2 * slope / (x_at * y_at * o_at), cubic=relative / (0.75 * x_at ** 2),
-                      x_gain=x_gain, x_pole=x_pole, x_delay=excess_delay(*x_response, x_pole),
-                      y_gain=y_gain, y_pole=y_pole, y_delay=excess_delay(*y_response, y_pole),
+                      x_gain=x_gain, x_pole=x_pole, x_zero=x_zero, x_delay=excess_delay(*x_response, x_pole, x_zero),
+                      y_gain=y_gain, y_pole=y_pole, y_zero=y_zero, y_delay=excess_delay(*y_response, y_pole, y_zero),
                       output_pole=output_pole,
                       noise_frequency=tuple(float(f) for f in noise_frequency),
                       noise_density=tuple(float(d) for d in density))
@@ -372,8 +394,10 @@ def evaluate(results):
     figures = {
         "fit_gain_db": results[("fit", 0.025)]["gain_db"],
         "model_gain_v": parameters.gain, "cubic_per_v2": parameters.cubic,
-        "x_gain": parameters.x_gain, "x_pole_ghz": parameters.x_pole / 1e9, "x_delay_ps": parameters.x_delay * 1e12,
-        "y_gain": parameters.y_gain, "y_pole_ghz": parameters.y_pole / 1e9, "y_delay_ps": parameters.y_delay * 1e12,
+        "x_gain": parameters.x_gain, "x_pole_ghz": parameters.x_pole / 1e9, "x_zero_ghz": parameters.x_zero / 1e9,
+        "x_delay_ps": parameters.x_delay * 1e12,
+        "y_gain": parameters.y_gain, "y_pole_ghz": parameters.y_pole / 1e9, "y_zero_ghz": parameters.y_zero / 1e9,
+        "y_delay_ps": parameters.y_delay * 1e12,
         "output_pole_mhz": parameters.output_pole / 1e6,
         "xy_phase_deg": phase,
         "noise_uvrms": measure.integrated_noise(frequency, density, *BAND) * 1e6,
@@ -405,7 +429,7 @@ def main():
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
-            print(f"note: {name} is {value}, the path is flat over the band")
+            print(f"note: {name} is {value}: no such pole or zero in the band")
     return 0
 
 

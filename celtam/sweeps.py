@@ -130,7 +130,8 @@ def mismatch(jobs):
 
 MODEL_FIGURES = ("range_mv", "dr_db", "gain_error_db", "check_transistor_db", "check_model_db", "fit_gain_db",
                  "noise_uvrms", "signal_mvrms", "pulse_output_mv", "pulse_snr_db", "xy_phase_deg")
-MODEL_PARAMETERS = ("gain", "cubic", "x_gain", "x_pole", "x_delay", "y_gain", "y_pole", "y_delay", "output_pole")
+MODEL_PARAMETERS = ("gain", "cubic", "x_gain", "x_pole", "x_zero", "x_delay", "y_gain", "y_pole", "y_zero", "y_delay",
+                    "output_pole")
 
 
 def model(jobs):

@@ -11,8 +11,8 @@ from celtam.measure import MeasurementError
 
 def ideal(gain=8.0, cubic=0.0, density=1e-9, **paths):
     """Flat paths of unity gain, no output pole and white output noise, unless told otherwise."""
-    values = dict(x_gain=1.0, x_pole=math.inf, x_delay=0.0, y_gain=1.0, y_pole=math.inf, y_delay=0.0,
-                  output_pole=math.inf)
+    values = dict(x_gain=1.0, x_pole=math.inf, x_zero=math.inf, x_delay=0.0, y_gain=1.0, y_pole=math.inf,
+                  y_zero=math.inf, y_delay=0.0, output_pole=math.inf)
     values.update(paths)
     return model.Parameters(gain=gain, cubic=cubic, noise_frequency=(1e6, 300e6), noise_density=(density, density),
                             **values)
@@ -37,17 +37,27 @@ def test_pole_fit_tells_a_pole_from_half_of_it():
     assert pole == pytest.approx(5e9, rel=1e-6)
 
 
-def test_pole_fit_flat_path_has_no_pole():
+def test_path_fit_flat_path_has_no_pole_or_zero():
     frequency = np.linspace(3.5e9, 4.5e9, 41)
-    gain, pole = model.fit_pole(frequency, 0.99 * (1 + 0.001 * (frequency - 4e9) / 1e9))
+    gain, pole, zero = model.fit_path(frequency, 0.99 * (1 + 0.0001 * (frequency - 4e9) / 1e9))
     assert gain == pytest.approx(0.99, rel=1e-3)
+    assert pole == math.inf and zero == math.inf
+
+
+def test_path_fit_rising_path_gets_a_zero():
+    frequency = np.linspace(3.5e9, 4.5e9, 41)
+    gain, pole, zero = model.fit_path(frequency, model.path(frequency, 0.25, math.inf, 12e9))
+    assert gain == pytest.approx(0.25, rel=1e-6)
+    assert zero == pytest.approx(12e9, rel=1e-6)
     assert pole == math.inf
+    with pytest.raises(MeasurementError):
+        model.fit_pole(frequency, model.path(frequency, 0.25, math.inf, 12e9))
 
 
-def test_pole_fit_rising_path_fails():
+def test_path_fit_peaked_path_fails():
     frequency = np.linspace(3.5e9, 4.5e9, 41)
     with pytest.raises(MeasurementError):
-        model.fit_pole(frequency, 1 + 0.2 * (frequency - 3.5e9) / 1e9)
+        model.fit_path(frequency, 1 - 0.2 * ((frequency - 4e9) / 1e9) ** 2)
 
 
 def test_excess_delay_of_a_pure_pole_is_zero_and_of_a_delay_is_the_delay():
@@ -56,6 +66,8 @@ def test_excess_delay_of_a_pure_pole_is_zero_and_of_a_delay_is_the_delay():
     assert model.excess_delay(frequency, response, 8e9) == pytest.approx(0, abs=1e-16)
     delayed = response * np.exp(-2j * np.pi * frequency * 12e-12)
     assert model.excess_delay(frequency, delayed, 8e9) == pytest.approx(12e-12, rel=1e-3)
+    leading = model.path(frequency, 0.25, math.inf, 12e9, delay=-3e-12)
+    assert model.excess_delay(frequency, leading, math.inf, 12e9) == pytest.approx(-3e-12, rel=1e-3)
 
 
 # CUBIC FIT
@@ -144,14 +156,15 @@ def test_correlation_peaks_at_the_path_delay_with_the_product_sign(sign):
 
 # TRANSISTOR RUNS
 
-KNOWN = dict(gain=13.5, cubic=-5.0, x_gain=0.99, x_pole=math.inf, y_gain=0.69, y_pole=10e9, output_pole=1.2e9,
+KNOWN = dict(gain=13.5, cubic=-5.0, x_gain=0.99, x_pole=math.inf, y_gain=0.69, y_pole=10e9, y_zero=math.inf,
+             output_pole=1.2e9,
              density=5e-9)
 
 
 def fake_ngspice(sign=1, known=KNOWN, noise_temp=model.NOISE_TEMP):
     """Stands in for ngspice: writes what the model's decks ask for, from a multiplier of known parameters."""
     parameters = ideal(gain=sign * known["gain"], cubic=known["cubic"], x_gain=known["x_gain"],
-                       x_pole=known["x_pole"], y_gain=known["y_gain"], y_pole=known["y_pole"],
+                       x_pole=known["x_pole"], y_gain=known["y_gain"], y_pole=known["y_pole"], y_zero=known["y_zero"],
                        output_pole=known["output_pole"], density=known["density"])
 
     def rows(columns):
@@ -242,3 +255,13 @@ def test_main_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 1
+
+
+def test_rising_y_path_is_fitted_with_a_zero_and_agrees(tmp_path):
+    # followers starved of bleed current give a y path that rises through the band, as the nb_master_width fault does
+    rising = dict(KNOWN, y_gain=0.25, y_pole=math.inf, y_zero=12e9)
+    runs = model.Runs(tmp_path, "/run/header.spice", "/run/cells.spice", run=fake_ngspice(known=rising))
+    parameters, figures = model.evaluate(runs.all())
+    assert parameters.y_zero == pytest.approx(12e9, rel=1e-3)
+    assert parameters.y_pole == math.inf
+    assert figures["gain_error_db"] < 0.02

@@ -87,7 +87,7 @@ make datasheet         # doc/datasheet.md and its plots, from make test's figure
 
     out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n
 
-with x_g and y_d the pin signals through a single pole and a delay each (fitted to the .ac), h_o the output pole, and n the .noise density. From these it prints the range edge of its own fitted curve, gain_error_db (its gain against the check run, a point that the fit does not use) and dr_db (the rms difference tone at the range edge over the noise from 1 to 250 MHz, from a 20 us record with a fixed seed). It also runs a 20 us pulse-train record (4.0 GHz carrier-locked pulses, 100 mV template, 50 mV pulse with in-band noise 20 dB below it) and prints the mean output and its spread.
+with x_g and y_d the pin signals through a single pole or a single zero and a delay each (fitted to the .ac), h_o the output pole, and n the .noise density. From these it prints the range edge of its own fitted curve, gain_error_db (its gain against the check run, a point that the fit does not use) and dr_db (the rms difference tone at the range edge over the noise from 1 to 250 MHz, from a 20 us record with a fixed seed). It also runs a 20 us pulse-train record (4.0 GHz carrier-locked pulses, 100 mV template, 50 mV pulse with in-band noise 20 dB below it) and prints the mean output and its spread.
 
 `make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv) and the start-up at tt and slow_cold (startup.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and writes doc/crossings.md.
 

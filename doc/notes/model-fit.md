@@ -1,13 +1,13 @@
 # Model fit
 
-The model (celtam/model.py, the model bench) failed twice on its first runs. Both were faults of the fit, not of the circuit.
+The model (celtam/model.py, the model bench) failed three times. All three were faults of the fit, not of the circuit.
 
 ## Flat x path
 
 The first run at tt stopped with "the path's magnitude does not fall like a single pole in the band". The x path from the pins to the quad gates is 0.9913 from 3.5 to 4.5 GHz within 0.01 %, so the fitted slope of 1/|H|^2 against f^2 was noise and came out negative.
 
 - Cause: the quad gates load the 50 ohm termination so little that the x path has no pole within tens of GHz.
-- Fix: a path that does not fall but moves by less than 2 % over the band gets an infinite pole and its mean gain. A path that falls is fitted as before, and one that rises by more than 2 % still fails. The phase that the pole leaves at 4.0 GHz is kept as a delay (under 0.05 ps on x, about -5 ps on y).
+- Fix: a path that moves by less than 0.1 % over the band gets an infinite pole and its mean gain (the 2 % of the first fix gave way to the zero below). The phase that the pole leaves at 4.0 GHz is kept as a delay (under 0.05 ps on x, about -5 ps on y).
 
 ## Gain error at the corners
 
@@ -23,6 +23,13 @@ The next run at the five corners met both rows, but the model's gain missed the 
 
 - Cause: the fit took K from the nominal 50 mV y amplitude. The pins' rppd termination moves with the resistor corner, so the pin amplitude is not 50 mV at wcs and bcs, and K carried the ratio. The check run uses its measured pin amplitudes, so the two disagreed by that ratio.
 - Fix: each fit run's output is taken per volt of its own measured Ay. The figures after the fix are from the same runs, fitted again, and `make sweeps-model` gave the same on a fresh run (doc/sweeps/model.csv).
+
+## Rising y path under the planted fault
+
+The first CI run with the fault nb_master_width did not count it as caught. dr_db fell to 28.9 to 30.8 dB at tt, slow_hot and fast_hot, but at slow_cold and fast_cold the bench stopped with "the path's magnitude does not fall like a single pole in the band", and a row with runs that give no value is an error, not a fail.
+
+- Cause: with a tenth of their bleed current the followers' transfer rises through the band (0.241 to 0.250 at slow_cold, with about 8 degrees of lead), which a single pole can not describe, and 2 % of rise was all that the flat-path rule let pass.
+- Fix: each input path is a single pole where it falls and a single zero where it rises, each fitted within 1 % of |H|^2 at every point of the band, and a path that neither fits still fails. The healthy design's paths all fall, so its figures did not move (`make sweeps-model` again). On the fault's own runs from that CI, fitted again, dr_db is 29.6, 29.7 and 31.1 dB at tt, slow_cold and fast_cold.
 
 ## Range edge against the linear bench
 
