@@ -42,7 +42,7 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - serious
      - Linear range by a 25 mV reference and a search (six or seven runs), each 4 GHz transient about 14 s of one core.
      - the timed CI run
-     - A clean clone of the first full commit ran ``.ci/run`` in 298 s on 8 cores, of which the spec check took 272 s. The drawn-core design with the overdrive reference took 34 minutes, most of it the linear bench at fast_cold and its ten samples; the linear search now takes five runs where it took seven, and the model bench and its fault run in CI as well.
+     - A clean clone of the first full commit ran ``.ci/run`` in 298 s on 8 cores, of which the spec check took 272 s. The final design (with the model bench, its fault and make datasheet) ran ``.ci/run`` on a clean clone in 2180 s (36 minutes) on 8 cores, of which the spec check took 1765 s and the faults 242 s, against the 30 minutes aimed at. The linear search now takes five runs where it took seven.
    * - 6
      - Extraction without wiring capacitance makes the extracted core read high.
      - serious

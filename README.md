@@ -44,7 +44,7 @@ The drawn core (doc/core_layout.png, written by layout/core.py) is 118 by 32 um.
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots; `make datasheet` writes it from `make test`'s figures. The table below gives every row of the specification with its source. Transistor rows are from `signoff sim signoff/celtam.toml BENCH` at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the drawn core simulated from its extracted layout (Magic, wiring capacitance only) and the other blocks from their schematics. Model rows are from the model bench at the five corners (`make sweeps-model`), fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on both configurations). The table below gives every row of the specification with its source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the drawn core simulated from its extracted layout (Magic, wiring capacitance only) and the other blocks from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
@@ -52,8 +52,8 @@ The datasheet, doc/datasheet.md, gives every row at its worst corner with its ma
 | gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 12.64 dBV^-1 | 12.14 (fast_hot) | at least 12 | transistors (sim) | met |
 | core_gain | the same in celtam_core's configuration | | 12.14 (fast_hot) | at least 12 | transistors, extracted core (sim) | met |
 | flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
-| linear_range, linear_range_stretch | linear range, 50 mV y tone | 161.4 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt (of 100 in `make sweeps-mismatch`: 154.46 mV, sigma 3.84 mV) | 154.65 mV | | at least 150 | transistors (linear) | met |
+| linear_range, linear_range_stretch | linear range, 50 mV y tone | 161.3 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
+| linear_range_mismatch | lowest of ten samples at tt (of 100 in `make sweeps-mismatch`: 154.46 mV, sigma 3.84 mV) | 154.58 mV | | at least 150 | transistors (linear) | met |
 | noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | transistors (noise) | met |
 | dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.2 dB (slow_hot) | at least 32 | model | met |
 | model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.014 dB | 0.027 dB (fast_hot) | at most 1 | model against transistors | met |
@@ -65,7 +65,7 @@ The datasheet, doc/datasheet.md, gives every row at its worst corner with its ma
 | supply_current | supply current, VDD and IREF | 3.35 mA | | at most 4.2 (tt) | transistors (supply) | met |
 | offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.57 mV | | at most 20 | transistors (supply) | met |
 
-The transistor rows' figures are those of the last issue's clean-clone CI run and its `signoff sim` runs, on the same circuits; this issue changed no circuit, only the linear bench's search (a bracket of at most 10 mV as before, in five runs where it took seven). The linear figures of tt and slow_hot are also given by the signed curves of `make sweeps-linear` (161.38 mV at tt). The ten-sample start-up figure at tt is from `make test`; `signoff sim` runs at slow_cold and fast_hot gave at most 903 ns. `make test`'s own figures decide.
+The reference start-up in ten samples at slow_cold and fast_hot, from `signoff sim` runs of the last issue on the same circuits, was at most 903 ns.
 
 signoff/celtam_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench on the extracted core. `make layout` counts zero LU.b and zero wide-metal spacing violations (layout/rules.py). The drains carry 25 to 28 fF of wiring against the 6 fF that the schematic estimated, which costs 0.16 to 0.20 dB of gain (doc/notes/core-wiring-capacitance.md).
 
