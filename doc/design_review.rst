@@ -30,7 +30,7 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - serious
      - Range measured from the signed deviation in both directions.
      - linear bench (every corner, ten mismatch samples), ``make sweeps-linear`` for the signed curve from 25 to 250 mV at the five corners (doc/sweeps/linear.csv), measurement tests ``test_linear_range_expanding_curve`` and ``test_search_finds_expansion_edge``
-     - Final design: the signed curve compresses from the first point at all five corners and never expands (-2.3 % at slow_cold to -4.2 % at slow_hot near 100 mV). Range 152.3 mV (slow_hot) to 183.8 mV (fast_cold), met at every corner. First cut: -4.4 % at 100 mV at tt, range 140.6 to 152.6 mV.
+     - Final design: the signed curve compresses from the first point at all five corners and never expands (about -2.0 % at fast_cold to -4.2 % at slow_hot near 100 mV, read from the curves of doc/sweeps/linear.csv). Range 152.3 mV (slow_hot) to 183.8 mV (fast_cold), met at every corner. First cut: -4.4 % at 100 mV at tt, range 140.6 to 152.6 mV.
    * - 4
      - Overdrive a follows the rppd sheet, because the X generator's drop is IREF times an rppd.
      - serious
