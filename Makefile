@@ -24,7 +24,7 @@ linear-%: layout
 	test -s build/linear_$*/spec/linear/$*/linear_curve.csv
 	grep -h "point\|range_mv" build/linear_$*/spec/linear/$*/command.log
 
-# Each block's shortest bench at the six crossings that the corners do not pair, into doc/crossings.md.
+# Each block's shortest bench at the six crossings that the corners do not pair and the four MOS against HBT skews, into doc/crossings.md.
 CROSSINGS_JOBS ?= 2
 crossings: layout
 	signoff extract $(CONFIG) celtam_core

@@ -41,6 +41,11 @@ CROSSINGS = (
     Crossing("ss_bcs_hot", "ss", "bcs", "wcs", 1.08, 85),
     Crossing("ff_wcs_cold", "ff", "wcs", "bcs", 1.32, -40),
     Crossing("ff_wcs_hot", "ff", "wcs", "bcs", 1.32, 85),
+    # MOS against HBT: the corner's supply and passives with the junctions of the other extreme
+    Crossing("ss_hbt_bcs_cold", "ss", "wcs", "bcs", 1.08, -40),
+    Crossing("ss_hbt_bcs_hot", "ss", "wcs", "bcs", 1.08, 85),
+    Crossing("ff_hbt_wcs_cold", "ff", "bcs", "wcs", 1.32, -40),
+    Crossing("ff_hbt_wcs_hot", "ff", "bcs", "wcs", 1.32, 85),
 )
 
 
@@ -420,12 +425,13 @@ def table(results, crossings, rows, command=COMMAND):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m celtam.crossings",
-                                     description="each block's shortest bench at the six crossings, into a table")
+                                     description="each block's shortest bench at the crossings and MOS against HBT skews, into a table")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
     parser.add_argument("--timeout", type=int, default=1800, help="seconds before one run counts as failed")
     parser.add_argument("--build", default="build/crossings", help="run folders")
     parser.add_argument("--output", default=OUTPUT, help="the generated table")
     parser.add_argument("--bench", action="append", help="one bench of the table (repeatable); default all")
+    parser.add_argument("--crossing", action="append", help="one crossing (repeatable); default all")
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -436,6 +442,13 @@ def main(argv=None):
         if unknown:
             parser.error(f"unknown bench {', '.join(unknown)}; known: {', '.join(known)}")
         benches = tuple(known[name] for name in options.bench)
+    crossings = CROSSINGS
+    if options.crossing:
+        known = {crossing.name: crossing for crossing in CROSSINGS}
+        unknown = [name for name in options.crossing if name not in known]
+        if unknown:
+            parser.error(f"unknown crossing {', '.join(unknown)}; known: {', '.join(known)}")
+        crossings = tuple(known[name] for name in options.crossing)
     try:
         rows = spec_rows(CONFIG)
         limits_for(rows, CROSSINGS[0])
@@ -444,10 +457,10 @@ def main(argv=None):
         print(f"error: {CONFIG} can not be read: {error}", file=sys.stderr)
         return 1
     start = time.monotonic()
-    results = run_all(benches, CROSSINGS, ROOT / options.build, options.jobs, options.timeout, cells)
-    command = COMMAND if not options.bench else "python3 -m celtam.crossings " + " ".join(
-        f"--bench {name}" for name in options.bench)
-    text, failures = table(results, CROSSINGS, rows, command)
+    results = run_all(benches, crossings, ROOT / options.build, options.jobs, options.timeout, cells)
+    command = COMMAND if not (options.bench or options.crossing) else "python3 -m celtam.crossings " + " ".join(
+        [f"--bench {name}" for name in options.bench or []] + [f"--crossing {name}" for name in options.crossing or []])
+    text, failures = table(results, crossings, rows, command)
     output = ROOT / options.output
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
