@@ -40,7 +40,7 @@ routn outn cm 10k
 * The blocks are wired as in celtam, but the amplifier output (drive) reaches the followers' net (sense) through the probe.
 xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn sense 0 celtam_inbias
-xcore gxp gxn gyp gyn a b nb vdd 0 celtam_core
+xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
 xbuffer a b outp outn pb vdd 0 celtam_buffer
 xreplica iref x drive sense reference_control reference_control nb pb vdd 0 celtam_replica
 

@@ -1,4 +1,4 @@
-Celtam output node conductance, with the real sinks and with the load block alone
+Celtam output node conductance, with the real sinks and with the load block alone, driven differentially
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -37,25 +37,34 @@ routn outn cm 10k
 
 xdut xp xn yp yn outp outn iref vdd 0 celtam
 
-* CURRENT INTO NODE A
-iinject 0 xdut.a dc 0 ac 1m
+* DIFFERENTIAL CURRENT INTO A AND B
+iinjecta 0 xdut.a dc 0 ac 1m
+iinjectb 0 xdut.b dc 0 ac 1m 180
 
 * LOAD BLOCK ALONE AT THE SAME NODE VOLTAGES
-* The copies follow nodes A and B in DC and ac, so the copy's current is the load's own conductance and does not load the macro.
+* The copies follow A, B and both outputs in DC and ac, so the copy's current is the load's own conductance, its
+* cross drive included, and does not load the macro.
 ecopya copya 0 xdut.a 0 1
 ecopyb copyb 0 xdut.b 0 1
+ecopyp copyp 0 outp 0 1
+ecopyn copyn 0 outn 0 1
 vsensea copya loada dc 0
-xloadcopy loada copyb xdut.nb 0 celtam_load
+xloadcopy loada copyb xdut.nb copyp copyn 0 celtam_load
 
 .control
-ac lin 5 0.5meg 1.5meg
+ac dec 10 10k 1g
 let total = real(1m / v(xdut.a))
 let sink = real(i(vsensea) / v(xdut.a))
 let share = 100 * sink / (total - sink)
+let cross = -share
 let node_millisiemens = 1e3 * total
 let sink_microsiemens = 1e6 * sink
-meas ac node_ms find node_millisiemens at=1e6
-meas ac sink_us find sink_microsiemens at=1e6
-meas ac sink_share_pct find share at=1e6
+* The cross drive is off at 10 kHz, so the sink's own output conductance is read there.
+meas ac node_ms find node_millisiemens at=1e4
+meas ac sink_us find sink_microsiemens at=1e4
+meas ac sink_share_pct find share at=1e4
+* negative conductance of the cross-driven sinks over the node's, in the band of the product
+meas ac cross_share_pct find cross at=1e8
+meas ac cross_low_pct find cross at=1e6
 .endc
 .end

@@ -41,7 +41,7 @@ routn outn cm 10k
 * through the probe, so the mirror, the I_X copies and the X generator load the loop as in the macro.
 xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn y 0 celtam_inbias
-xcore gxp gxn gyp gyn a b nb vdd 0 celtam_core
+xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
 xbuffer a b outp outn pb vdd 0 celtam_buffer
 xreplica iref x y y drive sense nb pb vdd 0 celtam_replica
 

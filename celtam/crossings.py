@@ -55,8 +55,10 @@ CROSSINGS = (
 class Bench:
     name: str
     block: str
-    deck: str
+    deck: str | None = None
     post: str | None = None
+    # run by `signoff sim` on a configuration of the crossings, for a command bench or one of the whole macro
+    signoff: bool = False
 
 
 BENCHES = (
@@ -68,6 +70,8 @@ BENCHES = (
     Bench("loop", "celtam_replica", "benches/loop.sp", post="loop"),
     Bench("startup", "celtam_replica", "benches/startup.sp", post="startup"),
     Bench("refloop", "celtam_replica", "benches/refloop.sp", post="refloop"),
+    Bench("sim", "celtam", signoff=True),
+    Bench("linear", "celtam", signoff=True),
 )
 
 
@@ -176,6 +180,86 @@ def deck_for(text, crossing, deck_folder, cells):
     if not re.search(r"(?im)^\.option.*\bnum_threads\s*=\s*1\b", text):
         settings.append(".option num_threads=1")
     return "\n".join([title, *settings, *made]) + "\n"
+
+
+# CONFIGURATION OF THE CROSSINGS
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise CrossingError(f"can not write {value!r} into a configuration")
+
+
+def table_lines(header, entries):
+    lines = []
+    for entry in entries:
+        lines += ["", header] + [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+    return lines
+
+
+def crossing_config(crossings, benches, config=CONFIG, root=ROOT):
+    """A configuration of kind models whose corners are the crossings, with the cells, benches and spice
+    settings of the project's own, so that `signoff sim` runs a bench there as at a corner."""
+    data = read_toml(Path(root) / config)
+    kit = data.get("kit")
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        kit = kit or read_toml(Path(root) / path).get("kit")
+    if not kit:
+        raise CrossingError(f"{config} names no kit")
+    lines = ['kind = "models"', f"kit = {toml_value(kit)}", "", "[models]",
+             'no_liberty = "crossing runs of the project\'s benches, judged by celtam/crossings.py"']
+    corners = []
+    for crossing in crossings:
+        corner = {"name": crossing.name, "process": crossing.process, "vdd": crossing.supply,
+                  "temp": crossing.temperature}
+        if crossing.passives != "typ":
+            corner.update(res=crossing.passives, cap=crossing.passives)
+        if crossing.bipolar != "typ":
+            corner["hbt"] = crossing.bipolar
+        corners.append(corner)
+    lines += table_lines("[[corner]]", corners)
+    if "library" in data:
+        lines += table_lines("[library]", [data["library"]])
+    lines += table_lines("[[cell]]", data.get("cell", []))
+    wanted = {bench.name for bench in benches}
+    found = [bench for bench in data.get("bench", []) if bench.get("name") in wanted]
+    missing = wanted - {bench["name"] for bench in found}
+    if missing:
+        raise CrossingError(f"{config} has no bench {', '.join(sorted(missing))}")
+    lines += table_lines("[[bench]]", found)
+    if "spice" in data:
+        lines += table_lines("[spice]", [data["spice"]])
+    return "\n".join(lines) + "\n"
+
+
+def signoff_figures(output, bench, corner):
+    """The figures of the line that `signoff sim` prints for a bench at a corner: BENCH CORNER: a=1, b=2."""
+    prefix = f"{bench} {corner}:"
+    lines = [line for line in output.splitlines() if line.startswith(prefix)]
+    if not lines:
+        raise CrossingError(f"signoff printed no figures of {bench} at {corner}")
+    figures = {}
+    for part in lines[-1][len(prefix):].split(","):
+        name, equals, text = part.strip().partition("=")
+        if not equals or not name:
+            raise CrossingError(f"unparsed figure {part.strip()!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{name} is not finite: {text!r}")
+        figures.setdefault(name, []).append(value)
+    return figures
 
 
 # FIGURES
@@ -295,14 +379,41 @@ def kit_folder():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def run_one(bench, crossing, build, timeout, cells, python=sys.executable):
-    """One ngspice run of a bench at a crossing, in its own folder, then its post function."""
+def run_signoff(bench, crossing, build, timeout, config):
+    """One `signoff sim` run of a bench at a crossing of the generated configuration, in its own folder."""
     start = time.monotonic()
     folder = Path(build) / bench.name / crossing.name
     result = Result(bench, crossing, {})
     try:
-        deck = ROOT / bench.deck
-        if not deck.is_file():
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        command = ["signoff", "sim", str(config), bench.name, "--corner", crossing.name, "--samples", "0",
+                   "--out", str(folder)]
+        try:
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except subprocess.TimeoutExpired:
+            raise CrossingError(f"signoff sim timed out after {timeout} s") from None
+        (folder / "signoff.log").write_text(done.stdout + done.stderr)
+        # signoff sim also exits non-zero on a missed row, so the figures decide
+        result.figures = signoff_figures(done.stdout, bench.name, crossing.name)
+    except (CrossingError, OSError) as error:
+        result.failure = str(error)
+    result.seconds = time.monotonic() - start
+    return result
+
+
+def run_one(bench, crossing, build, timeout, cells, python=sys.executable):
+    """One ngspice run of a bench at a crossing, in its own folder, then its post function."""
+    if bench.signoff:
+        return run_signoff(bench, crossing, build, timeout, Path(build) / "crossings.toml")
+    start = time.monotonic()
+    folder = Path(build) / bench.name / crossing.name
+    result = Result(bench, crossing, {})
+    try:
+        deck = ROOT / (bench.deck or "")
+        if not bench.deck or not deck.is_file():
             raise CrossingError(f"{bench.deck} does not exist")
         if folder.exists():
             shutil.rmtree(folder)
@@ -364,19 +475,24 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(results, crossings, rows, command=COMMAND):
+def drawn_cells(config=CONFIG, root=ROOT):
+    return [cell["name"] for cell in read_toml(Path(root) / config).get("cell", []) if cell.get("layout")]
+
+
+def table(results, crossings, rows, command=COMMAND, drawn=("celtam_core",)):
     """The doc page: benches by crossings, each figure, with misses and failures marked; and the failure count."""
     failures = misses = 0
     by_pair = {(r.bench.name, r.crossing.name): r for r in results}
     benches = list(dict.fromkeys(r.bench for r in results))
     limits = {c.name: limits_for(rows, c) for c in crossings}
     lines = [
-        f"Generated by celtam/crossings.py with `{command}`. The drawn core is simulated from its extracted layout and the other blocks from their schematics.",
+        f"Generated by celtam/crossings.py with `{command}`. The drawn blocks ({', '.join(drawn) or 'none'}) are "
+        "simulated from their extracted layouts and the other blocks from their schematics.",
         "",
         "# Crossings",
         "",
-        "Each block's shortest bench runs once at the crossings of supply, temperature and process that the "
-        "signoff corners do not pair. A cell reads the figure, `miss` where it breaks a row of signoff/celtam.toml "
+        "Each block's shortest bench, and the sim and linear benches of the whole macro, run once at the crossings "
+        "of supply, temperature and process that the signoff corners do not pair, and at the MOS against HBT skews. A cell reads the figure, `miss` where it breaks a row of signoff/celtam.toml "
         "at that crossing, and `failed` where the run gave no figure.",
         "",
         "| crossing | models and supply |",
@@ -456,11 +572,20 @@ def main(argv=None):
     except (OSError, tomllib.TOMLDecodeError, CrossingError) as error:
         print(f"error: {CONFIG} can not be read: {error}", file=sys.stderr)
         return 1
+    signed = [bench for bench in benches if bench.signoff]
+    if signed:
+        try:
+            build = ROOT / options.build
+            build.mkdir(parents=True, exist_ok=True)
+            (build / "crossings.toml").write_text(crossing_config(crossings, signed))
+        except (OSError, tomllib.TOMLDecodeError, CrossingError) as error:
+            print(f"error: no configuration of the crossings: {error}", file=sys.stderr)
+            return 1
     start = time.monotonic()
     results = run_all(benches, crossings, ROOT / options.build, options.jobs, options.timeout, cells)
     command = COMMAND if not (options.bench or options.crossing) else "python3 -m celtam.crossings " + " ".join(
         [f"--bench {name}" for name in options.bench or []] + [f"--crossing {name}" for name in options.crossing or []])
-    text, failures = table(results, crossings, rows, command)
+    text, failures = table(results, crossings, rows, command, drawn_cells())
     output = ROOT / options.output
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

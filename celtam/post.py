@@ -42,6 +42,7 @@ def flat(folder):
         gains[centre] = result["gain_db"]
         figures[f"gain_{megahertz}_db"] = result["gain_db"]
     figures["dev_db"] = measure.flatness(gains)
+    figures["lowest_gain_db"] = min(gains.values())
     return figures
 
 

@@ -11,6 +11,9 @@ SIZES = {
     "bleed_resistor": {"w": 18.0, "l": 3.5},
     "sink": {"w": 4.0, "l": 0.5, "ng": 1, "parts": 2},
     "sink_resistor": {"w": 1.0, "l": 3.5},
+    # each 96u gate resistor in two 48u segments in series, which LVS merges
+    "gate_resistor": {"w": 0.5, "l": 48.0, "segments": 2},
+    "coupling": {"w": 26.0, "l": 26.0},
 }
 
 GDS = "build/gds/celtam_core.gds"
@@ -20,13 +23,14 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
 TEXT = (30, 25)
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
-PORTS = ["GXP", "GXN", "GYP", "GYN", "A", "B", "NB", "VDD", "VSS"]
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+PORTS = ["GXP", "GXN", "GYP", "GYN", "A", "B", "NB", "OUTP", "OUTN", "VDD", "VSS"]
 
 # PLACEMENT
 # Quad parts left to right: dummy, M1 M2 M3 M4 | M4 M3 M2 M1, dummy. Each device is centred, and A (M1, M3)
@@ -56,6 +60,12 @@ GAP = 2.0
 RING_WIDTH = 1.0
 RESISTOR_Y = 2.5
 TRACK_PITCH = 1.2
+# cross drive band under the core: coupling capacitors at the ends, gate resistors between them
+BAND = 31.0
+SEGMENT_PITCH = 2.0
+# NB rail cut at the gaps beside the quad, so that the sink gates in between can take gate_a and gate_b
+RAIL_CUT = 16.0
+DESCENT_Y = 9.0
 WIRE = 0.3
 PAD = 0.38
 
@@ -84,6 +94,7 @@ class Core:
         self.text_index = self.layout.layer(*TEXT)
         self.risers = []
         self.nodes = {"A": [], "B": []}
+        self.sink_gates = {}
 
     # DRAWING
     def box(self, layer, x1, y1, x2, y2):
@@ -178,6 +189,20 @@ class Core:
         self.box("Metal1", x - w / 2, RING_WIDTH / 2, x + w / 2, y - 0.13)
         return (y + l + 0.13, y + l + 0.43)
 
+    def segment(self, x, y):
+        """A gate resistor segment lying along x from x to x + l, its upper edge at y; returns its two end pads."""
+        size = SIZES["gate_resistor"]
+        cell = self.layout.create_cell("rppd", "SG13_dev", {"w": micron(size["w"]), "l": micron(size["l"])})
+        if cell is None:
+            raise LayoutError("PCell rppd not found")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 270, False, x, y)))
+        middle = y - size["w"] / 2
+        return (x - 0.9, middle), (x + size["l"] + 0.9, middle)
+
+    def end_pad(self, x, y, inward):
+        """Metal1 from a resistor contact out to a via point at x, y."""
+        self.box("Metal1", x - 0.4 * inward, y - 0.23, x + 0.8 * inward, y + 0.23)
+
     def via_row(self, via, x1, x2, y):
         count = max(1, int((x2 - x1 - 0.2) / 0.6) + 1)
         start = (x1 + x2) / 2 - (count - 1) * 0.3
@@ -233,6 +258,7 @@ class Core:
                 raise LayoutError("sink gate bar off the NB rail")
             self.nodes[net].append(pins["drain"])
             sources[net].append(pins["source"])
+            self.sink_gates.setdefault("gate_" + net.lower(), []).append(pins["gate"])
         # SINK SOURCES
         # A on a low Metal2 bar down to the right resistor, B on a higher one and Metal1 across A to the left
         resistor = SIZES["sink_resistor"]
@@ -268,14 +294,84 @@ class Core:
             self.box("Metal3", min(xs) - 0.19, ty - WIRE / 2, max(xs) + 0.19, ty + WIRE / 2)
             self.label(net, "Metal3", min(xs), ty)
 
-    def ring(self, half, height):
-        """Substrate ties around the core, joined on Metal1 at the corners."""
+    def ring(self, half, height, bottom):
+        """Substrate ties around the core and across it above the band, joined on Metal1 at the corners."""
         width = RING_WIDTH
-        for y in (0, height - width):
+        for y in (bottom, 0, height - width):
             self.pcell("ptap1", {"w": micron(2 * half), "l": micron(width)}, -half, y)
         for x in (-half, half - width):
-            self.pcell("ptap1", {"w": micron(width), "l": micron(height - 2 * width - 1.0)}, x, width + 0.5)
-            self.box("Metal1", x + 0.08, 0.5, x + width - 0.08, height - 0.5)
+            for y1, y2 in ((bottom + width + 0.5, -0.5), (width + 0.5, height - width - 0.5)):
+                self.pcell("ptap1", {"w": micron(width), "l": micron(y2 - y1)}, x, y1)
+            self.box("Metal1", x + 0.08, bottom + 0.5, x + width - 0.08, height - 0.5)
+
+    def cross_drive(self, half, bottom, gate_y):
+        """The band under the core: a coupling capacitor at each end, bottom plate on the opposite output, top
+        plate on a sink gate, and the two gate resistors to NB in two segments each between them."""
+        coupling = SIZES["coupling"]
+        size = SIZES["gate_resistor"]
+        # SEGMENTS
+        # rows bottom up: gate_a, NB | NB, gate_b, joined in pairs at the right end
+        x0 = -size["l"] / 2
+        rows = [bottom + RING_WIDTH + GAP + 2.0 + k * SEGMENT_PITCH for k in range(4)]
+        ends = [self.segment(x0, y) for y in rows]
+        for k in (0, 2):
+            self.end_pad(ends[k][1][0], ends[k][1][1], -1)
+            self.end_pad(ends[k + 1][1][0], ends[k + 1][1][1], -1)
+            self.box("Metal1", ends[k][1][0] - 0.4, ends[k][1][1] - 0.23, ends[k][1][0] + 0.1, ends[k + 1][1][1] + 0.23)
+        for k in range(4):
+            self.end_pad(ends[k][0][0], ends[k][0][1], 1)
+        via_x = ends[0][0][0]
+        gate_a_y, gate_b_y = ends[0][0][1], ends[3][0][1]
+        nb_y = (ends[1][0][1] + ends[2][0][1]) / 2
+        self.box("Metal1", via_x - 0.4, ends[1][0][1] - 0.23, via_x + 0.8, ends[2][0][1] + 0.23)
+        self.stack(via_x, gate_a_y, "Metal1", "Metal4")
+        self.stack(via_x, nb_y, "Metal1", "Metal5")
+        self.stack(via_x, gate_b_y, "Metal1", "Metal3")
+
+        # CAPACITORS
+        # The top plate leaves on TopMetal1 to an island beside the plate, which drops to the gate wire.
+        cap_y = bottom + RING_WIDTH + GAP + 0.6
+        islands = {}
+        for net, side, output, wire_y in (("gate_a", -1, "OUTN", gate_a_y), ("gate_b", 1, "OUTP", gate_b_y)):
+            outer = side * (half - RING_WIDTH - GAP - 0.6)
+            cap_x = outer if side < 0 else outer - coupling["w"]
+            self.pcell("cmim", {"w": micron(coupling["w"]), "l": micron(coupling["l"])}, cap_x, cap_y)
+            inner = cap_x + coupling["w"] if side < 0 else cap_x
+            island = inner - side * 2.9
+            self.box("TopMetal1", inner + side * 0.4, wire_y - 1.0, island - side * 1.0, wire_y + 1.0)
+            self.box("Metal5", island - 1.0, wire_y - 1.0, island + 1.0, wire_y + 1.0)
+            self.square("TopVia1", island - side * 0.3, wire_y, 0.21)
+            self.square("Via4", island + side * 0.5, wire_y, 0.095)
+            self.square("Metal4", island + side * 0.5, wire_y, PAD / 2)
+            islands[net] = island + side * 0.5
+            self.label(output, "Metal5", cap_x + coupling["w"] / 2, cap_y + coupling["l"] / 2)
+        self.square("Via3", islands["gate_b"], gate_b_y, 0.095)
+        self.square("Metal3", islands["gate_b"], gate_b_y, PAD / 2)
+
+        # GATE WIRES
+        # gate_a on Metal4 and gate_b on Metal3 along the band, each sink gate dropping to its wire on Metal4
+        self.box("Metal4", islands["gate_a"] - 0.19, gate_a_y - WIRE / 2,
+                 max(x for x, _ in self.sink_gates["gate_a"]) + WIRE / 2, gate_a_y + WIRE / 2)
+        self.box("Metal3", via_x - 0.19, gate_b_y - WIRE / 2, islands["gate_b"] + 0.19, gate_b_y + WIRE / 2)
+        for net, wire_y in (("gate_a", gate_a_y), ("gate_b", gate_b_y)):
+            for x, y in self.sink_gates[net]:
+                self.square("Via1", x, y, 0.095)
+                self.box("Metal2", x - 0.145, DESCENT_Y - 0.19, x + 0.145, y + 0.19)
+                self.square("Via2", x, DESCENT_Y, 0.095)
+                self.square("Metal3", x, DESCENT_Y, PAD / 2)
+                self.square("Via3", x, DESCENT_Y, 0.095)
+                self.box("Metal4", x - WIRE / 2, wire_y - 0.19, x + WIRE / 2, DESCENT_Y + 0.19)
+                if net == "gate_b":
+                    self.square("Via3", x, wire_y, 0.095)
+                    self.square("Metal3", x, wire_y, PAD / 2)
+
+        # NB
+        # The rail is cut beside the quad; its halves join on Metal5 above the sinks, and NB drops to the resistors.
+        for x in (-RAIL_CUT, RAIL_CUT):
+            self.stack(x, gate_y, "Metal1", "Metal5")
+        self.box("Metal5", -RAIL_CUT - 0.19, gate_y - 0.19, RAIL_CUT + 0.19, gate_y + 0.19)
+        self.box("Metal5", -RAIL_CUT - 0.19, nb_y - 0.19, -RAIL_CUT + 0.19, gate_y + 0.19)
+        self.box("Metal5", via_x - 0.19, nb_y - 0.19, -RAIL_CUT + 0.19, nb_y + 0.19)
 
     def tracks(self, bottom, half):
         """Each riser climbs on Metal4 to its net's Metal3 track above the devices."""
@@ -333,8 +429,9 @@ def build():
 
     # RAILS
     rail = half - RING_WIDTH - GAP
-    core.box("Metal1", -rail, gate_y - 0.13, rail, gate_y + 0.13)
-    core.label("NB", "Metal1", 0.0, gate_y)
+    core.box("Metal1", -rail, gate_y - 0.13, -RAIL_CUT + 0.19, gate_y + 0.13)
+    core.box("Metal1", RAIL_CUT - 0.19, gate_y - 0.13, rail, gate_y + 0.13)
+    core.label("NB", "Metal1", -rail + 0.5, gate_y)
     core.box("Metal2", -rail, vdd_y, rail, vdd_y + 1.0)
     core.label("VDD", "Metal2", 0.0, vdd_y + 0.5)
 
@@ -342,7 +439,8 @@ def build():
     core.node_tracks(follower_y)
     rows = core.tracks(vdd_y + 1.8, half)
     height = max(rows.values()) + 1.5
-    core.ring(half, height)
+    core.cross_drive(half, -BAND, gate_y)
+    core.ring(half, height, -BAND)
     core.label("VSS", "Metal1", 0.0, RING_WIDTH / 2)
     return core
 
@@ -356,7 +454,7 @@ def picture(layout, path):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(path, 1200, 360)
+    view.save_image(path, 1200, 640)
 
 
 def main():

@@ -5,7 +5,7 @@ xinputx XP XN GXP GXN X VSS celtam_inbias
 xinputy YP YN GYP GYN Y VSS celtam_inbias
 
 * CORE
-xcore GXP GXN GYP GYN A B NB VDD VSS celtam_core
+xcore GXP GXN GYP GYN A B NB OUTP OUTN VDD VSS celtam_core
 
 * OUTPUT BUFFERS
 xbuffer A B OUTP OUTN PB VDD VSS celtam_buffer

@@ -245,3 +245,63 @@ def test_pool_runs_every_pair(tmp_path):
 
     results = crossings.run_all(crossings.BENCHES[:2], (COLD, HOT), tmp_path, 2, 10, [], runner=runner)
     assert len(results) == 4 and sorted(seen) == sorted((r.bench.name, r.crossing.name) for r in results)
+
+
+# SIGNOFF BENCHES
+
+SKEW = Crossing("ss_hbt_bcs_hot", "ss", "wcs", "bcs", 1.08, 85)
+TYPICAL = Crossing("ff_typ_hot", "ff", "typ", "typ", 1.08, 85)
+
+
+def own_config(root):
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff/own.limits.toml").write_text('kind = "models"\nkit = "ihp-sg13g2"\n')
+    (root / "signoff/own.toml").write_text(
+        'include = "signoff/own.limits.toml"\n\n'
+        '[[cell]]\nname = "celtam_core"\nlayout = "build/gds/celtam_core.gds"\n'
+        'schematic = ["spice/core.spice", "spice/quad.spice"]\n\n'
+        '[[bench]]\nname = "sim"\ndeck = "benches/sim.sp"\npost = "python3 -m celtam.post sim"\n\n'
+        '[[bench]]\nname = "linear"\ncommand = "python3 -m celtam.linear"\ncell = ["celtam_core"]\nminutes = 90\n')
+    return "signoff/own.toml"
+
+
+def test_crossing_config_takes_corners_cells_and_benches(tmp_path):
+    config = own_config(tmp_path)
+    benches = [Bench("linear", "celtam", signoff=True)]
+    text = crossings.crossing_config((SKEW, TYPICAL), benches, config, tmp_path)
+    data = crossings.tomllib.loads(text)
+    assert data["kit"] == "ihp-sg13g2" and data["kind"] == "models"
+    skew, typical = data["corner"]
+    assert (skew["process"], skew["res"], skew["cap"], skew["hbt"], skew["vdd"], skew["temp"]) == \
+        ("ss", "wcs", "wcs", "bcs", 1.08, 85)
+    assert "res" not in typical and "hbt" not in typical
+    assert data["cell"][0]["layout"] == "build/gds/celtam_core.gds"
+    assert [bench["name"] for bench in data["bench"]] == ["linear"]
+    assert data["bench"][0]["minutes"] == 90
+
+
+def test_crossing_config_missing_bench_fails(tmp_path):
+    config = own_config(tmp_path)
+    with pytest.raises(CrossingError):
+        crossings.crossing_config((SKEW,), [Bench("flat", "celtam", signoff=True)], config, tmp_path)
+
+
+def test_signoff_figures_of_the_bench_line():
+    output = ("linear ss_hbt_bcs_hot: runs=6, range_mv=152.72\n"
+              "row linear_range, met on the schematic: 152.72 mV (at least 150) at ss_hbt_bcs_hot\n")
+    assert crossings.signoff_figures(output, "linear", "ss_hbt_bcs_hot") == {"runs": [6.0], "range_mv": [152.72]}
+
+
+@pytest.mark.parametrize("output", ["", "linear ss_hbt_bcs_cold: range_mv=150\n",
+                                    "linear ss_hbt_bcs_hot: range_mv=nan\n",
+                                    "linear ss_hbt_bcs_hot: range_mv=15O.2\n",
+                                    "linear ss_hbt_bcs_hot: range_mv\n"])
+def test_signoff_figures_missing_or_garbled_fail(output):
+    with pytest.raises(CrossingError):
+        crossings.signoff_figures(output, "linear", "ss_hbt_bcs_hot")
+
+
+def test_signoff_bench_without_the_tool_is_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = crossings.run_signoff(Bench("sim", "celtam", signoff=True), SKEW, tmp_path, 10, tmp_path / "none.toml")
+    assert result.failure and not result.figures

@@ -194,3 +194,31 @@ def test_correlation_deck_garbled_or_missing(tmp_path):
         post.deck_parameters(deck, ("carrier",))
     with pytest.raises(MeasurementError):
         post.deck_parameters(tmp_path / "none.sp", ("period",))
+
+
+# FLAT
+
+def flat_files(folder, gains_db, drop=None):
+    time = np.arange(0, 40e-9, 2.5e-12)
+    ax = ay = 0.05
+    for megahertz, gain_db in zip(post.FLAT_CENTRES_MHZ, gains_db):
+        fx, fy = (megahertz + 50) * 1e6, (megahertz - 50) * 1e6
+        x = ax * np.cos(2 * np.pi * fx * time)
+        y = ay * np.cos(2 * np.pi * fy * time)
+        out = 10 ** (gain_db / 20) * ax * ay * np.cos(2 * np.pi * (fx - fy) * time)
+        if megahertz != drop:
+            write(folder / f"flat_{megahertz}", time, x, -x, y, -y, 0.6 + out / 2, 0.6 - out / 2)
+
+
+@pytest.mark.parametrize("gains_db", [(12.6, 12.5, 12.4, 12.3, 12.1), (12.1, 12.3, 12.4, 12.5, 12.6)])
+def test_flat_lowest_gain_in_either_order(tmp_path, gains_db):
+    flat_files(tmp_path, gains_db)
+    figures = post.flat(tmp_path)
+    assert figures["lowest_gain_db"] == pytest.approx(12.1, abs=0.02)
+    assert figures["dev_db"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_flat_missing_centre_fails(tmp_path):
+    flat_files(tmp_path, (12.5,) * 5, drop=4125)
+    with pytest.raises((MeasurementError, OSError)):
+        post.flat(tmp_path)
