@@ -27,7 +27,7 @@ linear-%: layout
 # Each block's shortest bench at the six crossings that the corners do not pair, into doc/crossings.md.
 CROSSINGS_JOBS ?= 2
 crossings: layout
-	signoff extract $(CONFIG) celtam_core
+	signoff extract $(CONFIG) celtam_core celtam_inbias
 	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF
@@ -40,10 +40,13 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT
-# The kit's PCells load only inside klayout, so the core is built there; the rule script needs klayout.db in $(PYTHON).
+# The kit's PCells load only inside klayout, so the core and the input network are built there; the rule script needs
+# klayout.db in $(PYTHON).
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	$(PYTHON) layout/rules.py build/gds/celtam_core.gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/inbias.py
+	$(PYTHON) layout/rules.py build/gds/celtam_inbias.gds
 
 # MODEL
 # Fits the model to the transistors at one corner and prints its agreement and dynamic range.

@@ -4,16 +4,9 @@ XRTP P VSS VSS rppd w=10u l=1.66u b=0 $ 50 ohm, 10u wide to keep the contact sha
 XRTN N VSS VSS rppd w=10u l=1.66u b=0 $ 50 ohm, 10u wide to keep the contact share small
 * COUPLING CAPACITORS
 * The bottom plate (MINUS) goes on the pin, where the 50 ohm port swamps its substrate capacitance.
-XCP GATEP P cap_cmim w=74u l=74u $ 8.2 pF, y loss 0.13 dB at 4.25 GHz at fast_hot against the follower gates
-XCN GATEN N cap_cmim w=74u l=74u $ 8.2 pF, y loss 0.13 dB at 4.25 GHz at fast_hot against the follower gates
-* bottom plate estimate
-* Metal5 to substrate is about 7 aF/um^2 in the kit's extraction rules, so 5500 um^2 of plate with fringe is taken as 55 fF.
-CBPP P VSS 55f
-CBPN N VSS 55f
-* gate wire estimate
-CWGP GATEP VSS 10f
-CWGN GATEN VSS 10f
+XCP GATEP P cap_cmim w=74u l=74u $ 8.2 pF, y loss 0.17 dB at 4.25 GHz at fast_hot against the follower gates
+XCN GATEN N cap_cmim w=74u l=74u $ 8.2 pF, y loss 0.17 dB at 4.25 GHz at fast_hot against the follower gates
 * BIAS RESISTORS
-XRBP GATEP BIAS VSS rppd w=0.5u l=10u b=0 $ 5.2 kohm, corner near 4 MHz, noise negligible at 4 GHz
-XRBN GATEN BIAS VSS rppd w=0.5u l=10u b=0 $ 5.2 kohm, corner near 4 MHz, noise negligible at 4 GHz
+XRBP GATEP BIAS VSS rppd w=0.5u l=10u b=0 $ 5.3 kohm, corner 3.0 to 4.5 MHz, noise negligible at 4 GHz
+XRBN GATEN BIAS VSS rppd w=0.5u l=10u b=0 $ 5.3 kohm, corner 3.0 to 4.5 MHz, noise negligible at 4 GHz
 .ends celtam_inbias
