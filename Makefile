@@ -27,7 +27,7 @@ linear-%: layout
 # Each block's shortest bench at the six crossings that the corners do not pair and the four MOS against HBT skews, into doc/crossings.md.
 CROSSINGS_JOBS ?= 2
 crossings: layout
-	signoff extract $(CONFIG) celtam_core celtam_inbias
+	signoff extract $(CONFIG)
 	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF
@@ -66,9 +66,9 @@ sweeps-%: layout
 
 # DATASHEET
 # From the last sign-off run's figures and the sweep records; make test leaves the figures.
-VALUES = build/signoff/celtam/spec/values.csv
-CORE_VALUES = build/signoff/celtam_core/spec/values.csv
+SIGNED = celtam celtam_core celtam_inbias celtam_buffer
+VALUES = $(foreach config,$(SIGNED),build/signoff/$(config)/spec/values.csv)
 
 datasheet:
-	test -s $(VALUES) && test -s $(CORE_VALUES) || $(MAKE) signoff
-	$(PYTHON) -m celtam.datasheet --values $(VALUES) --core-values $(CORE_VALUES)
+	for values in $(VALUES); do test -s $$values || { $(MAKE) signoff; break; }; done
+	$(PYTHON) -m celtam.datasheet $(foreach config,$(SIGNED),--values $(config)=build/signoff/$(config)/spec/values.csv)

@@ -11,16 +11,29 @@ from celtam import model, plots, post
 from celtam.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = {"celtam": ROOT / "signoff/celtam.limits.toml", "celtam_core": ROOT / "signoff/celtam_core.limits.toml"}
+CONFIGS = ("celtam", "celtam_core", "celtam_inbias", "celtam_buffer")
+# the project's own rows that the datasheet gives beside the specification's
+OWN_ROWS = ("margin_gain_band", "margin_range", "margin_range_mismatch", "budget_cross_drive",
+            "budget_cross_drive_mismatch")
 SWEEPS = ROOT / "doc/sweeps"
 OUTPUT = ROOT / "doc/datasheet.md"
 FIGURES = ROOT / "doc/datasheet"
 LINEAR_CORNERS = ("tt", "slow_hot", "fast_cold")
-TRANSISTORS = "transistors: extracted core, schematic blocks"
+
+
+def drawn_cells():
+    with open(ROOT / "signoff/celtam.toml", "rb") as source:
+        return [cell["name"] for cell in tomllib.load(source).get("cell", []) if cell.get("layout")]
+
+
+DRAWN = ", ".join(drawn_cells())
+TRANSISTORS = f"transistors: extracted {DRAWN}, other blocks schematic"
 SOURCES = {
-    "model": "model, fitted to the transistors (extracted core, schematic blocks) at the same corner",
+    "model": f"model, fitted to the transistors (extracted {DRAWN}, other blocks schematic) at the same corner",
     "noise": TRANSISTORS + "; estimate from .noise at the operating point",
     "core_gain": "transistors: extracted core alone in its configuration, schematic blocks around it",
+    "inbias_gain": "transistors: extracted input network alone in its configuration, schematic blocks around it",
+    "buffer_gain": "transistors: extracted buffer alone in its configuration, schematic blocks around it",
 }
 
 
@@ -48,6 +61,14 @@ def read_values(path):
 def limit_rows(path):
     with open(path, "rb") as source:
         return tomllib.load(source).get("spec", [])
+
+
+def config_rows(config):
+    """The specification's rows of a configuration (its locked limits), then the project's own rows named in
+    OWN_ROWS."""
+    rows = limit_rows(ROOT / f"signoff/{config}.limits.toml")
+    own = [row for row in limit_rows(ROOT / f"signoff/{config}.toml") if row["name"] in OWN_ROWS]
+    return rows + own
 
 
 def judge(spec, entries):
@@ -81,7 +102,7 @@ def number(value, digits=4):
 def results_table(values_by_config):
     lines = ["| row | figure | limit | worst | where | margin | source | status |", "|---|---|---|---|---|---|---|---|"]
     for config, values in values_by_config.items():
-        for spec in limit_rows(LIMITS[config]):
+        for spec in config_rows(config):
             value, where, margin, status = judge(spec, values.get(spec["name"], []))
             unit = spec.get("unit", "")
             limit = f"at least {number(spec['min'])}" if "min" in spec else f"at most {number(spec['max'])}"
@@ -147,14 +168,30 @@ def linear_section(rows, comments, model_rows):
     return lines + [""] + listed(failures(rows, "corner")) + [f"Linear bench from `{command_of(comments)}`."]
 
 
-def mismatch_section(rows, comments):
-    ranges = np.array([float(row["range_mv"]) for row in rows if row["status"] == "ok"])
-    lines = [f"- samples run: {len(rows)}, measured: {ranges.size}, failed: {len(rows) - ranges.size}"]
-    if ranges.size:
-        lines += [f"- mean {ranges.mean():.1f} mV, sigma {ranges.std(ddof=1) if ranges.size > 1 else 0:.2f} mV, "
-                  f"lowest {ranges.min():.1f} mV, highest {ranges.max():.1f} mV",
-                  f"- below the 150 mV limit: {int((ranges < 150).sum())} of {ranges.size}"]
-    return lines + failures(rows, "sample") + [f"- from `{command_of(comments)}`"]
+def mismatch_section(rows, comments, corners=("tt", "slow_hot")):
+    """Per corner: samples, mean, sigma, lowest and the mean less three sigma; a corner with no record says so.
+    A record of one corner alone, without a corner column, is of tt."""
+    lines = ["| corner | samples run | measured | mean | sigma | lowest | mean less 3 sigma | below 150 mV |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        own = [row for row in rows if row.get("corner", "tt") == corner]
+        ranges = np.array([float(row["range_mv"]) for row in own if row["status"] == "ok"])
+        if not own:
+            lines.append(f"| {corner} | not recorded |||||||")
+            continue
+        if ranges.size < 2:
+            lines.append(f"| {corner} | {len(own)} | {ranges.size} | too few measured ||||||")
+            continue
+        sigma = ranges.std(ddof=1)
+        lines.append(f"| {corner} | {len(own)} | {ranges.size} | {ranges.mean():.1f} mV | {sigma:.2f} mV | "
+                     f"{ranges.min():.1f} mV | {ranges.mean() - 3 * sigma:.1f} mV | {int((ranges < 150).sum())} |")
+    return lines + [""] + failures(rows, "sample") + [f"- from `{command_of(comments)}`",
+                                                      f"- source: {source_of(comments)}"]
+
+
+def source_of(comments):
+    found = [line[len("source: "):] for line in comments if line.startswith("source: ")]
+    return found[0] if found else "not given"
 
 
 def model_section(rows, comments):
@@ -181,8 +218,11 @@ def parameters_of(row):
 
 # DOCUMENT
 
-def build(values_path, core_values_path):
-    values = {"celtam": read_values(values_path), "celtam_core": read_values(core_values_path)}
+def build(values_paths):
+    missing = [config for config in CONFIGS if config not in values_paths]
+    if missing:
+        raise MeasurementError(f"no values file given for {', '.join(missing)}")
+    values = {config: read_values(values_paths[config]) for config in CONFIGS}
     gain_rows, gain_comments = sweep("gain")
     linear_rows, linear_comments = sweep("linear")
     mismatch_rows, mismatch_comments = sweep("mismatch")
@@ -227,10 +267,8 @@ def build(values_path, core_values_path):
     text = [
         "# Celtam datasheet",
         "",
-        "Generated by celtam/datasheet.py (`make datasheet`) from the sign-off run's figures "
-        f"({Path(values_path).relative_to(ROOT) if Path(values_path).is_absolute() else values_path} and "
-        f"{Path(core_values_path).relative_to(ROOT) if Path(core_values_path).is_absolute() else core_values_path}) "
-        "and the records in doc/sweeps; do not edit.",
+        "Generated by celtam/datasheet.py (`make datasheet`) from the sign-off runs' figures "
+        f"({', '.join(str(values_paths[config]) for config in CONFIGS)}) and the records in doc/sweeps; do not edit.",
         "",
         "Celtam is a four-quadrant multiplier macro in IHP SG13G2 for the impulse-radio UWB receiver of a "
         "real-time-locating tag. Four triode NMOS devices under NMOS source followers multiply a template x by the "
@@ -271,7 +309,7 @@ def build(values_path, core_values_path):
         "",
         "The model's edge is read off its own fitted curve (four x amplitudes, 25 to 200 mV, with a cubic term).",
         "",
-        f"### {len(mismatch_rows)} mismatch samples at tt",
+        "### Mismatch samples",
         "",
         *mismatch_section(mismatch_rows, mismatch_comments),
         "",
@@ -311,8 +349,13 @@ def build(values_path, core_values_path):
         "",
         "![celtam_core layout](core_layout.png)",
         "",
-        "celtam_core (quad, followers, bleed and load sinks) is drawn by layout/core.py; the other blocks are "
-        "schematics.",
+        "![celtam_inbias layout](inbias_layout.png)",
+        "",
+        "![celtam_buffer layout](buffer_layout.png)",
+        "",
+        f"Drawn and extracted in every bench: {DRAWN} (layout/core.py, layout/inbias.py, layout/buffer.py). "
+        "celtam_core holds the quad, the followers, the bleed sinks and the cross-driven node sinks with their "
+        "coupling capacitors and gate resistors. The replica and the reference are schematics.",
         "",
     ]
     OUTPUT.write_text("\n".join(text))
@@ -321,11 +364,17 @@ def build(values_path, core_values_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes doc/datasheet.md and its plots.")
-    parser.add_argument("--values", required=True)
-    parser.add_argument("--core-values", required=True)
+    parser.add_argument("--values", action="append", required=True, metavar="CONFIG=PATH",
+                        help="a sign-off run's spec/values.csv, for each of " + ", ".join(CONFIGS))
     arguments = parser.parse_args(argv)
+    paths = {}
+    for item in arguments.values:
+        config, equals, path = item.partition("=")
+        if not equals or config not in CONFIGS or not path:
+            parser.error(f"--values takes CONFIG=PATH with CONFIG one of {', '.join(CONFIGS)}: {item!r}")
+        paths[config] = path
     try:
-        build(arguments.values, arguments.core_values)
+        build(paths)
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

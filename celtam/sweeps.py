@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,9 +20,17 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 RECORDS = ROOT / "doc/sweeps"
 RUNS = ROOT / "build/sweeps"
 MISMATCH_SAMPLES = 100
+MISMATCH_CORNERS = ("tt", "slow_hot")
 STARTUP_CORNERS = ("tt", "slow_cold")
 STARTUP_POINTS = 600
-SOURCE = "extracted core (Magic, wiring capacitance), other blocks as schematics"
+
+
+def drawn_cells():
+    with open(ROOT / CONFIG, "rb") as source:
+        return [cell["name"] for cell in tomllib.load(source).get("cell", []) if cell.get("layout")]
+
+
+SOURCE = f"extracted {', '.join(drawn_cells())} (Magic, wiring capacitance), other blocks as schematics"
 # --record-only writes the records again from the runs already in build/sweeps, without simulating
 RECORD_ONLY = False
 
@@ -118,14 +127,18 @@ def gain(jobs):
 
 
 def mismatch(jobs):
-    """The linear range in MISMATCH_SAMPLES fixed-seed samples at tt."""
-    spec, command = signoff_sim("mismatch", ["linear"], ["tt"], jobs, samples=MISMATCH_SAMPLES)
-    rows = []
-    for sample in range(1, MISMATCH_SAMPLES + 1):
-        log = spec / "linear" / f"tt_sample_{sample}" / "command.log"
-        found, _ = figures(log)
-        rows.append([sample, f"{found['range_mv']:.2f}", "ok"] if "range_mv" in found else [sample, "", failure(log)])
-    return write("mismatch", command, ["sample", "range_mv", "status"], rows)
+    """The linear range in MISMATCH_SAMPLES fixed-seed samples at tt, then at slow_hot, the corner with the
+    least range, in a second run after the first."""
+    rows, commands = [], []
+    for corner in MISMATCH_CORNERS:
+        spec, command = signoff_sim(f"mismatch_{corner}", ["linear"], [corner], jobs, samples=MISMATCH_SAMPLES)
+        commands.append(command)
+        for sample in range(1, MISMATCH_SAMPLES + 1):
+            log = spec / "linear" / f"{corner}_sample_{sample}" / "command.log"
+            found, _ = figures(log)
+            rows.append([corner, sample, f"{found['range_mv']:.2f}", "ok"] if "range_mv" in found
+                        else [corner, sample, "", failure(log)])
+    return write("mismatch", "; then ".join(commands), ["corner", "sample", "range_mv", "status"], rows)
 
 
 MODEL_FIGURES = ("range_mv", "dr_db", "gain_error_db", "check_transistor_db", "check_model_db", "fit_gain_db",

@@ -1,7 +1,8 @@
 .subckt celtam_quad GXP GXN GYP GYN A B NB VDD VSS
 
 * TRIODE QUAD
-* 10u/0.25u gives beta near 13 mA/V^2 at a = 0.145 V, so the 23 uA a device that the node sinks allow sets u near 0.016 V
+* 10u/0.25u gives beta near 12 mA/V^2 at a = 0.159 V, so the 11.5 uA a device that a node sink allows sets u near
+* 0.0063 V at tt
 * L of 0.25u keeps V_T near 0.37 V at V_S = 0.18 V, which leaves X 0.29 V below VDD at slow_cold
 xm1 drain1 GXP A VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm2 drain2 GXN B VSS sg13_lv_nmos w=10u l=0.25u ng=4
@@ -9,7 +10,7 @@ xm3 drain3 GXN A VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm4 drain4 GXP B VSS sg13_lv_nmos w=10u l=0.25u ng=4
 
 * DRAIN FOLLOWERS
-* 80u/0.13u at 0.44 mA for gm of 6.9 mS at tt, about 0.53 V times beta of the quad device
+* 80u/0.13u at 0.44 mA for gm of 6.9 mS at tt, about 0.58 V times beta of the quad device
 * The followers sit on the substrate. Isolated wells removed the body effect but put 59 fF of well junction on each drain,
 * which cost up to 0.25 dB of gain (slow_hot) and up to 1.6 mV of linear range over the five corners.
 xm5 VDD GYP drain1 VSS sg13_lv_nmos w=80u l=0.13u ng=16

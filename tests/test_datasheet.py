@@ -63,3 +63,35 @@ def test_sweep_log_figures_and_error(tmp_path):
 
 def test_sweep_log_missing_is_a_failure(tmp_path):
     assert sweeps.failure(tmp_path / "command.log") == "failed: no command.log"
+
+
+# MISMATCH
+
+def test_mismatch_section_per_corner_with_three_sigma():
+    rows = [{"corner": "tt", "sample": str(k), "range_mv": str(value), "status": "ok"}
+            for k, value in enumerate((158.0, 160.0, 162.0), 1)]
+    rows += [{"corner": "slow_hot", "sample": "1", "range_mv": "151.0", "status": "ok"},
+             {"corner": "slow_hot", "sample": "2", "range_mv": "149.0", "status": "ok"},
+             {"corner": "slow_hot", "sample": "3", "range_mv": "", "status": "failed: ngspice exit 1"}]
+    lines = datasheet.mismatch_section(rows, ["command: make sweeps-mismatch", "source: extracted"])
+    assert "| tt | 3 | 3 | 160.0 mV | 2.00 mV | 158.0 mV | 154.0 mV | 0 |" in lines
+    assert "| slow_hot | 3 | 2 | 150.0 mV | 1.41 mV | 149.0 mV | 145.8 mV | 1 |" in lines
+    assert any("failed: ngspice exit 1" in line for line in lines)
+
+
+def test_mismatch_section_old_record_is_of_tt_and_missing_corner_says_so():
+    rows = [{"sample": "1", "range_mv": "160.0", "status": "ok"}, {"sample": "2", "range_mv": "162.0", "status": "ok"}]
+    lines = datasheet.mismatch_section(rows, [])
+    assert any(line.startswith("| tt | 2 | 2 | 161.0 mV") for line in lines)
+    assert "| slow_hot | not recorded |||||||" in lines
+
+
+@pytest.mark.parametrize("argument", ["celtam", "celtam_top=build/values.csv", "celtam="])
+def test_values_argument_garbled_fails(argument):
+    with pytest.raises(SystemExit):
+        datasheet.main(["--values", argument])
+
+
+def test_values_missing_config_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.build({"celtam": tmp_path / "values.csv"})
