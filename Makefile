@@ -6,7 +6,7 @@ PYTHON ?= python3
 .PHONY: sim linear test crossings measure signoff layout model sweeps datasheet
 
 # DESIGN RUNS
-# Every bench simulates the drawn core from its layout, so the runs that use signoff build it first.
+# Every bench simulates the drawn core and buffer from their layouts, so the runs that use signoff build them first.
 sim: layout
 	signoff sim $(CONFIG) sim --corner $(CORNER)
 
@@ -27,7 +27,7 @@ linear-%: layout
 # Each block's shortest bench at the six crossings that the corners do not pair, into doc/crossings.md.
 CROSSINGS_JOBS ?= 2
 crossings: layout
-	signoff extract $(CONFIG) celtam_core
+	signoff extract $(CONFIG) celtam_core celtam_buffer
 	$(PYTHON) -m celtam.crossings --jobs $(CROSSINGS_JOBS)
 
 # TESTS AND SIGN-OFF
@@ -40,10 +40,12 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT
-# The kit's PCells load only inside klayout, so the core is built there; the rule script needs klayout.db in $(PYTHON).
+# The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	$(PYTHON) layout/rules.py build/gds/celtam_core.gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer.py
+	$(PYTHON) layout/rules.py build/gds/celtam_buffer.gds
 
 # MODEL
 # Fits the model to the transistors at one corner and prints its agreement and dynamic range.

@@ -41,9 +41,16 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 iinjecta 0 xdut.a dc 0 ac 1u
 iinjectb xdut.b 0 dc 0 ac 1u
 
+* FOLLOWER GM
+* The drawn buffer's devices lose their schematic names in extraction, so a copy of XMFP at its gate and source
+* voltages gives gm. Its drain is at VSS like the follower's, and it loads no node.
+egate probegate 0 xdut.a 0 1
+esource probesource 0 outp 0 1
+xprobe 0 probegate probesource probesource sg13_lv_pmos w=420u l=0.2u ng=42
+
 .control
 op
-let gm_ms = 1e3 * @n.xdut.xbuffer.xmfp.nsg13_lv_pmos[gm]
+let gm_ms = 1e3 * @n.xprobe.nsg13_lv_pmos[gm]
 echo "gm_ms = $&gm_ms"
 ac dec 40 10meg 10g
 let gain = mag((v(outp) - v(outn)) / (v(xdut.a) - v(xdut.b)))

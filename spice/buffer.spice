@@ -7,7 +7,6 @@ XMFN VSS B OUTN OUTN sg13_lv_pmos w=420u l=0.2u ng=42 $ near threshold, gm above
 * CURRENT SOURCES
 XMSP OUTP PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
 XMSN OUTN PB VDD VDD sg13_lv_pmos w=210u l=0.75u ng=28 $ 7 x the w=30u l=0.75u ng=4 master, 0.35 mA, vdsat 0.21 V
-* n-well to substrate estimate, scaled with the followers' area from 50 fF at 280u/0.15u
-CWELLP OUTP VSS 75f
-CWELLN OUTN VSS 75f
+* Magic extracts no n-well to substrate junction, so the drawn buffer is simulated without the followers' wells,
+* about 53 fF on each output at 0.6 V (the kit's isolbox junction per area and edge, 305 um2 and 99 um of well).
 .ends celtam_buffer

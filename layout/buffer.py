@@ -1,0 +1,283 @@
+import os
+
+import pya
+
+# DEVICE SIZES
+# Totals as in spice/buffer.spice; each device is drawn in two parts and LVS merges them.
+SIZES = {
+    "follower": {"w": 420.0, "l": 0.2, "ng": 42, "parts": 2},
+    "source": {"w": 210.0, "l": 0.75, "ng": 28, "parts": 2},
+}
+
+GDS = "build/gds/celtam_buffer.gds"
+PICTURE = "doc/buffer_layout.png"
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+
+# PLACEMENT
+# Both rows hold their parts OUTP OUTN OUTN OUTP, common-centroid about the centre line, each current source
+# part under its follower part.
+SLOTS = ["OUTP", "OUTN", "OUTN", "OUTP"]
+GATES = {"OUTP": "A", "OUTN": "B"}
+# Follower parts alternate in orientation, so the gate risers of A and B share the two gaps beside the centre
+# and their tracks come out equally long. The rows stay mirror images about the centre line.
+FOLLOWER_FLIPS = [False, True, False, True]
+SOURCE_FLIPS = [False, False, True, True]
+
+# RULES
+WELL_ACTIVE = 0.31  # NW.c
+WELL_TIE = 0.24  # NW.e
+WELL_SPACE = 1.85  # NW.b1 is 1.80 between wells of different nets
+TIE_GAP = 0.5
+TIE_HEIGHT = 0.6
+SOURCE_GAP = 0.8  # keeps the parts' pSD 0.44 apart (pSD.b)
+GATE_REACH = 0.6
+RING_WIDTH = 1.0
+RING_GAP = 0.6
+TRACK_PITCH = 0.6
+GATE_PITCH = 1.2  # A and B carry opposite signals: at 0.6 um their 31 um tracks coupled 5 fF, now 1.4 fF
+WIRE = 0.3
+PAD = 0.38
+VIA = 0.095
+
+
+class LayoutError(Exception):
+    pass
+
+
+def micron(value):
+    return "%gu" % value
+
+
+def device_width(size):
+    return size["ng"] // size["parts"] * (size["l"] + 0.38) + 0.3
+
+
+class Buffer:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("celtam_buffer")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pin_index = {name: self.layout.layer(*spec) for name, spec in PIN.items()}
+
+    # DRAWING
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def pcell(self, name, params, x, y, flip=False):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise LayoutError("PCell %s not found: is KLAYOUT_PATH the kit's libs.tech/klayout?" % name)
+        # flip mirrors about the vertical axis through x
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 180 if flip else 0, flip, x, y)))
+        return cell
+
+    def via_row(self, via, x1, x2, y):
+        count = max(1, int((x2 - x1 - 2 * VIA) / 0.41) + 1)
+        start = (x1 + x2) / 2 - (count - 1) * 0.205
+        for k in range(count):
+            self.square(via, start + 0.41 * k, y, VIA)
+
+    def riser(self, x, y1, y2):
+        """Metal1 at y1 to a Metal3 track at y2, on a Metal2 riser."""
+        self.square("Metal1", x, y1, PAD / 2)
+        self.square("Via1", x, y1, VIA)
+        self.box("Metal2", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
+        self.square("Via2", x, y2, VIA)
+
+    def label(self, net, layer, x, y):
+        self.top.shapes(self.pin_index[layer]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        self.top.shapes(self.pin_index[layer]).insert(pya.DText(net, pya.DTrans(x, y)))
+
+    def tie(self, x1, x2, y):
+        """An n-well tie under a row of active from x1 to x2 whose lower edge is y, its Metal1 on top."""
+        top, bottom = y - TIE_GAP, y - TIE_GAP - TIE_HEIGHT
+        self.box("Activ", x1, bottom, x2, top)
+        self.box("Metal1", x1, bottom, x2, top)
+        count = int((x2 - x1 - 0.3) / 0.34) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square("Cont", start + 0.34 * k, (top + bottom) / 2, 0.08)
+
+    # DEVICES
+    def mos(self, x, y, size, flip, strap_top, reach=None):
+        """One pmos part: sources down to the tie below, gate bar above, drains on Metal2 straps up to strap_top.
+        x, y is the active area's outer lower corner (left, or right when flipped)."""
+        w, ng = size["w"] / size["parts"], size["ng"] // size["parts"]
+        cell = self.pcell("pmos", {"w": micron(w), "l": micron(size["l"]), "ng": ng}, x, y, flip)
+        side = -1.0 if flip else 1.0
+        finger = w / ng
+        dbu = self.layout.dbu
+
+        def shapes(layer):
+            region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
+            return sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in region.each())
+
+        strips = [(left + right) / 2 for left, right in shapes("Metal1")]
+        gates = shapes("GatPoly")
+        width = pya.Region(cell.begin_shapes_rec(self.index["Activ"])).bbox().right * dbu
+        if len(strips) != ng + 1 or len(gates) != ng or abs(width - device_width(size)) > 1e-6:
+            raise LayoutError("pmos PCell drew %d strips, %d gates, %.3f um for ng=%d" % (len(strips), len(gates), width, ng))
+
+        def gx(local):
+            return x + side * local
+
+        sources, drains = strips[0::2], strips[1::2]
+        # SOURCES
+        for strip in sources:
+            self.box("Metal1", gx(strip - 0.08), y - TIE_GAP, gx(strip + 0.08), y)
+        # GATE BAR
+        self.box("GatPoly", gx(gates[0][0] - 0.1), y + finger + 0.10, gx(gates[-1][1] + 0.1), y + finger + 0.50)
+        for left, right in gates:
+            centre = (left + right) / 2
+            self.box("Cont", gx(centre - 0.08), y + finger + 0.26, gx(centre + 0.08), y + finger + 0.42)
+        end = gates[-1][1] + 0.1 if reach is None else width + reach
+        self.box("Metal1", gx(gates[0][0] - 0.1), y + finger + 0.21, gx(end), y + finger + 0.47)
+        # DRAIN STRAPS
+        row = finger - 0.35
+        for strip in drains:
+            self.square("Metal1", gx(strip), y + row, 0.145)
+            self.square("Via1", gx(strip), y + row, VIA)
+            self.box("Metal2", gx(strip - 0.145), y + row - 0.145, gx(strip + 0.145), strap_top)
+        xs = sorted([gx(0), gx(width)])
+        drain_xs = sorted([gx(drains[0] - 0.145), gx(drains[-1] + 0.145)])
+        return {"left": xs[0], "right": xs[1], "drains": drain_xs, "top": y + finger,
+                "gate": (gx(width + (reach or 0)), y + finger + 0.34)}
+
+    def row(self, size, flips, y, gap, strap_top, reach=None):
+        """Four parts centred on x = 0 at the given gap between active areas."""
+        width = device_width(size)
+        pitch = width + gap
+        parts = []
+        for slot, flip in enumerate(flips):
+            centre = (slot - 1.5) * pitch
+            x = centre + width / 2 if flip else centre - width / 2
+            parts.append(self.mos(x, y, size, flip, strap_top, reach))
+        return parts
+
+    def ring(self, half, height):
+        """Substrate ties around the buffer, joined on Metal1 at the corners."""
+        width = RING_WIDTH
+        for y in (0, height - width):
+            self.pcell("ptap1", {"w": micron(2 * half), "l": micron(width)}, -half, y)
+        for x in (-half, half - width):
+            self.pcell("ptap1", {"w": micron(width), "l": micron(height - 2 * width - 1.0)}, x, width + 0.5)
+            self.box("Metal1", x + 0.08, 0.5, x + width - 0.08, height - 0.5)
+
+
+def build():
+    buffer = Buffer()
+    follower, source = SIZES["follower"], SIZES["source"]
+    follower_finger = follower["w"] / follower["ng"]
+    source_finger = source["w"] / source["ng"]
+    well_bottom = TIE_GAP + TIE_HEIGHT + WELL_TIE
+
+    # FLOOR PLAN
+    # Bottom up: ring, VDD tie, current sources, their drain bars and the output tracks, follower ties, followers,
+    # the A and B tracks, and the VSS bar on the ring.
+    source_y = RING_WIDTH + RING_GAP + well_bottom
+    drain_bar = source_y + source_finger + 0.7
+    follower_y = source_y + source_finger + WELL_ACTIVE + WELL_SPACE + well_bottom
+    output_rows = {"OUTP": drain_bar + 0.75, "OUTN": drain_bar + 0.75 + TRACK_PITCH}
+    if output_rows["OUTN"] + PAD / 2 > follower_y - TIE_GAP - TIE_HEIGHT:
+        raise LayoutError("output tracks above the follower ties")
+    gate_rows = {"A": follower_y + follower_finger + 1.0, "B": follower_y + follower_finger + 1.0 + GATE_PITCH}
+    ring_top = gate_rows["B"] + PAD / 2 + 0.8 - 0.08
+
+    # DEVICES
+    sources = buffer.row(source, SOURCE_FLIPS, source_y, SOURCE_GAP, drain_bar + 0.3)
+    followers = buffer.row(follower, FOLLOWER_FLIPS, follower_y, 2 * WELL_ACTIVE + WELL_SPACE, ring_top + 0.5, GATE_REACH)
+    left, right = sources[0]["left"], sources[-1]["right"]
+    half = max(right, followers[-1]["right"]) + WELL_ACTIVE + RING_GAP + RING_WIDTH
+
+    # CURRENT SOURCES
+    # One well on VDD under all four parts, its tie the VDD rail, with Metal2 over it.
+    buffer.tie(left, right, source_y)
+    buffer.box("NWell", left - WELL_ACTIVE, source_y - well_bottom, right + WELL_ACTIVE, source_y + source_finger + WELL_ACTIVE)
+    rail = source_y - TIE_GAP - TIE_HEIGHT / 2
+    buffer.box("Metal2", left, rail - TIE_HEIGHT / 2, right, rail + TIE_HEIGHT / 2)
+    buffer.via_row("Via1", left, right, rail)
+    buffer.label("VDD", "Metal2", 0.0, rail)
+    gate_y = source_y + source_finger + 0.34
+    buffer.box("Metal1", left, gate_y - 0.13, right, gate_y + 0.13)
+    buffer.label("PB", "Metal1", 0.0, gate_y)
+    for part in sources:
+        buffer.box("Metal2", part["drains"][0], drain_bar, part["drains"][1], drain_bar + 0.3)
+
+    # FOLLOWERS
+    # Each part in its own well on its source, tied under its source strips.
+    outputs = {"OUTP": [], "OUTN": []}
+    gates = {"A": [], "B": []}
+    for net, part, below in zip(SLOTS, followers, sources):
+        buffer.tie(part["left"], part["right"], follower_y)
+        buffer.box("NWell", part["left"] - WELL_ACTIVE, follower_y - well_bottom,
+                   part["right"] + WELL_ACTIVE, part["top"] + WELL_ACTIVE)
+        gate = GATES[net]
+        buffer.riser(part["gate"][0], part["gate"][1], gate_rows[gate])
+        gates[gate].append(part["gate"][0])
+        # OUTPUT NODE
+        # The current source's drain bar rises on Metal2 to the follower's tie, at the end nearer the centre line.
+        x1, x2 = max(part["left"], below["drains"][0]), min(part["right"], below["drains"][1])
+        if x2 - x1 < 1.0:
+            raise LayoutError("current source and follower of %s do not overlap" % net)
+        x1, x2 = (x2 - 1.0, x2) if x1 + x2 < 0 else (x1, x1 + 1.0)
+        tie_y = follower_y - TIE_GAP - TIE_HEIGHT / 2
+        buffer.box("Metal2", x1, drain_bar, x2, tie_y + TIE_HEIGHT / 2)
+        buffer.via_row("Via1", x1, x2, tie_y)
+        buffer.square("Via2", (x1 + x2) / 2, output_rows[net], VIA)
+        outputs[net].append((x1 + x2) / 2)
+
+    # TRACKS
+    # A and B span the same length, so both gates carry the same wiring; the outputs run only between their parts.
+    span = max(abs(x) for xs in gates.values() for x in xs) + PAD / 2
+    for net, ty in gate_rows.items():
+        buffer.box("Metal3", -span, ty - WIRE / 2, span, ty + WIRE / 2)
+        buffer.label(net, "Metal3", -span + 0.2 if net == "A" else span - 0.2, ty)
+    for net, ty in output_rows.items():
+        reach = max(abs(x) for x in outputs[net]) + 0.5
+        buffer.box("Metal3", -reach, ty - WIRE / 2, reach, ty + WIRE / 2)
+        buffer.label(net, "Metal3", 0.0, ty)
+
+    # SUBSTRATE
+    # The followers' drains join the ring's top side on a Metal2 bar.
+    height = ring_top + RING_WIDTH
+    buffer.ring(half, height)
+    buffer.box("Metal2", -half + 0.08, ring_top + 0.08, half - 0.08, height - 0.08)
+    buffer.via_row("Via1", -half + 0.3, half - 0.3, ring_top + RING_WIDTH / 2)
+    buffer.label("VSS", "Metal1", 0.0, RING_WIDTH / 2)
+    return buffer
+
+
+def picture(layout, path):
+    view = pya.LayoutView()
+    view.show_layout(layout, False)
+    view.max_hier()
+    if os.path.exists(LYP):
+        view.load_layer_props(LYP)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(path, 1000, 400)
+
+
+def main():
+    buffer = build()
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    buffer.layout.write(GDS)
+    box = buffer.top.dbbox()
+    os.makedirs(os.path.dirname(PICTURE), exist_ok=True)
+    picture(buffer.layout, PICTURE)
+    print("celtam_buffer: %.1f x %.1f um, %s, %s" % (box.width(), box.height(), GDS, PICTURE))
+
+
+main()
