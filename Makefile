@@ -6,7 +6,7 @@ PYTHON ?= python3
 .PHONY: sim linear test crossings measure signoff layout model sweeps datasheet
 
 # DESIGN RUNS
-# Every bench simulates the drawn core from its layout, so the runs that use signoff build it first.
+# Every bench simulates the drawn core and buffer from their layouts, so the runs that use signoff build them first.
 sim: layout
 	signoff sim $(CONFIG) sim --corner $(CORNER)
 
@@ -40,13 +40,13 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT
-# The kit's PCells load only inside klayout, so the core and the input network are built there; the rule script needs
-# klayout.db in $(PYTHON).
+# The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).
+DRAWN = core inbias buffer
 layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-	$(PYTHON) layout/rules.py build/gds/celtam_core.gds
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/inbias.py
-	$(PYTHON) layout/rules.py build/gds/celtam_inbias.gds
+	for block in $(DRAWN); do \
+	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \
+	  $(PYTHON) layout/rules.py build/gds/celtam_$$block.gds || exit 1; \
+	done
 
 # MODEL
 # Fits the model to the transistors at one corner and prints its agreement and dynamic range.

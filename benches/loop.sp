@@ -42,6 +42,9 @@ xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn sense 0 celtam_inbias
 xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
 xbuffer a b outp outn pb vdd 0 celtam_buffer
+* follower well estimate, as in celtam
+cwellp outp 0 53f
+cwelln outn 0 53f
 xreplica iref x drive sense reference_control reference_control nb pb vdd 0 celtam_replica
 
 * TIAN PROBE

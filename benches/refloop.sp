@@ -43,6 +43,9 @@ xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn y 0 celtam_inbias
 xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
 xbuffer a b outp outn pb vdd 0 celtam_buffer
+* follower well estimate, as in celtam
+cwellp outp 0 53f
+cwelln outn 0 53f
 xreplica iref x y y drive sense nb pb vdd 0 celtam_replica
 
 * TIAN PROBE

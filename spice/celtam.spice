@@ -9,6 +9,11 @@ xcore GXP GXN GYP GYN A B NB OUTP OUTN VDD VSS celtam_core
 
 * OUTPUT BUFFERS
 xbuffer A B OUTP OUTN PB VDD VSS celtam_buffer
+* follower well estimate
+* Magic's extraction for the kit carries no n-well junction, so each follower well (305 um2 and 99 um of edge on its
+* output) is added here, 53 fF at 0.6 V from the kit's isolbox junction per area and edge.
+cwellp OUTP VSS 53f
+cwelln OUTN VSS 53f
 
 * BIAS
 * The replica's follower gates (YREPLICA) join Y here, and the reference's amplifier output joins its mirror gate
