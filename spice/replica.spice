@@ -47,8 +47,8 @@ xm33 SREF pmos_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, 50 
 * Its error reaches a only through the diode: 1 % of I_X moves a by about 0.4 mV.
 xm40 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ two reference units, as the I_X copy
 xm41 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8
-xm42 bypass_gate bypass_gate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ long, and its drain near the sink's at generator_gate
-xm43 generator_gate bypass_gate VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+xm42 bypass_gate bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4 $ long, 128 um^2 for 0.15 mV of a, its drain near the sink's at generator_gate
+xm43 generator_gate bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4
 
 * DIODE CURRENT MASTER
 * Its own master with a cascoded NMOS copy, gate on the IREF pin, so the copy's drain does not follow VDD.
@@ -72,19 +72,20 @@ xm16 replica_node NB replica_sink VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ half a sin
 xr16 replica_sink VSS VSS rppd w=0.5u l=3.5u
 
 * LOOP AMPLIFIER
-xm17 tail pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA tail
+xm17 tail pmos_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, 50 uA tail
 * PMOS pair in its own well, because both inputs sit near 0.18 V
-* 80 um^2 each for 0.35 mV sigma of the pair
-xm18 first_diode replica_node tail tail sg13_lv_pmos w=40u l=2u ng=8
-xm19 first_output SREF tail tail sg13_lv_pmos w=40u l=2u ng=8
-* long at W/L = 1 for low gm, so its 0.92 mV of pair sigma reaches the input at about 0.4
-xm20 first_diode first_diode VSS VSS sg13_lv_nmos w=6u l=6u ng=1
-xm21 first_output first_diode VSS VSS sg13_lv_nmos w=6u l=6u ng=1
+* 160 um^2 each for 0.25 mV sigma of the pair, at 25 uA each
+xm18 first_diode replica_node tail tail sg13_lv_pmos w=80u l=2u ng=16
+xm19 first_output SREF tail tail sg13_lv_pmos w=80u l=2u ng=16
+* long at the second stage's density for low gm; its 0.65 mV of pair sigma reaches the input at about 0.5.
+* Longer at the same current (12u/12u) moved a by -2.2 mV at fast_hot, since the mirror's V_GS left xm22's.
+xm20 first_diode first_diode VSS VSS sg13_lv_nmos w=12u l=6u ng=2
+xm21 first_output first_diode VSS VSS sg13_lv_nmos w=12u l=6u ng=2
 xm22 Y first_output VSS VSS sg13_lv_nmos w=36u l=6u ng=6 $ six load devices, 75 uA at the load's density
 xm23 Y pmos_gate VDD VDD sg13_lv_pmos w=240u l=2u ng=24 $ three PMOS units, 75 uA
 * Miller compensation
 * The bottom plate goes on Y, where the second stage swamps its substrate capacitance.
-xc24 compensation Y cap_cmim w=45u l=45u $ about 3 pF for the slower second stage of 36u/6u
+xc24 compensation Y cap_cmim w=64u l=64u $ about 6 pF: twice the first stage's gm, so twice the 3 pF of a 25 uA tail for the same unity gain
 xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm of xm22, so the zero sits in the left half-plane near the unity gain
 
 * WIRE ESTIMATES
