@@ -53,7 +53,7 @@ btemperature temperature 0 v=temper
 save v(xdut.x) v(xdut.y) v(xdut.a) v(xdut.xcore.xquad_drain1) v(xdut.xreplica.replica_node) v(xdut.xreplica.sref) v(vdd) v(temperature)
 save v(xdut.xreplica.xreference.single_node) v(xdut.xreplica.xreference.ratio_node)
 save @n.xprobe.nsg13_lv_nmos[vth] @n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[vdss]
-save @n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids]
+save @n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm19.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm22.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm23.nsg13_lv_pmos[ids]
 tran 1n 2u 0 10n
 let final = length(time) - 1
 let x_v = v(xdut.x)[final]
@@ -71,8 +71,8 @@ let x_headroom_v = v(vdd)[final] - x_v
 let y_headroom_v = v(vdd)[final] - y_v
 let generator_margin_v = x_headroom_v - abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[vdss][final])
 let replica_error_mv = 1e3 * (v(xdut.xreplica.replica_node)[final] - v(xdut.xreplica.sref)[final])
-* reference supply current, less its two I_X copies
-let reference_current_ua = 1e6 * (abs(@n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids][final]))
+* reference supply current, less its two I_X copies, threshold cell included
+let reference_current_ua = 1e6 * (abs(@n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm19.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm22.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm23.nsg13_lv_pmos[ids][final]))
 let reference_offset_mv = 1e3 * (v(xdut.xreplica.xreference.single_node)[final] - v(xdut.xreplica.xreference.ratio_node)[final])
 print x_v y_v source_v drain_v threshold_v a_target_v
 echo "a_v = $&a_v"
