@@ -39,3 +39,20 @@ All figures are from the sim bench, with no mismatch samples, on a copy of the p
 ## Open
 
 The remaining drain capacitance sits inside the followers and bleed sinks, so the layout can not recover the last 0.15 dB at fast_hot. The gain margin there has to come from the design, with 27 fF a drain in place of 6 fF in any schematic estimate.
+
+## After the cross-driven sinks
+
+The core now also holds the two coupling capacitors and the four gate resistor segments of the cross-driven node sinks, in a band under the devices (doc/core_layout.png). The quad, followers and bleed sinks were not moved, so the drains carry what they did. Magic's wiring capacitance (`signoff extract signoff/celtam.toml celtam_core`), summed over all couplings:
+
+| net | before | after |
+|---|---|---|
+| drain1 | 27.5 fF | 27.5 fF |
+| drain2 | 27.8 fF | 27.8 fF |
+| drain3 | 25.3 fF | 25.3 fF |
+| drain4 | 25.2 fF | 25.3 fF |
+| A | 7.2 fF | 7.2 fF |
+| B | 7.0 fF | 7.2 fF |
+| gate_a, gate_b (new) | | 14.9 fF, 14.6 fF |
+| OUTP, OUTN in the core (new) | | 10.5 fF each |
+
+A and B gained under 0.2 fF, since the sink gates leave the rail downwards on Metal2 and Metal4, away from the node tracks. We did not move the followers and bleed sinks closer to the quad drains: their own finger wiring carries most of a drain's capacitance, and the half-size bleed sinks that would have cut it were not kept (doc/notes/gain-and-range.md).
