@@ -30,7 +30,7 @@ xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_
 * X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
 * I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
 * diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
-xr8 X generator_gate VSS rppd w=1u l=28.65u $ R_A, about 7.5 kohm; the one resistor that sets the level of a
+xr8 X generator_gate VSS rppd w=1u l=29.08u $ R_A, about 7.6 kohm; the one resistor that sets the level of a
 xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, about 23 uA
 * Four quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
 xm9 generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
