@@ -122,13 +122,24 @@ def cell_files(config=CONFIG, root=ROOT, extracted="build/extracted"):
     return list(dict.fromkeys(files))
 
 
-def deck_for(text, crossing, deck_folder, cells):
+def schematic_files(config=CONFIG, root=ROOT):
+    """Every schematic file of the configuration's cells, drawn ones too, which a deck's own includes must not
+    bring in beside the cells' netlists."""
+    files = []
+    for cell in read_toml(Path(root) / config).get("cell", []):
+        schematic = cell.get("schematic") or []
+        files += [(Path(root) / path).resolve() for path in ([schematic] if isinstance(schematic, str) else schematic)]
+    return files
+
+
+def deck_for(text, crossing, deck_folder, cells, replaced=()):
     """The bench deck with the crossing's models, temperature and supply, and the cells by absolute path.
 
     As signoff does, the deck's own includes of project cells give way to every cell of the configuration,
     so that a block added to the configuration reaches a deck that does not name it yet.
     """
     cells = [Path(cell).resolve() for cell in cells]
+    dropped = set(cells) | {Path(path).resolve() for path in replaced}
     sections = model_sections(crossing)
     lines = text.splitlines()
     if not lines:
@@ -164,7 +175,7 @@ def deck_for(text, crossing, deck_folder, cells):
                 path = (deck_folder / path).resolve()
             if not path.is_file():
                 raise CrossingError(f"the deck includes {words[1]}, which does not exist")
-            if path in cells:
+            if path in dropped:
                 if cells_at is None:
                     cells_at = len(made)
                 continue
@@ -420,7 +431,7 @@ def run_one(bench, crossing, build, timeout, cells, python=sys.executable):
         folder.mkdir(parents=True)
         kit = kit_folder()
         shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        (folder / "run.sp").write_text(deck_for(deck.read_text(), crossing, deck.parent, cells))
+        (folder / "run.sp").write_text(deck_for(deck.read_text(), crossing, deck.parent, cells, schematic_files()))
         environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.parent), "OMP_NUM_THREADS": "1"}
         try:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

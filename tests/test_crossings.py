@@ -305,3 +305,14 @@ def test_signoff_bench_without_the_tool_is_failed_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     result = crossings.run_signoff(Bench("sim", "celtam", signoff=True), SKEW, tmp_path, 10, tmp_path / "none.toml")
     assert result.failure and not result.figures
+
+
+def test_deck_drops_the_schematic_of_a_drawn_cell(tmp_path):
+    folder = project(tmp_path)
+    extracted = tmp_path / "build/extracted/celtam_quad.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text(".subckt celtam_quad a\n.ends\n")
+    deck = crossings.deck_for(DECK, COLD, folder, [extracted, tmp_path / "spice/reference.spice"],
+                              [tmp_path / "spice/quad.spice"])
+    includes = [line for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == [f".include {extracted.resolve()}", f".include {(tmp_path / 'spice/reference.spice').resolve()}"]
