@@ -123,8 +123,9 @@ def cell_files(config=CONFIG, root=ROOT, extracted="build/extracted"):
 
 
 def schematic_files(config=CONFIG, root=ROOT):
-    """Every schematic file of the configuration's cells, drawn ones too, which a deck's own includes must not
-    bring in beside the cells' netlists."""
+    """Every schematic file of the configuration's cells, drawn ones too. The cells' netlists go in ahead of the
+    first of them that a deck includes, since ngspice keeps the first definition of a subcircuit and ignores the
+    rest; a drawn cell's schematic stays behind them for the children that a bench places alone."""
     files = []
     for cell in read_toml(Path(root) / config).get("cell", []):
         schematic = cell.get("schematic") or []
@@ -175,9 +176,9 @@ def deck_for(text, crossing, deck_folder, cells, replaced=()):
                 path = (deck_folder / path).resolve()
             if not path.is_file():
                 raise CrossingError(f"the deck includes {words[1]}, which does not exist")
-            if path in dropped:
-                if cells_at is None:
-                    cells_at = len(made)
+            if path in dropped and cells_at is None:
+                cells_at = len(made)
+            if path in cells:
                 continue
             made.append(f".include {path}")
             continue

@@ -307,7 +307,7 @@ def test_signoff_bench_without_the_tool_is_failed_run(tmp_path, monkeypatch):
     assert result.failure and not result.figures
 
 
-def test_deck_drops_the_schematic_of_a_drawn_cell(tmp_path):
+def test_deck_puts_the_extraction_ahead_of_a_drawn_cell_schematic(tmp_path):
     folder = project(tmp_path)
     extracted = tmp_path / "build/extracted/celtam_quad.spice"
     extracted.parent.mkdir(parents=True)
@@ -315,4 +315,5 @@ def test_deck_drops_the_schematic_of_a_drawn_cell(tmp_path):
     deck = crossings.deck_for(DECK, COLD, folder, [extracted, tmp_path / "spice/reference.spice"],
                               [tmp_path / "spice/quad.spice"])
     includes = [line for line in deck.splitlines() if line.startswith(".include")]
-    assert includes == [f".include {extracted.resolve()}", f".include {(tmp_path / 'spice/reference.spice').resolve()}"]
+    assert includes == [f".include {extracted.resolve()}", f".include {(tmp_path / 'spice/reference.spice').resolve()}",
+                        f".include {(tmp_path / 'spice/quad.spice').resolve()}"]

@@ -1,6 +1,6 @@
 # Crossings
 
-`make crossings` runs each block's shortest bench as a plain ngspice deck at the six crossings of doc/crossings.md, with the drawn core from its extraction (`signoff extract`) and the other blocks from their schematics. On the final design every run gives its figures and no row or budget is missed. These are the failures we met on the way.
+`make crossings` runs each block's shortest bench as a plain ngspice deck at the crossings of doc/crossings.md, with the drawn blocks from their extractions (`signoff extract`) and the other blocks from their schematics. The sim and linear benches of the whole macro run through `signoff sim` on a configuration that the runner writes to build/crossings/crossings.toml, whose corners are the crossings and whose cells and benches are those of signoff/celtam.toml. On the final design every run gives its figures and no row or budget is missed. These are the failures we met on the way.
 
 ## Bare decks lacked the reference block
 
@@ -19,8 +19,14 @@
 - Seen: with res, cap and hbt all at the passives' corner, a missed its target by -2.6 % at ss_bcs_hot and +2.5 % at ff_wcs_hot (budget_overdrive allows 2 %).
 - Cause: a depends on the junctions' V_BE through the CTAT part V_BE / R_2. A copy of the ss_bcs_hot deck gave a = 0.1487 V with hbt wcs and 0.1454 V with hbt bcs, while the resistors moved it by only 0.6 mV (res wcs against bcs).
 - Fix: the HBTs are transistors, so in the crossings of passives against transistors they stay with the MOS corner (hbt wcs with ss, bcs with ff), as the signoff corners pair them. a then lies within 1 % of its target at every crossing.
-- Open: a slow MOS corner with a fast HBT corner, which neither the corners nor the crossings run, moves a by about 2 % at 85 C, and the range and gain rows were not run there.
+- Later: a slow MOS corner with a fast HBT corner moves a by about 2 % at 85 C, so the four MOS against HBT skews are now crossings of their own, with the sim and linear benches of the whole macro (doc/notes/reference-hbt-skew.md).
 
 ## Reference loop margin at ff_wcs_cold
 
 The reference loop keeps 56.0 deg at ff_wcs_cold, the least of all runs (limit 55). With 2.4 pF on node 1 in place of 1.95 pF it rose to 57.1 deg on a copy, while the reference's start-up at slow_cold in ten samples rose from at most 903 ns to at most 1019 ns. We kept 1.95 pF (doc/notes/overdrive-reference.md).
+
+## Drawn blocks' schematics in the crossing decks
+
+- Seen: once the input network and the buffer were drawn, transfer failed at every crossing (no vector `xdut.xcore.xquad_drain1`), and ngspice warned that celtam_core was defined twice.
+- Cause: the runner dropped a deck's include only where it named a file of the cells' list, which for a drawn cell is its extraction. The decks' own includes of spice/core.spice and the other drawn schematics stayed, and they now came before the cells' netlists, so ngspice kept the schematic core and ignored the extracted one.
+- Fix: the runner also drops every schematic file of the configuration's cells, drawn or not, and the crossings simulate the extractions as the corner runs do.
