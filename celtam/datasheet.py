@@ -27,6 +27,8 @@ def drawn_cells():
 
 
 DRAWN = ", ".join(drawn_cells())
+# the source line that celtam/sweeps.py writes into a record of the design as it stands
+SWEEP_SOURCE = f"extracted {DRAWN} (Magic, wiring capacitance), other blocks as schematics"
 TRANSISTORS = f"transistors: extracted {DRAWN}, other blocks schematic"
 SOURCES = {
     "model": f"model, fitted to the transistors (extracted {DRAWN}, other blocks schematic) at the same corner",
@@ -168,9 +170,10 @@ def linear_section(rows, comments, model_rows):
     return lines + [""] + listed(failures(rows, "corner")) + [f"Linear bench from `{command_of(comments)}`."]
 
 
-def mismatch_section(rows, comments, corners=("tt", "slow_hot")):
+def mismatch_section(rows, comments, corners=("tt", "slow_hot"), design_source=None):
     """Per corner: samples, mean, sigma, lowest and the mean less three sigma; a corner with no record says so.
-    A record of one corner alone, without a corner column, is of tt."""
+    A record of one corner alone, without a corner column, is of tt. A record whose source is not the design's
+    as it stands says that it is of an earlier design."""
     lines = ["| corner | samples run | measured | mean | sigma | lowest | mean less 3 sigma | below 150 mV |",
              "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -185,8 +188,13 @@ def mismatch_section(rows, comments, corners=("tt", "slow_hot")):
         sigma = ranges.std(ddof=1)
         lines.append(f"| {corner} | {len(own)} | {ranges.size} | {ranges.mean():.1f} mV | {sigma:.2f} mV | "
                      f"{ranges.min():.1f} mV | {ranges.mean() - 3 * sigma:.1f} mV | {int((ranges < 150).sum())} |")
+    design_source = design_source or SWEEP_SOURCE
+    earlier = []
+    if source_of(comments) != design_source:
+        earlier = [f"- this record was made on an earlier design and not run again on this one, whose source is: "
+                   f"{design_source}"]
     return lines + [""] + failures(rows, "sample") + [f"- from `{command_of(comments)}`",
-                                                      f"- source: {source_of(comments)}"]
+                                                      f"- source: {source_of(comments)}", *earlier]
 
 
 def source_of(comments):

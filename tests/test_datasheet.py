@@ -86,6 +86,14 @@ def test_mismatch_section_old_record_is_of_tt_and_missing_corner_says_so():
     assert "| slow_hot | not recorded |||||||" in lines
 
 
+def test_mismatch_record_of_an_earlier_design_says_so():
+    rows = [{"sample": "1", "range_mv": "160.0", "status": "ok"}, {"sample": "2", "range_mv": "162.0", "status": "ok"}]
+    earlier = datasheet.mismatch_section(rows, ["source: extracted core"], design_source="extracted core, buffer")
+    current = datasheet.mismatch_section(rows, ["source: extracted core"], design_source="extracted core")
+    assert any("earlier design" in line for line in earlier)
+    assert not any("earlier design" in line for line in current)
+
+
 @pytest.mark.parametrize("argument", ["celtam", "celtam_top=build/values.csv", "celtam="])
 def test_values_argument_garbled_fails(argument):
     with pytest.raises(SystemExit):

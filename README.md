@@ -16,14 +16,14 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 
 | cell | file | contents |
 |---|---|---|
-| celtam | spice/celtam.spice | top level, no devices of its own |
-| celtam_inbias | spice/inbias.spice | per pin a 50 ohm rppd termination, an 8.2 pF cap_cmim to the gate and a 5.2 kohm rppd to the bias |
+| celtam | spice/celtam.spice | top level; its only devices are the estimates of the buffer's well junctions, 53 fF on each output, which Magic does not extract (doc/notes/buffer-well-junction.md) |
+| celtam_inbias | spice/inbias.spice | drawn by layout/inbias.py, one cell used for x and for y: per pin a 50 ohm rppd termination, an 8.2 pF cap_cmim to the gate and a 5.3 kohm rppd to the bias |
 | celtam_core | spice/core.spice | the drawn core: celtam_quad and celtam_load, laid out by layout/core.py |
 | celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.42 mA at tt |
-| celtam_load | spice/load.spice | one rppd-degenerated NMOS sink unit at A and at B, about 23 uA at tt |
-| celtam_buffer | spice/buffer.spice | PMOS followers 420u/0.2u with their wells on their sources, 0.35 mA PMOS sources |
+| celtam_load | spice/load.spice | one rppd-degenerated NMOS sink unit at A and at B, about 23 uA at tt, each gate cross-driven from the opposite output through a 1 pF cap_cmim and biased from NB through 50 kohm |
+| celtam_buffer | spice/buffer.spice | drawn by layout/buffer.py: PMOS followers 420u/0.2u interdigitated, each in its own well on its source, 0.35 mA PMOS sources |
 | celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, four quad-device diodes, V_SREF), half replica of one quad node, Miller amplifier driving Y, NB and PB masters |
-| celtam_reference | spice/reference.spice | bandgap core of 8 against 64 npn13G2 junctions, NMOS-input amplifier, start-up, I_X mirror |
+| celtam_reference | spice/reference.spice | bandgap core of 8 against 64 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror |
 
 The target a(T) is 0.1757 V at -40 C, 0.1585 V at 27 C and 0.1493 V at 85 C. It was set from the gain and range of the extracted core at the five corners (doc/notes/gain-and-range.md), and the replica bench prints a against it.
 

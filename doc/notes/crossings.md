@@ -29,4 +29,4 @@ The reference loop keeps 56.0 deg at ff_wcs_cold, the least of all runs (limit 5
 
 - Seen: once the input network and the buffer were drawn, transfer failed at every crossing (no vector `xdut.xcore.xquad_drain1`), and ngspice warned that celtam_core was defined twice.
 - Cause: the runner dropped a deck's include only where it named a file of the cells' list, which for a drawn cell is its extraction. The decks' own includes of spice/core.spice and the other drawn schematics stayed, and they now came before the cells' netlists, so ngspice kept the schematic core and ignored the extracted one.
-- Fix: the runner also drops every schematic file of the configuration's cells, drawn or not, and the crossings simulate the extractions as the corner runs do.
+- Fix: the runner puts the cells' netlists, extractions of the drawn cells first, ahead of the first schematic of the configuration that a deck includes, so ngspice keeps the extracted definitions. A drawn cell's schematic stays behind them, for the children (celtam_quad, celtam_load) that a block bench places alone. Our first fix dropped the drawn schematics altogether, which took celtam_load away from the node bench's copy of the load.

@@ -90,6 +90,36 @@ The range is the linear bench's ten samples in the v1 run (a at tt 0.15865 V aga
 
 The range sigma is 3.48 mV (6.4 mV in the first cut), the lowest sample 154.7 mV, and the nominal run gives X - V_S = 524.6 mV. On the final design `make test` gave 154.65 to 164.83 mV over the same ten samples. The offsets of the two amplifiers were measured on copies with one device's V_T moved (`overdrive-reference.md`): 0.37 mV sigma for the reference's amplifier and 0.60 mV for the loop amplifier, against 1 mV and 0.7 mV.
 
-## Where it stands
+## Where the first signed design stood
 
-Both range rows are met, and gain is met at every corner, on the extracted core. The hot corners hold the least: 1.6 % of gain at fast_hot and 1.5 % of range at slow_hot. The spread of a between ss and ff at 85 C (2.5 mV) costs about 2 % there, and the next lever is the X generator diode against M1's V_T.
+Both range rows were met, and gain was met at every corner, on the extracted core. The hot corners held the least: 1.6 % of gain at fast_hot and 1.5 % of range at slow_hot. The spread of a between ss and ff at 85 C (2.5 mV) cost about 2 % there.
+
+## Margin levers
+
+The margin rows ask for 12.3 dBV^-1 over the five centres, 155 mV of range at every corner and 153 mV in ten samples. We tried the plan's levers one at a time, each on a copy, one bench at one corner with `signoff sim`, and priced each as gain and range at 85 and -40 C. Gains are the sim bench's, ranges the linear bench's.
+
+| lever | run | gain | range | other figures | kept |
+|---|---|---|---|---|---|
+| 1. node sinks cross-driven from the opposite output | schematic copy of 207cf80 | fast_hot 12.39 to 13.00, slow_cold 12.77 to 13.29 | slow_hot 153.92 to 152.72 mV | | yes |
+| | extracted core | fast_hot 12.14 to 12.73, slow_cold 12.55 to 13.02 | slow_hot 152.3 to 151.2 mV, fast_hot 156.6 to 155.5 mV | cross share 5.6 % (fast_hot, slow_cold); loop 70.6 deg at fast_hot; noise 94.4 uVrms at slow_hot; start-up 1167 ns at slow_cold | |
+| 2. bleed sinks at half size on a master of their own | schematic copy, fast_hot and slow_cold | fast_hot 12.39 to 12.30, slow_cold 12.77 to 12.89 | | bleed current at fast_hot 0.434 to 0.408 mA, V_DS less V_DSS -0.037 to -0.079 V | no |
+| | the same with half the degeneration | fast_hot 12.41 | | 0.412 mA, -0.067 V | no |
+| 3. a made to follow the process (threshold current in the reference) | replica bench at the corners and skews | | | worst a error over corners, skews and crossings 3.06 to 1.78 %; HBT skew 2.2 to 2.0 % at 85 C; reference loop at least 70.0 deg | yes |
+| 4. follower current +33 % | schematic copy, fast_hot | 12.39 to 12.49 | | supply 4.05 mA at tt (limit 4.2) | no |
+
+- Lever 1 gives each node sink's gate a share of the opposite output through a 26 um cap_cmim, with rppd w=0.5u l=96u to NB for its bias (spice/load.spice). The sink then draws less current when its own node rises, a negative conductance of about 6 % of the node's at 100 MHz (budget_cross_drive, at most 15 %, gating). It costs no current. The product at 85 C rose by about 6 %, at -40 C the gain by 0.47 dB. The node bench's cross share, the loop, start-up, noise and offset rows were run at every corner in the sign-off run below.
+- Lever 2 lost gain at 85 C, where the margin is short. The smaller bleed sink carries less current on the same gate drive and sits further inside its linear region. The full-size sink itself works 38 mV below V_DSS at fast_hot (V_DS 0.159 V, V_DSS 0.197 V, gm / gds 5.8 a finger; probe copy of the replica deck on the final design). The drains' capacitance lies mostly inside the followers' and bleed sinks' own fingers (core-wiring-capacitance.md), so without lever 2 the layout gives little more.
+- Lever 3 is doc/notes/reference-hbt-skew.md. Its aim was the skews' rows, not the corners' product.
+- Lever 4 gave 0.10 dB for 0.6 mA and would leave 3.6 % of the supply row.
+- Besides the levers, the loop amplifier's first stage and the I_X sink were enlarged for less mismatch of a (doc/notes/replica-mismatch.md).
+
+### Target a(T) after the levers
+
+With lever 1 the hot corners had gain to spare (fast_hot 12.73) and the range at slow_hot fell under 155 mV, so we moved gain into range by raising a. R_A went from 28.65u to 29.08u, which raised a by 2.9 mV at every corner. Raising a at 27 C also raises the tt range that the mismatch row rests on (finding 26), so the 27 C change costs that row nothing.
+
+| target a(T) | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| before | 0.1757 V | 0.1585 V | 0.1493 V |
+| now | 0.1787 V | 0.1615 V | 0.1523 V |
+
+Replica bench after the change (`signoff sim`, extracted blocks): a = 0.16137 V at tt, 0.17969 V at slow_cold, 0.15293 V at slow_hot, 0.17716 V at fast_cold and 0.1517 V at fast_hot, within 0.9 % of the target.
