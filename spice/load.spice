@@ -11,7 +11,7 @@ xr2 source_b VSS VSS rppd w=1u l=3.5u
 
 * CROSS DRIVE
 * Each sink's gate follows the opposite output above a few MHz, so the sinks add a negative differential
-* conductance of about 7 % of the node's (gain about +0.6 dB) and leave every DC path as it was: no DC loop,
+* conductance of about 6 % of the node's (gain about +0.5 to +0.6 dB) and leave every DC path as it was: no DC loop,
 * so nothing latches and the DC offset is not multiplied. Below the corner (about 3 MHz) the gain is the plain one.
 xr3 gate_a NB VSS rppd w=0.5u l=96u $ about 50 kohm from NB, corner near 3 MHz with the 1 pF
 xr4 gate_b NB VSS rppd w=0.5u l=96u $ as xr3

@@ -1,7 +1,7 @@
 .subckt celtam_quad GXP GXN GYP GYN A B NB VDD VSS
 
 * TRIODE QUAD
-* 10u/0.25u gives beta near 12 mA/V^2 at a = 0.159 V, so the 11.5 uA a device that a node sink allows sets u near
+* 10u/0.25u gives beta near 12 mA/V^2 at a = 0.161 V, so the 11.5 uA a device that a node sink allows sets u near
 * 0.0063 V at tt
 * L of 0.25u keeps V_T near 0.37 V at V_S = 0.18 V, which leaves X 0.29 V below VDD at slow_cold
 xm1 drain1 GXP A VSS sg13_lv_nmos w=10u l=0.25u ng=4
