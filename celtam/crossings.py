@@ -253,6 +253,17 @@ def crossing_config(crossings, benches, config=CONFIG, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
+def figure_value(name, text):
+    """A printed figure's value; a garbled or infinite one fails."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrossingError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise CrossingError(f"{name} is not finite: {text!r}")
+    return value
+
+
 def signoff_figures(output, bench, corner):
     """The figures of the line that `signoff sim` prints for a bench at a corner: BENCH CORNER: a=1, b=2."""
     prefix = f"{bench} {corner}:"
@@ -264,13 +275,7 @@ def signoff_figures(output, bench, corner):
         name, equals, text = part.strip().partition("=")
         if not equals or not name:
             raise CrossingError(f"unparsed figure {part.strip()!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{name} is not finite: {text!r}")
-        figures.setdefault(name, []).append(value)
+        figures.setdefault(name, []).append(figure_value(name, text))
     return figures
 
 
@@ -296,13 +301,7 @@ def figures_of(log, required=True):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{name} is not finite: {text!r}")
-        figures.setdefault(name, []).append(value)
+        figures.setdefault(name, []).append(figure_value(name, text))
     if required and not figures:
         raise CrossingError("no figures printed")
     return figures

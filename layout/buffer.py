@@ -1,6 +1,9 @@
 import os
+import sys
 
-import pya
+# The drawing primitives lie beside this script, which klayout runs from anywhere.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import Drawing, LayoutError  # noqa: E402
 
 # DEVICE SIZES
 # Totals as in spice/buffer.spice; each device is drawn in two parts and LVS merges them.
@@ -11,14 +14,6 @@ SIZES = {
 
 GDS = "build/gds/celtam_buffer.gds"
 PICTURE = "doc/buffer_layout.png"
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
-
 # PLACEMENT
 # Both rows hold their parts OUTP OUTN OUTN OUTP, common-centroid about the centre line, each current source
 # part under its follower part.
@@ -46,42 +41,15 @@ PAD = 0.38
 VIA = 0.095
 
 
-class LayoutError(Exception):
-    pass
-
-
-def micron(value):
-    return "%gu" % value
-
-
 def device_width(size):
     return size["ng"] // size["parts"] * (size["l"] + 0.38) + 0.3
 
 
-class Buffer:
+class Buffer(Drawing):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("celtam_buffer")
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pin_index = {name: self.layout.layer(*spec) for name, spec in PIN.items()}
+        super().__init__("celtam_buffer")
 
     # DRAWING
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def pcell(self, name, params, x, y, flip=False):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise LayoutError("PCell %s not found: is KLAYOUT_PATH the kit's libs.tech/klayout?" % name)
-        # flip mirrors about the vertical axis through x
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 180 if flip else 0, flip, x, y)))
-        return cell
-
     def via_row(self, via, x1, x2, y):
         count = max(1, int((x2 - x1 - 2 * VIA) / 0.41) + 1)
         start = (x1 + x2) / 2 - (count - 1) * 0.205
@@ -94,10 +62,6 @@ class Buffer:
         self.square("Via1", x, y1, VIA)
         self.box("Metal2", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
         self.square("Via2", x, y2, VIA)
-
-    def label(self, net, layer, x, y):
-        self.top.shapes(self.pin_index[layer]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        self.top.shapes(self.pin_index[layer]).insert(pya.DText(net, pya.DTrans(x, y)))
 
     def tie(self, x1, x2, y):
         """An n-well tie under a row of active from x1 to x2 whose lower edge is y, its Metal1 on top."""
@@ -114,20 +78,9 @@ class Buffer:
         """One pmos part: sources down to the tie below, gate bar above, drains on Metal2 straps up to strap_top.
         x, y is the active area's outer lower corner (left, or right when flipped)."""
         w, ng = size["w"] / size["parts"], size["ng"] // size["parts"]
-        cell = self.pcell("pmos", {"w": micron(w), "l": micron(size["l"]), "ng": ng}, x, y, flip)
         side = -1.0 if flip else 1.0
         finger = w / ng
-        dbu = self.layout.dbu
-
-        def shapes(layer):
-            region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-            return sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in region.each())
-
-        strips = [(left + right) / 2 for left, right in shapes("Metal1")]
-        gates = shapes("GatPoly")
-        width = pya.Region(cell.begin_shapes_rec(self.index["Activ"])).bbox().right * dbu
-        if len(strips) != ng + 1 or len(gates) != ng or abs(width - device_width(size)) > 1e-6:
-            raise LayoutError("pmos PCell drew %d strips, %d gates, %.3f um for ng=%d" % (len(strips), len(gates), width, ng))
+        strips, gates, width = self.fingers("pmos", size, ng, x, y, flip, device_width(size))
 
         def gx(local):
             return x + side * local
@@ -164,15 +117,6 @@ class Buffer:
             x = centre + width / 2 if flip else centre - width / 2
             parts.append(self.mos(x, y, size, flip, strap_top, reach))
         return parts
-
-    def ring(self, half, height):
-        """Substrate ties around the buffer, joined on Metal1 at the corners."""
-        width = RING_WIDTH
-        for y in (0, height - width):
-            self.pcell("ptap1", {"w": micron(2 * half), "l": micron(width)}, -half, y)
-        for x in (-half, half - width):
-            self.pcell("ptap1", {"w": micron(width), "l": micron(height - 2 * width - 1.0)}, x, width + 0.5)
-            self.box("Metal1", x + 0.08, 0.5, x + width - 0.08, height - 0.5)
 
 
 def build():
@@ -251,33 +195,15 @@ def build():
     # SUBSTRATE
     # The followers' drains join the ring's top side on a Metal2 bar.
     height = ring_top + RING_WIDTH
-    buffer.ring(half, height)
+    buffer.tie_ring(half, height, RING_WIDTH)
     buffer.box("Metal2", -half + 0.08, ring_top + 0.08, half - 0.08, height - 0.08)
     buffer.via_row("Via1", -half + 0.3, half - 0.3, ring_top + RING_WIDTH / 2)
     buffer.label("VSS", "Metal1", 0.0, RING_WIDTH / 2)
     return buffer
 
 
-def picture(layout, path):
-    view = pya.LayoutView()
-    view.show_layout(layout, False)
-    view.max_hier()
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    view.save_image(path, 1000, 400)
-
-
 def main():
-    buffer = build()
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    buffer.layout.write(GDS)
-    box = buffer.top.dbbox()
-    os.makedirs(os.path.dirname(PICTURE), exist_ok=True)
-    picture(buffer.layout, PICTURE)
-    print("celtam_buffer: %.1f x %.1f um, %s, %s" % (box.width(), box.height(), GDS, PICTURE))
+    build().save(GDS, PICTURE, (1000, 400))
 
 
 main()

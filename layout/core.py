@@ -1,6 +1,11 @@
 import os
+import sys
 
 import pya
+
+# The drawing primitives lie beside this script, which klayout runs from anywhere.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import Drawing, LayoutError, micron  # noqa: E402
 
 # DEVICE SIZES
 # Totals as in spice/quad.spice and spice/load.spice; parts are drawn side by side and LVS merges them.
@@ -18,15 +23,6 @@ SIZES = {
 
 GDS = "build/gds/celtam_core.gds"
 PICTURE = "doc/core_layout.png"
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
 TEXT = (30, 25)
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -70,47 +66,20 @@ WIRE = 0.3
 PAD = 0.38
 
 
-class LayoutError(Exception):
-    pass
-
-
-def micron(value):
-    return "%gu" % value
-
-
 def device_width(size):
     ng = max(1, size["ng"] // size["parts"])
     return ng * (size["l"] + 0.38) + 0.3
 
 
-class Core:
+class Core(Drawing):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("celtam_core")
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pin_index = {name: self.layout.layer(*spec) for name, spec in PIN.items()}
+        super().__init__("celtam_core")
         self.text_index = self.layout.layer(*TEXT)
         self.risers = []
         self.nodes = {"A": [], "B": []}
         self.sink_gates = {}
 
     # DRAWING
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def pcell(self, name, params, x, y, flip=False):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise LayoutError("PCell %s not found: is KLAYOUT_PATH the kit's libs.tech/klayout?" % name)
-        # flip mirrors about the vertical axis through x
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 180 if flip else 0, flip, x, y)))
-        return cell
-
     def stack(self, x, y, bottom, top):
         """Vias from bottom up to top at one point, with pads on the layers between."""
         first, last = STACK.index(bottom), STACK.index(top)
@@ -126,29 +95,14 @@ class Core:
         self.stack(x, y, layer, "Metal4")
         self.risers.append((net, x, y))
 
-    def label(self, net, layer, x, y):
-        self.top.shapes(self.pin_index[layer]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        self.top.shapes(self.pin_index[layer]).insert(pya.DText(net, pya.DTrans(x, y)))
-
     # DEVICES
     def mos(self, x, y, size, flip=False, dummy=False):
         """One nmos part: source bar below, gate bar and drain bar above. x, y is the active area's outer
         lower corner (left, or right when flipped)."""
         w, ng = size["w"] / size["parts"], max(1, size["ng"] // size["parts"])
-        cell = self.pcell("nmos", {"w": micron(w), "l": micron(size["l"]), "ng": ng}, x, y, flip)
         side = -1.0 if flip else 1.0
         finger = w / ng
-        dbu = self.layout.dbu
-
-        def shapes(layer):
-            region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-            return sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in region.each())
-
-        strips = [(left + right) / 2 for left, right in shapes("Metal1")]
-        gates = shapes("GatPoly")
-        width = pya.Region(cell.begin_shapes_rec(self.index["Activ"])).bbox().right * dbu
-        if len(strips) != ng + 1 or len(gates) != ng or abs(width - device_width(size)) > 1e-6:
-            raise LayoutError("nmos PCell drew %d strips, %d gates, %.3f um for ng=%d" % (len(strips), len(gates), width, ng))
+        strips, gates, width = self.fingers("nmos", size, ng, x, y, flip, device_width(size))
 
         def gx(local):
             return x + side * local
@@ -445,26 +399,8 @@ def build():
     return core
 
 
-def picture(layout, path):
-    view = pya.LayoutView()
-    view.show_layout(layout, False)
-    view.max_hier()
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    view.save_image(path, 1200, 640)
-
-
 def main():
-    core = build()
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    core.layout.write(GDS)
-    box = core.top.dbbox()
-    os.makedirs(os.path.dirname(PICTURE), exist_ok=True)
-    picture(core.layout, PICTURE)
-    print("celtam_core: %.1f x %.1f um, %s, %s" % (box.width(), box.height(), GDS, PICTURE))
+    build().save(GDS, PICTURE, (1200, 640))
 
 
 main()

@@ -1,6 +1,9 @@
 import os
+import sys
 
-import pya
+# The drawing primitives lie beside this script, which klayout runs from anywhere.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import Drawing, LayoutError, micron  # noqa: E402
 
 # DEVICE SIZES
 # As in spice/inbias.spice.
@@ -10,13 +13,6 @@ BIAS = {"w": 0.5, "l": 10.0}
 
 GDS = "build/gds/celtam_inbias.gds"
 PICTURE = "doc/inbias_layout.png"
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
-LAYERS = {
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 # via size, pad of the metal above it
@@ -40,45 +36,18 @@ BIAS_Y = 88.5
 TOP_GAP = 2.0
 
 
-class LayoutError(Exception):
-    pass
-
-
-def micron(value):
-    return "%gu" % value
-
-
-class Inbias:
+class Inbias(Drawing):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("celtam_inbias")
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pin_index = {name: self.layout.layer(*spec) for name, spec in PIN.items()}
+        super().__init__("celtam_inbias")
 
     # DRAWING
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def pcell(self, name, params, x, y, flip=False):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise LayoutError("PCell %s not found: is KLAYOUT_PATH the kit's libs.tech/klayout?" % name)
-        # flip mirrors about the vertical axis through x
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 180 if flip else 0, flip, x, y)))
-        return cell
-
     def stack(self, x, y, bottom, top):
         """Vias from bottom up to top at one point, with pads on the layers above bottom."""
         first, last = STACK.index(bottom), STACK.index(top)
         for level in range(first, last):
             via, above = VIAS[STACK[level]], STACK[level + 1]
-            self.square(via, x, y, VIA_SIZE[via])
-            self.square(above, x, y, PAD[above])
+            self.square(via, x, y, VIA_SIZE[via] / 2)
+            self.square(above, x, y, PAD[above] / 2)
 
     def field(self, via, x1, y1, x2, y2):
         """A via array filling a box, 0.1 um inside its edges."""
@@ -90,12 +59,8 @@ class Inbias:
         y0 = (y1 + y2) / 2 - (rows - 1) * FIELD_PITCH / 2
         for i in range(columns):
             for j in range(rows):
-                self.square(via, x0 + i * FIELD_PITCH, y0 + j * FIELD_PITCH, size)
+                self.square(via, x0 + i * FIELD_PITCH, y0 + j * FIELD_PITCH, size / 2)
         return columns * rows
-
-    def label(self, net, layer, x, y):
-        self.top.shapes(self.pin_index[layer]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        self.top.shapes(self.pin_index[layer]).insert(pya.DText(net, pya.DTrans(x, y)))
 
     # HALF
     def half(self, side, pin, gate):
@@ -145,16 +110,6 @@ class Inbias:
         box("Metal2", 0.0, high - 0.2, centre + PAD["Metal2"] / 2, high + 0.2)
         return {"right": cap_x + CAP["w"] + 0.6, "top": gate_top}
 
-    # TIES
-    def ring(self, half, height):
-        """Substrate ties around the cell, joined on Metal1 at the corners."""
-        width = RING_WIDTH
-        for y in (0, height - width):
-            self.pcell("ptap1", {"w": micron(2 * half), "l": micron(width)}, -half, y)
-        for x in (-half, half - width):
-            self.pcell("ptap1", {"w": micron(width), "l": micron(height - 2 * width - 1.0)}, x, width + 0.5)
-            self.box("Metal1", x + 0.08, 0.5, x + width - 0.08, height - 0.5)
-
     def ground(self):
         """VSS strap under both terminations, from the ring up to their lower bars, on Metal1 and Metal2."""
         x = TERMINATION_X + TERMINATION["w"] - 0.02
@@ -172,30 +127,12 @@ def build():
     cell.label("BIAS", "Metal2", 0.0, BIAS_Y + BIAS["l"] + 0.28)
     cell.ground()
     half = extent["right"] + TOP_GAP + RING_WIDTH
-    cell.ring(half, extent["top"] + 0.5 + RING_WIDTH)
+    cell.tie_ring(half, extent["top"] + 0.5 + RING_WIDTH, RING_WIDTH)
     return cell
 
 
-def picture(layout, path):
-    view = pya.LayoutView()
-    view.show_layout(layout, False)
-    view.max_hier()
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    view.save_image(path, 800, 520)
-
-
 def main():
-    cell = build()
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    cell.layout.write(GDS)
-    box = cell.top.dbbox()
-    os.makedirs(os.path.dirname(PICTURE), exist_ok=True)
-    picture(cell.layout, PICTURE)
-    print("celtam_inbias: %.1f x %.1f um, %s, %s" % (box.width(), box.height(), GDS, PICTURE))
+    build().save(GDS, PICTURE, (800, 520))
 
 
 main()
