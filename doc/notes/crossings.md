@@ -1,6 +1,11 @@
 # Crossings
 
-`make crossings` runs each block's shortest bench as a plain ngspice deck at the crossings of doc/crossings.md, with the drawn blocks from their extractions (`signoff extract`) and the other blocks from their schematics. The sim and linear benches of the whole macro run through `signoff sim` on a configuration that the runner writes to build/crossings/crossings.toml, whose corners are the crossings and whose cells and benches are those of signoff/celtam.toml. On the final design every run gives its figures and no row or budget is missed. These are the failures we met on the way.
+`make crossings` runs each block's shortest bench as a plain ngspice deck at the crossings of doc/crossings.md, with the drawn blocks from their extractions (`signoff extract`) and the other blocks from their schematics. The sim and linear benches of the whole macro run through `signoff sim` on a configuration that the runner writes to build/crossings/crossings.toml, whose corners are the crossings and whose cells and benches are those of signoff/celtam.toml. On the design as it stands (doc/crossings.md, 100 runs) every run gives its figures and every row of the specification holds at every crossing and skew: gain at least 12.37 dBV^-1 (ss_bcs_hot), range at least 153.0 mV (ss_hbt_bcs_hot). The cells marked `miss` are stretch rows only:
+
+- the range under the 200 mV stretch everywhere, and 153.0 mV at ss_hbt_bcs_hot under margin_range's 155 mV, which the issue asks of the corners;
+- the buffer's -3 dB point at 0.961 GHz (ss_bcs_hot) and 0.954 GHz (ss_hbt_bcs_hot), under the plan's 1 GHz budget, as at slow_hot.
+
+These are the failures we met on the way.
 
 ## Bare decks lacked the reference block
 
@@ -24,6 +29,8 @@
 ## Reference loop margin at ff_wcs_cold
 
 The reference loop keeps 56.0 deg at ff_wcs_cold, the least of all runs (limit 55). With 2.4 pF on node 1 in place of 1.95 pF it rose to 57.1 deg on a copy, while the reference's start-up at slow_cold in ten samples rose from at most 903 ns to at most 1019 ns. We kept 1.95 pF (doc/notes/overdrive-reference.md).
+
+Later the reference's input pair was degenerated for the threshold current of doc/notes/reference-hbt-skew.md, and its loop now keeps at least 70.0 deg at every crossing and skew (70.03 deg at ff_wcs_cold).
 
 ## Drawn blocks' schematics in the crossing decks
 

@@ -107,7 +107,7 @@ The margin rows ask for 12.3 dBV^-1 over the five centres, 155 mV of range at ev
 | 3. a made to follow the process (threshold current in the reference) | replica bench at the corners and skews | | | worst a error over corners, skews and crossings 3.06 to 1.78 %; HBT skew 2.2 to 2.0 % at 85 C; reference loop at least 70.0 deg | yes |
 | 4. follower current +33 % | schematic copy, fast_hot | 12.39 to 12.49 | | supply 4.05 mA at tt (limit 4.2) | no |
 
-- Lever 1 gives each node sink's gate a share of the opposite output through a 26 um cap_cmim, with rppd w=0.5u l=96u to NB for its bias (spice/load.spice). The sink then draws less current when its own node rises, a negative conductance of about 6 % of the node's at 100 MHz (budget_cross_drive, at most 15 %, gating). It costs no current. The product at 85 C rose by about 6 %, at -40 C the gain by 0.47 dB. The node bench's cross share, the loop, start-up, noise and offset rows were run at every corner in the sign-off run below.
+- Lever 1 gives each node sink's gate a share of the opposite output through a 26 um cap_cmim, with rppd w=0.5u l=96u to NB for its bias (spice/load.spice). The sink then draws less current when its own node rises, a negative conductance of about 6 % of the node's at 100 MHz (budget_cross_drive, at most 15 %, gating). It costs no current. The product at 85 C rose by about 6 %, at -40 C the gain by 0.47 dB. The node bench's cross share (also in ten samples), the loop, start-up, noise and offset rows were run at every corner in the sign-off run below, and the cross share, loop and start-up at the crossings and skews.
 - Lever 2 lost gain at 85 C, where the margin is short. The smaller bleed sink carries less current on the same gate drive and sits further inside its linear region. The full-size sink itself works 38 mV below V_DSS at fast_hot (V_DS 0.159 V, V_DSS 0.197 V, gm / gds 5.8 a finger; probe copy of the replica deck on the final design). The drains' capacitance lies mostly inside the followers' and bleed sinks' own fingers (core-wiring-capacitance.md), so without lever 2 the layout gives little more.
 - Lever 3 is doc/notes/reference-hbt-skew.md. Its aim was the skews' rows, not the corners' product.
 - Lever 4 gave 0.10 dB for 0.6 mA and would leave 3.6 % of the supply row.
@@ -123,3 +123,26 @@ With lever 1 the hot corners had gain to spare (fast_hot 12.73) and the range at
 | now | 0.1787 V | 0.1615 V | 0.1523 V |
 
 Replica bench after the change (`signoff sim`, extracted blocks): a = 0.16137 V at tt, 0.17969 V at slow_cold, 0.15293 V at slow_hot, 0.17716 V at fast_cold and 0.1517 V at fast_hot, within 0.9 % of the target.
+
+## Skews and the gain band
+
+`make crossings` (doc/crossings.md) runs sim and linear at the four MOS against HBT skews, with the three drawn blocks extracted. `make sweeps-gain` (doc/sweeps/gain.csv) gives the gain at the five centres.
+
+| skew | a | a error | gain | range |
+|---|---|---|---|---|
+| ss_hbt_bcs_cold | 0.1777 V | -0.54 % | 12.86 dBV^-1 | 183.2 mV |
+| ss_hbt_bcs_hot | 0.1499 | -1.58 | 13.03 | 153.0 |
+| ff_hbt_wcs_cold | 0.1791 | +0.24 | 12.66 | 188.4 |
+| ff_hbt_wcs_hot | 0.1547 | +1.57 | 12.50 | 159.9 |
+
+The gain and range rows hold at every skew. ss_hbt_bcs_hot keeps 3.0 mV over the range row, under the 155 mV that margin_range asks of the corners; the HBT share of a (2.0 % at 85 C) is what is left of finding 28.
+
+| corner | lowest gain over the five centres (4.25 GHz) | first signed design |
+|---|---|---|
+| tt | 12.91 dBV^-1 | 12.52 dBV^-1 |
+| slow_cold | 12.64 | 12.43 |
+| slow_hot | 12.74 | 12.40 |
+| fast_cold | 12.67 | 12.22 |
+| fast_hot | 12.51 | 12.00 |
+
+margin_gain_band (12.3 dBV^-1) is met at every corner, by 0.21 dB at fast_hot.
