@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24). Every finding is listed below with the test or run that covers it and what that run gave. Each result gives the final design's figures, where every bench simulates the extracted core and the other blocks as schematics; where a first-cut figure (schematic with wire estimates) is kept for comparison, the row says so. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise. The plan's block budgets are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
+The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24) and on the plan beyond the specification (findings 25 to 29 and the fourth review's minor items m1 to m3). Every finding is listed below with the test or run that covers it and what that run gave. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise.
+
+- Rows 1 to 24 and S1 give the figures of the first signed design, where every bench simulated the extracted core and the other blocks as schematics; where a first-cut figure (schematic with wire estimates) is kept for comparison, the row says so.
+- Rows 25 onwards give the design as it stands, with the core, the input networks and the buffer drawn and every bench simulating their extractions. Its figures at the five corners are in doc/datasheet.md and the README.
+
+The plan's block budgets and the margin rows are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +168,51 @@ The plan was reviewed before design work, and further rounds were held on the ch
      - Node current halved (one sink unit at A and B, half a unit in the half-scale replica). The u budget is now 0.003 to 0.012 V.
      - replica bench at the five corners and in ten samples, then sim and linear
      - u = 0.0042 V (slow_cold), 0.0063 V (tt) and 0.0085 V (fast_hot); 0.0046 to 0.0074 V in ten samples at tt.
+   * - 25
+     - Two gain levers were overstated (follower current, half-size bleed sinks), which left fast_hot's band near 12.2 dBV^-1.
+     - serious
+     - Each lever tried alone on a copy, one bench at one corner, priced as gain and range at 85 and -40 C; the node sinks cross-driven from the opposite output added, with its own review (finding 29).
+     - the lever table of doc/notes/gain-and-range.md, one row per lever with its run
+     - Cross drive kept (fast_hot 12.14 to 12.73 dBV^-1 on the extracted core, slow_hot range 152.3 to 151.2 mV). Half-size bleed sinks not kept: fast_hot 12.39 to 12.30 dBV^-1 on a schematic copy. Follower current +33 % not kept: +0.10 dB for 0.6 mA, 4.05 mA at tt. Threshold current in the reference kept for the skews (finding 28).
+   * - 26
+     - fast_cold misses the band target (12.22 dBV^-1 at the 4.25 GHz centre), and lowering a at -40 C also lowers it at 27 C, which costs the mismatch row.
+     - serious
+     - The cold gain came from the cross drive, not from a(T). a was then raised by 2.9 mV at every temperature (R_A 28.65u to 29.08u) to move gain into range, which raises the tt range that the mismatch row rests on.
+     - ``make sweeps-gain`` (doc/sweeps/gain.csv), stretch rows margin_gain_band and margin_range_mismatch in the sign-off run
+     - Lowest gain over the five centres: 12.91 (tt), 12.64 (slow_cold), 12.74 (slow_hot), 12.67 (fast_cold) and 12.51 dBV^-1 (fast_hot), so margin_gain_band (12.3) is met at every corner; fast_cold rose by 0.45 dB. margin_range_mismatch (153 mV): the lowest of ten samples at tt is 157.75 mV, with the tt range at 164.3 mV against 161.4 mV before the change.
+   * - 27
+     - In power-down the outputs would be pulled down to about 0.4 V through the followers.
+     - serious
+     - None yet: the macro has no power-down mode. The pull-up of A and B belongs to the power-down work, which is not built.
+     - none
+     - Open, not run.
+   * - 28
+     - A slow MOS with a fast HBT fails the rows at 85 C: a moved by -2.2 %, range near 149 mV at slow_hot, gain near 12.0 dBV^-1 at fast_hot.
+     - serious
+     - A threshold current from a quad-type device in the reference takes the MOS spread out of a, so the HBT share costs less (doc/notes/reference-hbt-skew.md); the four skews are crossings of their own with sim and linear.
+     - ``make crossings`` (doc/crossings.md), replica, sim and linear at ss_hbt_bcs and ff_hbt_wcs, -40 and 85 C
+     - Gain 12.86, 13.03, 12.66 and 12.50 dBV^-1 and range 183.2, 153.0, 188.4 and 159.9 mV at ss_hbt_bcs_cold, ss_hbt_bcs_hot, ff_hbt_wcs_cold and ff_hbt_wcs_hot: the gain and range rows hold. a lies within 1.6 % of its target there. The HBT difference at 85 C fell from 2.2 % to 2.0 %, not to the 0.5 % aimed at; ss_hbt_bcs_hot's 153.0 mV is under the 155 mV that margin_range asks of the corners.
+   * - 29
+     - Cross-driven node sinks raise the product by 5 to 6 %, measured on a schematic copy only; loop, start-up, mismatch, the other corners and the drawn core not run.
+     - serious
+     - Taken, with the coupling caps and gate resistors drawn in the core; stretch rows budget_cross_drive and budget_cross_drive_mismatch (at most 15 %) gate nothing but are printed in every run.
+     - node bench (cross_share_pct) at the corners, in ten samples and at the crossings; loop, startup, noise and supply benches in the sign-off run
+     - Cross share 5.42 % (slow_cold) to 6.19 % (slow_hot) at the corners, at most 6.28 % in ten samples at tt and 6.52 % at the crossings (ff_wcs_hot), against 15 %; at 1 MHz it lies within -1.2 to +0.4 % (node bench at the crossings), and no DC path changes, so nothing can latch. Replica loop at least 78.4 deg (fast_hot), reference loop 70.6 deg (slow_cold), start-up at most 1157 ns and the reference's 829 ns, noise at most 93.3 uVrms at 85 C, offset 3.71 mV (3 sigma of ten samples). Gain 12.65 to 13.03 dBV^-1 and range 156.2 to 186.2 mV at the corners.
+   * - m1
+     - Half-size bleed sinks may leave saturation at fast_hot.
+     - minor
+     - Half-size sinks not kept (finding 25). The full-size sink's margin was read at fast_hot.
+     - probe copy of the replica deck at fast_hot, final design
+     - The full-size sink works 38 mV inside its linear region (V_DS 0.159 V against V_DSS 0.197 V, gm / gds 5.8 a finger). It was so in the signed design too; the gain rows hold with it.
+   * - m2
+     - With IREF still at 100 uA in power-down, the mirror gate's pull-down must hold it under about 0.1 V at fast_hot.
+     - minor
+     - None yet: belongs to the power-down work, which is not built.
+     - none
+     - Open, not run.
+   * - m3
+     - R_A can not be interleaved with R_1 and R_2 once the reference is its own leaf; the X generator's diodes should take the quad's finger pattern.
+     - minor
+     - None yet: the replica and reference are not drawn, so there is nothing to move. R_A stays in celtam_replica.
+     - none
+     - Open, not run.

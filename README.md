@@ -25,11 +25,20 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, four quad-device diodes, V_SREF), half replica of one quad node, Miller amplifier driving Y, NB and PB masters |
 | celtam_reference | spice/reference.spice | bandgap core of 8 against 64 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror |
 
-The target a(T) is 0.1757 V at -40 C, 0.1585 V at 27 C and 0.1493 V at 85 C. It was set from the gain and range of the extracted core at the five corners (doc/notes/gain-and-range.md), and the replica bench prints a against it.
+The target a(T) is 0.1787 V at -40 C, 0.1615 V at 27 C and 0.1523 V at 85 C. It was set from the gain and range at the five corners with the drawn blocks extracted, after the cross-driven node sinks (doc/notes/gain-and-range.md), and the replica bench prints a against it.
 
-<img src="doc/core_layout.png" alt="celtam_core layout" width="600">
+## Layout
 
-The drawn core (doc/core_layout.png, written by layout/core.py) is 118 by 32 um. The quad devices are split in two, dummy M1 M2 M3 M4 | M4 M3 M2 M1 dummy, common-centroid about the centre. The followers and bleed sinks stand in four columns mirrored about the centre line, the two load sinks are interdigitated A B B A below the quad, and a substrate-tie ring surrounds it all.
+| celtam_core | celtam_inbias | celtam_buffer |
+|---|---|---|
+| <img src="doc/core_layout.png" alt="celtam_core layout" width="300"> | <img src="doc/inbias_layout.png" alt="celtam_inbias layout" width="300"> | <img src="doc/buffer_layout.png" alt="celtam_buffer layout" width="300"> |
+| 117.7 by 62.8 um, layout/core.py | 162.5 by 102.1 um, layout/inbias.py | 70.8 by 28.1 um, layout/buffer.py |
+
+- celtam_core: the quad devices are split in two, dummy M1 M2 M3 M4 | M4 M3 M2 M1 dummy, common-centroid about the centre. The followers and bleed sinks stand in four columns mirrored about the centre line, the two load sinks are interdigitated A B B A below the quad, and the cross-drive capacitors and gate resistors of the node sinks lie in a band under the devices. A substrate-tie ring surrounds it all.
+- celtam_inbias: one cell, used for x and for y. The N half is the mirror image of the P half about the centre line, the two cap_cmim have their bottom plates on the pins, and the 50 ohm terminations stand beside the pins.
+- celtam_buffer: the two followers interdigitated OUTP OUTN OUTN OUTP, each in its own n-well on its source, with their current sources beside them in the same order.
+
+The replica and reference are schematics; the top level places the three drawn cells from their extractions.
 
 ## Ports
 
@@ -44,32 +53,46 @@ The drawn core (doc/core_layout.png, written by layout/core.py) is 118 by 32 um.
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on both configurations). The table below gives every row of the specification with its source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the drawn core simulated from its extracted layout (Magic, wiring capacitance only) and the other blocks from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on all four configurations, 3545 s on 8 cores). The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
 | function_tt, function | quadrants correct | 4 | 4 | 4 | transistors (quadrant) | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 12.64 dBV^-1 | 12.14 (fast_hot) | at least 12 | transistors (sim) | met |
-| core_gain | the same in celtam_core's configuration | | 12.14 (fast_hot) | at least 12 | transistors, extracted core (sim) | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.03 dBV^-1 | 12.65 (fast_hot) | at least 12 | transistors (sim) | met |
+| core_gain, inbias_gain, buffer_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.69, 12.93, 12.95 (fast_hot) | at least 12 | transistors (sim) | met |
 | flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
-| linear_range, linear_range_stretch | linear range, 50 mV y tone | 161.3 mV | 152.3 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt (of 100 in `make sweeps-mismatch`: 154.46 mV, sigma 3.84 mV) | 154.58 mV | | at least 150 | transistors (linear) | met |
-| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 87.2 uVrms | 88.5 uVrms (slow) | at most 300 | transistors (noise) | met |
-| dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.2 dB (slow_hot) | at least 32 | model | met |
-| model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.014 dB | 0.027 dB (fast_hot) | at most 1 | model against transistors | met |
-| loop_phase_margin | replica loop phase margin | 72.9 deg | 70.7 deg (fast_hot) | at least 55 | transistors (loop) | met |
-| reference_phase_margin | reference loop phase margin | 65.7 deg | 57.9 deg (slow_cold) | at least 55 | transistors (refloop) | met |
-| loop_startup | start-up to Y within 1 % of its started value | 893 ns | 1148 ns (slow_cold) | at most 2000 | transistors (startup) | met |
-| reference_startup | start-up of the reference within 1 % of its started value | 663 ns | 889 ns (slow_cold) | at most 2000 | transistors (startup) | met |
-| reference_startup_mismatch | the same in ten samples at tt | 667 ns | | at most 2000 | transistors (startup) | met |
-| supply_current | supply current, VDD and IREF | 3.35 mA | | at most 4.2 (tt) | transistors (supply) | met |
-| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.57 mV | | at most 20 | transistors (supply) | met |
+| linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.3 mV | 156.2 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
+| linear_range_mismatch | lowest of ten samples at tt (mean 163.8 mV, sigma 5.7 mV) | 157.75 mV | | at least 150 | transistors (linear) | met |
+| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 92.4 uVrms | 93.3 uVrms (slow) | at most 300 | transistors (noise) | met |
+| dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.3 dB (slow_hot) | at least 32 | model | met |
+| model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.012 dB | 0.026 dB (fast_hot) | at most 1 | model against transistors | met |
+| loop_phase_margin | replica loop phase margin | 88.8 deg | 78.4 deg (fast_hot) | at least 55 | transistors (loop) | met |
+| reference_phase_margin | reference loop phase margin | 74.3 deg | 70.6 deg (slow_cold) | at least 55 | transistors (refloop) | met |
+| loop_startup | start-up to Y within 1 % of its started value | 883 ns | 1157 ns (slow_cold) | at most 2000 | transistors (startup) | met |
+| reference_startup | start-up of the reference within 1 % of its started value | 690 ns | 829 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup_mismatch | the same, longest of ten samples at tt | 703 ns | | at most 2000 | transistors (startup) | met |
+| supply_current | supply current, VDD and IREF | 3.38 mA | | at most 4.2 (tt) | transistors (supply) | met |
+| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 3.71 mV | | at most 20 | transistors (supply) | met |
+| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.96 % | 6.19 % (slow_hot), 6.28 % in ten samples | at most 15 | transistors (node) | met |
+| margin_gain_band | lowest gain over the five centres (stretch) | 12.91 dBV^-1 | 12.51 (fast_hot) | at least 12.3 | transistors (flat) | met |
+| margin_range | linear range (stretch) | 164.3 mV | 156.2 mV (slow_hot) | at least 155 | transistors (linear) | met |
+| margin_range_mismatch | lowest of ten samples at tt (stretch) | 157.75 mV | | at least 153 | transistors (linear) | met |
 
-The reference start-up in ten samples at slow_cold and fast_hot, from `signoff sim` runs of the last issue on the same circuits, was at most 903 ns.
+At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.50 dBV^-1 and the range at least 153.0 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
 
-signoff/celtam_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench on the extracted core. `make layout` counts zero LU.b and zero wide-metal spacing violations (layout/rules.py). The drains carry 25 to 28 fF of wiring against the 6 fF that the schematic estimated, which costs 0.16 to 0.20 dB of gain (doc/notes/core-wiring-capacitance.md).
+Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, celtam_buffer.toml) holds it to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench with that block extracted. `make layout` counts zero LU.b and zero wide-metal spacing violations in each (layout/rules.py). The quad drains carry 25 to 28 fF of wiring, most of it inside the followers and bleed sinks (doc/notes/core-wiring-capacitance.md).
 
-Nothing is open: `signoff/pending` is empty. The plan's block budgets are stretch rows of signoff/celtam.toml, printed in every sign-off run. The follower transfer (0.64 to 0.66) is no budget any more. The overdrive stays within 0.9 % of its target a(T), u lies between 0.0042 V (slow_cold) and 0.0085 V (fast_hot), and the reference draws 40.8 uA at tt with 0.43 mV sigma between its junction nodes.
+### Open
+
+`signoff/pending` is empty: every row of the specification is built and met, and so are the three margin rows. Left open beyond the specification:
+
+- The 100 mismatch samples at tt and slow_hot (`make sweeps-mismatch`, about three hours a corner) were not run on this design; doc/sweeps/mismatch.csv is the tt record of the first signed design (mean 161.2 mV, sigma 3.84 mV), and the datasheet says so. The ten samples of the sign-off run give a sigma of 5.7 mV, above the 2.5 mV aimed at.
+- a still moves 2.0 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md).
+- The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
+- The linear range stretch of 200 mV is unmet (156.2 mV at slow_hot).
+- The replica and reference are not drawn. The macro has no power-down mode.
+
+The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.9 % of its target a(T), u lies between 0.0041 V (slow_cold) and 0.0084 V (fast_hot), and the reference draws 46.9 uA at tt with 0.43 mV sigma between its junction nodes.
 
 ## Use
 
@@ -77,11 +100,11 @@ Nothing is open: `signoff/pending` is empty. The plan's block budgets are stretc
 make sim CORNER=tt     # the whole macro with tones at 4.0 and 3.9 GHz, gain at 100 MHz
 make model CORNER=tt   # fits the model at one corner, prints its range edge, gain_error_db and dr_db
 make test              # measurement tests, signoff run on each configuration in signoff/, then make datasheet
-make -j3 sweeps        # the long runs into doc/sweeps, failures included (about two and a half hours on 8 cores)
+make -j3 sweeps        # the long runs into doc/sweeps, failures included (the mismatch record alone about three hours a corner on 8 cores)
 make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 
-`make layout` builds build/gds/celtam_core.gds and doc/core_layout.png with layout/core.py and counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first.
+`make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds and celtam_buffer.gds and their pictures in doc/ with layout/core.py, layout/inbias.py and layout/buffer.py, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first.
 
 `make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once. The model is
 
@@ -89,11 +112,11 @@ make datasheet         # doc/datasheet.md and its plots, from make test's figure
 
 with x_g and y_d the pin signals through a single pole or a single zero and a delay each (fitted to the .ac), h_o the output pole, and n the .noise density. From these it prints the range edge of its own fitted curve, gain_error_db (its gain against the check run, a point that the fit does not use) and dr_db (the rms difference tone at the range edge over the noise from 1 to 250 MHz, from a 20 us record with a fixed seed). It also runs a 20 us pulse-train record (4.0 GHz carrier-locked pulses, 100 mV template, 50 mV pulse with in-band noise 20 dB below it) and prints the mean output and its spread.
 
-`make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv) and the start-up at tt and slow_cold (startup.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and writes doc/crossings.md.
+`make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt and at slow_hot (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv) and the start-up at tt and slow_cold (startup.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and the sim and linear benches at those and at the four MOS against HBT skews, and writes doc/crossings.md.
 
-`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from build/signoff/celtam/spec/values.csv and build/signoff/celtam_core/spec/values.csv, which make test leaves (it runs make signoff when they are missing), and from doc/sweeps.
+`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from the values.csv that make test leaves in build/signoff/ for each of the four configurations (celtam, celtam_core, celtam_inbias, celtam_buffer) (it runs make signoff when they are missing), and from doc/sweeps.
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen for the drawn core, and Python with the packages in requirements.txt (numpy, matplotlib, pytest, klayout), which .ci/run installs into build/venv. No measurement uses scipy, so it is not installed.
+The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen for the drawn blocks, and Python with the packages in requirements.txt (numpy, matplotlib, pytest, klayout), which .ci/run installs into build/venv. No measurement uses scipy, so it is not installed.
 
 ## Documents
 

@@ -107,7 +107,7 @@ The margin rows ask for 12.3 dBV^-1 over the five centres, 155 mV of range at ev
 | 3. a made to follow the process (threshold current in the reference) | replica bench at the corners and skews | | | worst a error over corners, skews and crossings 3.06 to 1.78 %; HBT skew 2.2 to 2.0 % at 85 C; reference loop at least 70.0 deg | yes |
 | 4. follower current +33 % | schematic copy, fast_hot | 12.39 to 12.49 | | supply 4.05 mA at tt (limit 4.2) | no |
 
-- Lever 1 gives each node sink's gate a share of the opposite output through a 26 um cap_cmim, with rppd w=0.5u l=96u to NB for its bias (spice/load.spice). The sink then draws less current when its own node rises, a negative conductance of about 6 % of the node's at 100 MHz (budget_cross_drive, at most 15 %, gating). It costs no current. The product at 85 C rose by about 6 %, at -40 C the gain by 0.47 dB. The node bench's cross share (also in ten samples), the loop, start-up, noise and offset rows were run at every corner in the sign-off run below, and the cross share, loop and start-up at the crossings and skews.
+- Lever 1 gives each node sink's gate a share of the opposite output through a 26 um cap_cmim, with rppd w=0.5u l=96u to NB for its bias (spice/load.spice). The sink then draws less current when its own node rises, a negative conductance of about 6 % of the node's at 100 MHz (budget_cross_drive, at most 15 %, gating). It costs no current. The product at 85 C rose by about 6 %, at -40 C the gain by 0.47 dB. The node bench's cross share (also in ten samples), the loop, start-up, noise and offset rows were run at every corner in the sign-off run (section Sign-off run after the levers), and the cross share, loop and start-up at the crossings and skews.
 - Lever 2 lost gain at 85 C, where the margin is short. The smaller bleed sink carries less current on the same gate drive and sits further inside its linear region. The full-size sink itself works 38 mV below V_DSS at fast_hot (V_DS 0.159 V, V_DSS 0.197 V, gm / gds 5.8 a finger; probe copy of the replica deck on the final design). The drains' capacitance lies mostly inside the followers' and bleed sinks' own fingers (core-wiring-capacitance.md), so without lever 2 the layout gives little more.
 - Lever 3 is doc/notes/reference-hbt-skew.md. Its aim was the skews' rows, not the corners' product.
 - Lever 4 gave 0.10 dB for 0.6 mA and would leave 3.6 % of the supply row.
@@ -123,6 +123,23 @@ With lever 1 the hot corners had gain to spare (fast_hot 12.73) and the range at
 | now | 0.1787 V | 0.1615 V | 0.1523 V |
 
 Replica bench after the change (`signoff sim`, extracted blocks): a = 0.16137 V at tt, 0.17969 V at slow_cold, 0.15293 V at slow_hot, 0.17716 V at fast_cold and 0.1517 V at fast_hot, within 0.9 % of the target.
+
+## Sign-off run after the levers
+
+The clean-clone CI run of the design as it stands (`signoff run signoff/celtam.toml`, the three drawn blocks extracted). a and u (the quad device's drain less its source) are the replica bench's.
+
+| corner | a | u | gain | range | lowest gain over the centres | cross share | product over the 0.597 needed | first signed design |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.1614 V | 0.0062 V | 13.03 dBV^-1 | 164.3 mV | 12.91 dBV^-1 | 5.96 % | +23.3 % | +15.9 % |
+| slow_cold | 0.1797 | 0.0041 | 12.75 | 186.2 | 12.64 | 5.42 | +35.2 | +27.0 |
+| slow_hot | 0.1529 | 0.0080 | 12.88 | 156.2 | 12.74 | 6.19 | +15.3 | +8.1 |
+| fast_cold | 0.1772 | 0.0046 | 12.77 | 185.4 | 12.67 | 5.67 | +35.1 | +27.1 |
+| fast_hot | 0.1517 | 0.0084 | 12.65 | 156.7 | 12.51 | 5.60 | +12.6 | +6.1 |
+
+- The three margin rows are met: 12.51 dBV^-1 over the centres at fast_hot (12.3), 156.2 mV at slow_hot (155) and 157.75 mV as the lowest of ten samples (153).
+- The binding rows keep 4.1 % of range at slow_hot and 0.65 dB of gain at fast_hot.
+- The ten samples at tt give 157.75 to 175.03 mV, mean 163.8 mV and sigma 5.7 mV. The samples draw differently from the first signed design's, since devices were added, so the two sigmas are not a like-for-like comparison. The 100-sample record (`make sweeps-mismatch`) was not run on this design, at tt or at slow_hot.
+- The loop keeps at least 78.4 deg (fast_hot), the reference loop 70.6 deg (slow_cold); start-up takes at most 1157 ns (slow_cold); noise is at most 93.3 uVrms at 85 C; the offset is 3.71 mV (3 sigma); the supply draws 3.38 mA at tt.
 
 ## Skews and the gain band
 
