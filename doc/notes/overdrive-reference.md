@@ -80,4 +80,4 @@ reference's mismatch.
 
 Cause: with the refloop bench opening the loop inside the whole macro, in place of a copy of the X generator with ideal IREF sources, and with R_1 raised for the target a(T), the margin fell to 56.2 deg at slow_cold with 1.35 pF on node 1.
 
-Fix: 1.95 pF on node 1 (36u by 36u) gives 57.9 deg at slow_cold and 56.0 deg at the ff_wcs_cold crossing. 3 pF gave 60.4 deg but slowed the reference's start-up at slow_cold from 889 to 1766 ns, and 2.4 pF gave 57.1 deg at ff_wcs_cold with up to 1019 ns in ten samples at slow_cold. The margin stays the thinnest of the reference's rows.
+Fix: 1.95 pF on node 1 (36u by 36u) gives 57.9 deg at slow_cold and 56.0 deg at the ff_wcs_cold crossing. 3 pF gave 60.4 deg but slowed the reference's start-up at slow_cold from 889 to 1766 ns, and 2.4 pF gave 57.1 deg at ff_wcs_cold with up to 1019 ns in ten samples at slow_cold. The margin was then the thinnest of the reference's rows; the degenerated input pair of the threshold-current change later raised it to at least 70.0 deg at every corner and crossing (reference-hbt-skew.md).
