@@ -36,7 +36,7 @@ def linear_curves(folder, corners=("tt", "slow_cold", "fast_cold"), output=None)
         data = np.loadtxt(Path(folder) / f"linear_{corner}.csv", delimiter=",", skiprows=2)
         axes.plot(data[:, 0], data[:, 1], marker=".", label=corner)
     deviation_axes(axes)
-    finish(figure, axes, "Linear range, 50 mV y tone (extracted core, make linear)",
+    finish(figure, axes, "Linear range, 50 mV y tone (drawn blocks extracted, make linear)",
            output or Path(folder) / "linear.png")
 
 
@@ -57,7 +57,7 @@ def sweep_linear(path, corners, output):
         if points:
             axes.plot(*zip(*points), marker=".", label=corner)
     deviation_axes(axes)
-    finish(figure, axes, "Signed linear curve, 50 mV y tone (extracted core, make sweeps)", output)
+    finish(figure, axes, "Signed linear curve, 50 mV y tone (drawn blocks extracted, make sweeps)", output)
 
 
 def gain_centre(path, output):
@@ -69,7 +69,7 @@ def gain_centre(path, output):
     axes.axhline(12, color="0.4", linestyle="--", linewidth=0.8)
     axes.set_xlabel("centre frequency (GHz), 100 MHz difference")
     axes.set_ylabel("conversion gain (dBV$^{-1}$)")
-    finish(figure, axes, "Gain against centre, 50 mV tones (extracted core, make sweeps)", output)
+    finish(figure, axes, "Gain against centre, 50 mV tones (drawn blocks extracted, make sweeps)", output)
 
 
 def noise_spectrum(path, output):

@@ -3,7 +3,7 @@
 * NODE SINKS
 * one sink unit of 4u/0.5u with 1 kohm, about 23 uA a node (11.5 uA a quad device) at tt against the 25 uA master
 * on NB, since the sink's drain sits near 0.18 V and the master's at 0.44 V
-* A small node current keeps u near 0.005 V at slow_cold, and u sets the range edge a - u - T Ay.
+* A small node current keeps u near 0.004 V at slow_cold, and u sets the range edge a - u - T Ay.
 xm1 A gate_a source_a VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xm2 B gate_b source_b VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xr1 source_a VSS VSS rppd w=1u l=3.5u

@@ -3,7 +3,7 @@
 * TRIODE QUAD
 * 10u/0.25u gives beta near 12 mA/V^2 at a = 0.161 V, so the 11.5 uA a device that a node sink allows sets u near
 * 0.0063 V at tt
-* L of 0.25u keeps V_T near 0.37 V at V_S = 0.18 V, which leaves X 0.29 V below VDD at slow_cold
+* L of 0.25u keeps V_T near 0.37 V at V_S = 0.18 V, which leaves X 0.26 V below VDD at slow_cold
 xm1 drain1 GXP A VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm2 drain2 GXN B VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm3 drain3 GXN A VSS sg13_lv_nmos w=10u l=0.25u ng=4
