@@ -53,7 +53,7 @@ The replica and reference are schematics; the top level places the three drawn c
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on all four configurations, 3545 s on 8 cores). The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on all four configurations, 3707 s on 8 cores). The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
