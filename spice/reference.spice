@@ -9,11 +9,12 @@
 * npn13G2 in place of pnpMPA: 0.78 V at -40 C and wcs against 0.86 V leaves 0.3 V for the PMOS mirror at 1.08 V.
 * Self-heating is off on every junction (selft=0), because the kit's thermal node stalls at zero current and in
 * the cold; at 1 uA a junction it would add under 0.01 K.
-* The unit junction is repeated, since each instance draws its own area mismatch (10 % sigma in the kit);
-* with two against sixteen, the drop across R_1 had 2 mV of sigma in ten samples and I_X 1.6 %.
+* The unit junction is repeated, since each instance draws its own area mismatch (10 % sigma in the kit).
+* With 8 against 64 the junctions carried 1.9 mV of sigma(X - V_S) at slow_hot, the largest share; four times the
+* units halve it.
 xm1 single_node GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ Vdsat near 0.12 V under 0.3 V of headroom at slow_cold
 xm2 ratio_node GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ as xm1
-xq1 single_node single_node VSS VSS npn13G2 Nx=1 selft=0 $ eight unit junctions against 64, N = 8
+xq1 single_node single_node VSS VSS npn13G2 Nx=1 selft=0 $ 32 unit junctions against 256, N = 8
 xq2 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq3 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq4 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
@@ -21,30 +22,30 @@ xq5 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq6 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq7 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq8 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
-xq9 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq10 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq11 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq12 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq13 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq14 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq15 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq16 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq17 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq18 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq19 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq20 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq21 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq22 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq23 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq24 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq25 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq26 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq27 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq28 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq29 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq30 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq31 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-xq32 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq9 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq10 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq11 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq12 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq13 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq14 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq15 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq16 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq17 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq18 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq19 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq20 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq21 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq22 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq23 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq24 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq25 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq26 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq27 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq28 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq29 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq30 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq31 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
+xq32 single_node single_node VSS VSS npn13G2 Nx=1 selft=0
 xq33 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq34 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq35 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
@@ -85,11 +86,231 @@ xq69 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq70 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq71 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq72 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq73 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq74 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq75 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq76 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq77 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq78 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq79 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq80 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq81 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq82 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq83 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq84 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq85 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq86 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq87 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq88 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq89 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq90 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq91 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq92 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq93 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq94 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq95 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq96 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq97 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq98 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq99 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq100 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq101 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq102 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq103 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq104 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq105 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq106 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq107 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq108 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq109 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq110 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq111 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq112 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq113 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq114 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq115 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq116 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq117 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq118 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq119 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq120 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq121 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq122 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq123 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq124 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq125 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq126 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq127 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq128 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq129 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq130 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq131 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq132 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq133 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq134 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq135 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq136 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq137 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq138 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq139 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq140 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq141 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq142 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq143 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq144 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq145 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq146 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq147 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq148 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq149 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq150 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq151 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq152 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq153 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq154 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq155 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq156 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq157 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq158 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq159 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq160 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq161 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq162 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq163 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq164 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq165 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq166 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq167 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq168 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq169 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq170 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq171 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq172 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq173 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq174 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq175 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq176 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq177 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq178 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq179 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq180 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq181 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq182 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq183 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq184 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq185 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq186 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq187 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq188 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq189 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq190 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq191 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq192 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq193 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq194 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq195 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq196 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq197 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq198 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq199 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq200 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq201 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq202 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq203 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq204 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq205 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq206 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq207 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq208 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq209 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq210 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq211 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq212 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq213 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq214 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq215 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq216 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq217 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq218 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq219 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq220 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq221 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq222 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq223 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq224 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq225 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq226 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq227 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq228 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq229 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq230 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq231 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq232 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq233 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq234 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq235 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq236 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq237 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq238 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq239 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq240 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq241 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq242 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq243 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq244 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq245 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq246 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq247 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq248 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq249 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq250 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq251 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq252 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq253 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq254 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq255 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq256 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq257 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq258 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq259 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq260 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq261 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq262 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq263 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq264 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq265 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq266 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq267 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq268 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq269 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq270 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq271 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq272 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq273 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq274 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq275 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq276 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq277 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq278 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq279 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq280 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq281 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq282 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq283 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq284 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq285 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq286 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq287 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
+xq288 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 * R_1, R_2 and the X generator's R_A are rppd of one width, so a = R_A I_X is a ratio times junction voltages.
 * R_1 sets the PTAT share and the slope of a(T), R_3 below the share that follows the MOS process.
-xr1 ratio_node ratio_emitter VSS rppd w=1u l=42.3u $ R_1, about 11.0 kohm; sets the slope of a(T)
+* At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back (42.3u at 8 against 64).
+xr1 ratio_node ratio_emitter VSS rppd w=1u l=39.0u $ R_1, about 10.1 kohm; sets the slope of a(T)
 xr2 single_node VSS VSS rppd w=1u l=340u $ R_2, about 88 kohm; sets the V_BE share, 0.56 at tt
 xr3 ratio_node VSS VSS rppd w=1u l=340u $ R_2, as xr2
+* With 288 junctions the operating point took over 5 minutes of gmin stepping at slow_cold (under 1 s with 72),
+* so the nodes get guesses in the started state, and it takes about 2 s. The start-up bench's ramp starts from zero.
+.nodeset v(single_node)=0.65 v(ratio_node)=0.65 v(ratio_emitter)=0.6
 * Node 1 carries more capacitance than node 2, so the positive path through node 1 fades first.
 xc1 single_node VSS cap_cmim w=36u l=36u $ about 1.95 pF; 3 pF slowed the start-up at slow_cold to 1.8 us
 

@@ -30,17 +30,22 @@ xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_
 * X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
 * I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
 * diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
-xr8 X generator_gate VSS rppd w=1u l=29.08u $ R_A, about 7.6 kohm; the one resistor that sets the level of a
-xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, about 23 uA
-* Four quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
+xr8 X generator_gate VSS rppd w=1u l=29.16u $ R_A, about 7.6 kohm; the one resistor that sets the level of a
+xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, about 46 uA for eight diodes
+* Eight quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
+* Four carried 1.1 mV of sigma(X - V_S) at slow_hot; eight at the same density halve each one's share.
 xm9 generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm9b generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm9c generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xm9d generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xr9 SREF VSS VSS rppd w=1u l=9.3u $ about 2.5 kohm, V_SREF near 0.18 V with 73 uA
+xm9e generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9f generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9g generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9h generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xr9 SREF VSS VSS rppd w=1u l=9.89u $ about 2.6 kohm, V_SREF near 0.18 V with 71 uA
 * A further IREF copy into V_SREF lowers the resistor that X charges the x bias network through:
 * with the diode's 23 uA alone (8.4 kohm), Y took 1.7 us to settle at slow_cold.
-xm33 SREF pmos_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, 50 uA
+xm33 SREF pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA; the diode's two units bring 46 uA
 
 * I_X SINK
 * A second copy of I_X from the reference's gate, turned round by an NMOS mirror at generator_gate.
@@ -58,18 +63,19 @@ xm31 diode_gate IREF diode_cascode VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xm32 diode_cascode reference_gate diode_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA
 xr32 diode_sink VSS VSS rppd w=1u l=3.5u
 
-* REPLICA HALF
-* half of one quad node
-xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=5u l=0.25u ng=2
-xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=5u l=0.25u ng=2
-xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ half follower
-xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ half follower
-xm14 replica_drain1 NB replica_bleed1 VSS sg13_lv_nmos w=36u l=0.5u ng=9 $ 9 sink units, half bleed
-xm15 replica_drain2 NB replica_bleed2 VSS sg13_lv_nmos w=36u l=0.5u ng=9 $ 9 sink units, half bleed
-xr14 replica_bleed1 VSS VSS rppd w=9u l=3.5u
-xr15 replica_bleed2 VSS VSS rppd w=9u l=3.5u
-xm16 replica_node NB replica_sink VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ half a sink unit, half of a node sink
-xr16 replica_sink VSS VSS rppd w=0.5u l=3.5u
+* REPLICA NODE
+* one whole quad node, at the core's sizes and density
+* At half scale each follower's V_T carried 0.66 mV of sigma(X - V_S) at slow_hot.
+xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M1
+xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M3
+xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=80u l=0.13u ng=16 $ follower M5
+xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=80u l=0.13u ng=16 $ follower M7
+xm14 replica_drain1 NB replica_bleed1 VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 sink units, bleed M9
+xm15 replica_drain2 NB replica_bleed2 VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 sink units, bleed M11
+xr14 replica_bleed1 VSS VSS rppd w=18u l=3.5u
+xr15 replica_bleed2 VSS VSS rppd w=18u l=3.5u
+xm16 replica_node NB replica_sink VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ one sink unit, the node sink
+xr16 replica_sink VSS VSS rppd w=1u l=3.5u
 
 * LOOP AMPLIFIER
 xm17 tail pmos_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, 50 uA tail

@@ -92,3 +92,93 @@ Ten samples can not show a change of 0.07 mV in 2.1 mV: at 95 % the true sigma l
 ## Where it stands
 
 The loop amplifier and the I_X sink are no longer among the largest shares. What is left in our sections is mostly the replica followers (1.07 mV), which only more current at the same density can shrink. The X generator diodes (1.14 mV), the core followers (0.75 mV) and the reference (about 0.9 mV) lie outside them. Range sigma toward 2.5 mV needs those too, and the part of the range sigma that a does not carry.
+
+## Slow_hot: the whole chain
+
+Finding 35 put 3.77 mV of sigma on X - V_S at slow_hot in 24 samples, against 2.11 mV of sigma(a) in the V_T table above. We measured every contributor of X - V_S at slow_hot, then took the levers in order of share. The replica and reference are schematics in every run; the core is extracted.
+
+### Method
+
+- Copies of benches/replica.sp under build/contrib (not committed), one a contributor and its sign, listed as benches in a scratch copy of signoff/celtam.toml there. Each moves one contributor by alter before the transient and prints X - V_S to nine digits.
+- Run: `signoff sim build/contrib/celtam.toml nominal CASES... --corner slow_hot --samples 0 -j 2 --out build/contrib/run` (645 runs, 13 min).
+- Each MOS in the replica and reference, and node A's devices in the extracted core (every finger moved): delvto (+-10 mV), factuo (+-5 %), l (+-10 nm), w (+-20 nm). The kit draws delvto and factuo scaled by the area, but l and w with 2 and 4 nm a instance whatever its size, so one schematic instance of many fingers draws one length, while the extracted core draws one a finger.
+- Each rppd: the r3_cmc instance's own mismatch switched on (sw_mman = 1) with nsmm_rsh, nsmm_w or nsmm_l at +-3, so the model scales its own sigma.
+- HBT: the kit's npn13G2 draws area = agauss(1, 0.1) on each instance. One unit of each group moved +-10 %; a group's share is that times the square root of its unit count.
+- Share = slope times the kit's sigma. The root sum square is held against the samples.
+
+### Contributors
+
+Committed design (e1e7f37), largest first, mV of X - V_S. A pair of equal devices counts twice in the sum.
+
+| contributor | size | V_T | L | other | share |
+|---|---|---|---|---|---|
+| HBT units of node 1, 8 | npn13G2 | | | area -0.64 mV a unit at +10 % | 1.80 |
+| replica followers xm12, xm13 (each) | 40u/0.13u | 0.66 | 0.78 | | 1.02 |
+| R_A, xr8 | 1u/29.08u | | | sheet 0.54, W 0.36 | 0.66 |
+| X generator diodes xm9 to xm9d (each) | 10u/0.25u | 0.56 | 0.16 | | 0.59 |
+| HBT units of node 2, 64 | npn13G2 | | | area +0.07 mV a unit at +10 % | 0.57 |
+| reference core PMOS xm2 | 64u/4u | 0.48 | 0.15 | | 0.51 |
+| core followers M5, M7 (each, 16 fingers) | 80u/0.13u | 0.47 | 0.20 | | 0.51 |
+| reference amplifier pair xm8, xm9 (each) | 40u/8u | 0.37 | | | 0.37 |
+| reference amplifier mirror xm10, xm11 (each) | 32u/4u | 0.36 | 0.08 | | 0.37 |
+| replica node sink xm16 | 2u/0.5u | 0.28 | | | 0.29 |
+| R_1, xr1 | 1u/42.3u | | | sheet 0.22, W 0.14 | 0.26 |
+| loop amplifier mirror xm21, xm20 | 12u/6u | 0.25, 0.22 | | | 0.26, 0.23 |
+| R_2, xr3 and xr2 | 1u/340u | | | | 0.15, 0.05 |
+| R_9 (V_SREF), xr9 | 1u/9.3u | | | | 0.10 |
+| R_3, xr4 | 1u/338u | | | | 0.01 |
+| all others | | | | | under 0.24 each |
+
+By kind: V_T 2.02 mV, junction area 1.89, L 1.21, sheet 0.62, W 0.42, mobility 0.21. Root sum square 3.12 mV.
+
+- The 24 samples of finding 35 (3.77 mV) are a high draw: the same design gives 3.04 mV over 96 samples (below), within 3 % of the sum.
+- The junctions are the largest share, as finding 36 said, but 1.9 mV and not 2.6.
+- The replica followers' length is a new entry. The kit draws 2 nm of L a instance, 1.5 % of 0.13u, so a 40u follower written as one instance of 8 fingers draws one length, while the core's extracted followers draw 16 and average it down to 0.20 mV.
+- The rppd resistors add 0.74 mV together, most of it R_A. Mobility is small.
+
+## Slow_hot: levers
+
+One at a time on the kept set, in order of measured share: junctions, replica node, diodes, reference PMOS. Each lever: `signoff sim signoff/celtam.toml replica --corner slow_hot --samples 24 -j 3` and the same at the five corners with --samples 0, supply at tt, startup and refloop at slow_cold, loop at fast_hot (runs in build/mismatch/NAME).
+
+| run | change | sigma X - V_S, a_v, 24 | a_error_pct tt, slow_cold, slow_hot, fast_cold, fast_hot | idd_ma tt | settle_ns, reference_settle_ns slow_cold | pm_deg refloop slow_cold, loop fast_hot | kept |
+|---|---|---|---|---|---|---|---|
+| base | committed design | 3.77, 4.63 mV | -0.08, +0.56, +0.41, -0.86, -0.40 | 3.382 | 1157, 789 | 70.6, 78.4 | |
+| a_junctions_ns | 32 against 256 units, R_1 42.3u to 39.0u, nodeset | 2.78, 3.84 | -0.04, +0.48, +0.40, -0.84, -0.28 | 3.382 | 1063, 777 | 71.4, 78.4 | yes |
+| c_replica_full | a, and the replica node at full scale | 2.52, 3.56 | -0.55, +0.00, -0.29, -1.20, -0.74 | 3.812 | 1069, 776 | 71.4, 78.6 | yes |
+| b_diodes_eight | c, and eight diodes, xm8 two units, xm33 one, R_9 9.3u to 9.89u | 3.11, 3.92 (2.31, 3.10 paired) | -0.36, +0.41, -0.09, -0.99, -0.80 | 3.805 | 970, 773 | 71.4, 78.5 | yes |
+| d_reference_pmos | b, and reference xm1, xm2 64u/4u to 90.5u/5.66u | 2.35, 3.11 (paired) | +0.61, +0.92, +0.83, +0.10, +0.57 | 3.805 | 991, 919 | 74.3, 78.5 | no |
+| final | b, and R_A 29.08u to 29.16u | 3.12, 3.92 | -0.02, +0.71, +0.27, -0.69, -0.45 | 3.805 | 971, 773 | 71.4, 78.5 | |
+
+- Samples pair only while no instance is added before a device: the kit's draws follow netlist order. The reference is expanded first and kept its draws through every lever; a and c pair with each other. The four added diodes move every later device's draw, so b was also run with them placed last in the replica (b_diodes_eight_paired), which pairs with c. The final file keeps them in the X generator, so final draws anew.
+- Two draws of the same design gave 2.31 and 3.11 mV, so 24 samples can not rank these levers. The 96-sample runs decide:
+
+| run | sigma X - V_S | sigma a_v | mean X - V_S |
+|---|---|---|---|
+| base96, committed design | 3.04 mV | 4.20 mV | 537.61 mV |
+| final96 | 2.67 | 3.88 | 537.05 |
+
+Both: `signoff sim signoff/celtam.toml replica --corner slow_hot --samples 96 -j 3` (base96 from a copy of e1e7f37 in build/base_project). The contributor table predicts 2.42 mV for the final set. sigma a_v carries the probe copy of M1's own V_T as well.
+
+- a: the lower density at the junctions takes V_T ln 4 off V_BE, a PTAT loss in V_BE / R_2, so R_1 gives it back: 1/R_1' = 1/R_1 + (ln 4 / ln 8) / R_2, 42.3u to 39.0u, and a came back within 0.13 % at all five corners with no fit. The reference loop gained 0.8 deg, start-up got faster. The operating point of the refloop bench at slow_cold then took over 5 minutes of gmin stepping (not finished) against 0.8 s before; a .nodeset in the reference on its three core nodes brings it to 2.3 s and leaves every figure unchanged.
+- c: each follower 80u/0.13u as the core's M5, quad devices, bleeds and node sink as the core's node. V_S rose 0.9 mV at slow_hot and X - V_S fell with it, taken back by R_A in final. It costs 0.43 mA.
+- b: the diodes at the same 6 uA each; V_S fell 7 mV at tt with the SREF current at 71 uA in place of 73 uA, and R_9 at 9.89u brings V_S within 0.3 mV of the base at tt (1.7 mV at fast_cold) and out_dc_v to 0.6034 V (0.6036 V before).
+- d: the V_T share of the pair goes down by the square root of 2, 0.08 mV off the sum, which the paired samples do not see (2.31 to 2.35 mV). a rose 0.7 to 1.0 %, most likely from the mirror ratio at unequal length, and the reference's start-up slowed from 773 to 919 ns. Not kept.
+
+Final values: R_1 39.0u (about 10.1 kohm), R_2 340u, R_3 338u, R_A 29.16u, R_9 9.89u; 32 and 256 unit junctions; eight X generator diodes; replica node at the core's sizes.
+
+## Sim bench time
+
+The sim bench at tt (`signoff sim signoff/celtam.toml sim --corner tt --samples 0 -j 1`), ngspice's run from run.sp to sim.txt, machine shared with two other workers:
+
+| run | base | final |
+|---|---|---|
+| one after the other | 109 s | 182 s |
+| at the same time | 116 s | 149 s |
+
+gain_db 13.03 and 13.023 dBV^-1. That is 30 to 70 % more a run, and every bench that simulates the macro pays it. We did not split it between the 216 added junctions (VBIC instances with internal nodes) and the larger replica node.
+
+## Not taken
+
+- The replica followers written as 16 one-finger instances each (5u/0.13u, as the core's extraction draws them): 2.36 mV over 96 samples against 2.67 mV (run e_fingers96, on a copy). This changes the model's draw of L, not the device, and the drawn replica will be extracted this way anyway, so we leave the choice to the drawing.
+- R_A (0.66 mV) and the reference amplifier (0.74 mV for pair and mirror) are the largest shares left after the levers, with the core followers (0.72 mV for both).
+- Not run: flat, linear and model benches; 100 samples of the range at tt and slow_hot; the fault runs (tests/faults/startup_injector_node.patch still applies, at an offset of 219 lines); the crossings and skews.
