@@ -47,7 +47,8 @@ foreach megahertz 3750 3875 4000 4125 4250
   alterparam fx = $&fxvalue
   alterparam fy = $&fyvalue
   reset
-  tran 2.5p 40n 0 2.5p
+  * 15 ns at 5 ps: settled by 5 ns, and within 0.01 dB of 40 ns at 2.5 ps at every corner (doc/notes/ci-time.md).
+  tran 5p 15n 0 5p
   wrdata flat_$megahertz v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
 end
 .endc

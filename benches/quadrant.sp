@@ -50,7 +50,8 @@ foreach pair none plusplus plusminus minusplus minusminus
   alterparam signx = $&thisx
   alterparam signy = $&thisy
   reset
-  tran 2.5p 20n 0 2.5p
+  * 15 ns at 5 ps: settled by 5 ns, and within 0.01 dB of 40 ns at 2.5 ps at every corner (doc/notes/ci-time.md).
+  tran 5p 15n 0 5p
   wrdata quadrant_$pair v(outp) v(outn)
   let k = k + 1
 end

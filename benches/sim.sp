@@ -41,7 +41,8 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 
 .control
 save v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
-tran 2.5p 40n 0 2.5p
+* 15 ns at 5 ps: settled by 5 ns, and within 0.01 dB of 40 ns at 2.5 ps at every corner (doc/notes/ci-time.md).
+tran 5p 15n 0 5p
 wrdata sim.txt v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
 .endc
 .end

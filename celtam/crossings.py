@@ -492,7 +492,7 @@ def drawn_cells(config=CONFIG, root=ROOT):
 
 def table(results, crossings, rows, command=COMMAND, drawn=("celtam_core",)):
     """The doc page: benches by crossings, each figure, with misses and failures marked; and the failure count."""
-    failures = misses = 0
+    failures = misses = stretch_misses = 0
     by_pair = {(r.bench.name, r.crossing.name): r for r in results}
     benches = list(dict.fromkeys(r.bench for r in results))
     limits = {c.name: limits_for(rows, c) for c in crossings}
@@ -503,8 +503,9 @@ def table(results, crossings, rows, command=COMMAND, drawn=("celtam_core",)):
         "# Crossings",
         "",
         "Each block's shortest bench, and the sim and linear benches of the whole macro, run once at the crossings "
-        "of supply, temperature and process that the signoff corners do not pair, and at the MOS against HBT skews. A cell reads the figure, `miss` where it breaks a row of signoff/celtam.toml "
-        "at that crossing, and `failed` where the run gave no figure.",
+        "of supply, temperature and process that the signoff corners do not pair, and at the MOS against HBT skews. A cell reads the figure, **miss** where it breaks a gating row of "
+        "signoff/celtam.toml at that crossing, `stretch miss` where it breaks only stretch rows, which gate nothing, each "
+        "with the rows it breaks, and `failed` where the run gave no figure.",
         "",
         "| crossing | models and supply |",
         "|---|---|",
@@ -540,11 +541,20 @@ def table(results, crossings, rows, command=COMMAND, drawn=("celtam_core",)):
                 marks = []
                 for value in run.figures[name]:
                     broken = [limit for limit in limits[run.crossing.name].get(figure, []) if limit.broken_by(value)]
-                    misses += bool(broken)
-                    marks.append(number(value) + (" **miss**" if broken else ""))
+                    gating = [limit.row for limit in broken if not limit.stretch]
+                    stretch = [limit.row for limit in broken if limit.stretch]
+                    mark = number(value)
+                    if gating:
+                        misses += 1
+                        mark += f" **miss** ({', '.join(gating + stretch)})"
+                    elif stretch:
+                        stretch_misses += 1
+                        mark += f" stretch miss ({', '.join(stretch)})"
+                    marks.append(mark)
                 cells.append(", ".join(marks))
             lines.append(f"| | | {name} | {'; '.join(words)} | " + " | ".join(cells) + " |")
-    lines += ["", f"{len(results)} runs, {failures} failed cells, {misses} misses."]
+    lines += ["", f"{len(results)} runs, {failures} failed cells, {misses} misses of gating rows, "
+              f"{stretch_misses} misses of stretch rows alone."]
     return "\n".join(lines) + "\n", failures
 
 

@@ -13,8 +13,8 @@ from celtam.measure import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("celtam", "celtam_core", "celtam_inbias", "celtam_buffer")
 # the project's own rows that the datasheet gives beside the specification's
-OWN_ROWS = ("margin_gain_band", "margin_range", "margin_range_mismatch", "budget_cross_drive",
-            "budget_cross_drive_mismatch")
+OWN_ROWS = ("margin_gain_band", "margin_range", "margin_range_mismatch", "margin_range_mismatch_hot",
+            "budget_cross_drive", "budget_cross_drive_mismatch")
 SWEEPS = ROOT / "doc/sweeps"
 OUTPUT = ROOT / "doc/datasheet.md"
 FIGURES = ROOT / "doc/datasheet"

@@ -9,10 +9,19 @@ from celtam import measure
 from celtam.measure import MeasurementError
 
 REFERENCE = 0.025
-COARSE = (0.025, 0.100, 0.150, 0.200, 0.250)
+# SEARCH
+# The first probe is the specification's limit; the search stops on an inside and an outside run BRACKET apart,
+# which leaves under 0.02 mV of interpolation error on the measured curves. From one inside run it extrapolates with
+# the growth of those curves: the deviation went as (ax^2 - REFERENCE^2) to the power 1.07 to 1.39 at the five
+# corners (doc/sweeps/linear.csv).
+FIRST = 0.150
+CEILING = 0.250
+BRACKET = 0.005
+GROWTH = 1.25
+NUDGE = 0.0005
+MOST = 10
 CURVE = tuple(round(0.025 + 0.0125 * k, 4) for k in range(19))
 CURVE_JOBS = 4
-STEP = 0.010
 LIMIT = 0.10
 AY = 0.05
 FX = 4.0e9
@@ -116,7 +125,7 @@ class Sweep:
         if done.returncode != 0:
             raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode})")
         time, pins = measure.read_wrdata(data, 6)
-        result = measure.conversion(time, *pins, FX, FY, 10e-9)
+        result = measure.conversion(time, *pins, FX, FY, measure.SETTLE)
         self.points[ax] = (result["ax"], result["a_out"])
         return self.points[ax]
 
@@ -134,48 +143,72 @@ class Sweep:
 
 
 def predicted(sweep, ax):
-    """The crossing that an inside point predicts if the deviation grows with ax^2 - REFERENCE^2, or None."""
+    """The crossing that an inside point predicts if the deviation grows as (ax^2 - REFERENCE^2)^GROWTH, or None."""
     deviation = abs(sweep.signed(ax))
     if deviation == 0:
         return None
-    return ((REFERENCE ** 2 + LIMIT / deviation * (ax ** 2 - REFERENCE ** 2)) ** 0.5)
+    return (REFERENCE ** 2 + (LIMIT / deviation) ** (1 / GROWTH) * (ax ** 2 - REFERENCE ** 2)) ** 0.5
+
+
+def extrapolated(sweep, lower, upper):
+    """The crossing on the secant of the signed deviation against ax^2 through two inside runs, or None where that
+    secant does not head for the band's edge."""
+    low, high = sweep.signed(lower), sweep.signed(upper)
+    if high == 0 or high == low or (high - low) * high <= 0:
+        return None
+    edge = LIMIT if high > 0 else -LIMIT
+    return (upper ** 2 + (edge - high) * (upper ** 2 - lower ** 2) / (high - low)) ** 0.5
+
+
+def bracket(sweep):
+    """The lowest run outside the band and the highest inside run below it (None where there is none)."""
+    outside = min((ax for ax in sweep.points if ax != REFERENCE and sweep.outside(ax)), default=None)
+    inside = max(ax for ax in sweep.points if outside is None or ax < outside)
+    return inside, outside
+
+
+def excess(sweep, ax, sign):
+    """How far the signed deviation lies past the band's edge on the side of sign; negative inside."""
+    return sweep.signed(ax) * sign - LIMIT
 
 
 def search(sweep):
-    """The 10 % crossing: coarse points first, each inside one followed by a pair STEP apart about the crossing
-    that it predicts where that lies before the next coarse point, then halving the bracket to at most STEP."""
+    """The 10 % crossing: the reference and FIRST, then a secant on the signed deviation against ax^2 until an
+    inside and an outside run lie at most BRACKET apart, or MOST runs are spent.
+
+    Each probe in a bracket is aimed a little past the secant's crossing toward the bracket's nearer end, so that
+    the next bracket is narrow whichever side it lands on. A secant step that did not halve the bracket is
+    followed by a halving, so a curve far from ax^2 still converges."""
     sweep.output(REFERENCE)
-    inside = REFERENCE
-    bracket = None
-    for k, ax in enumerate(COARSE[1:], 1):
-        sweep.output(ax)
-        if sweep.outside(ax):
-            bracket = inside, ax
-            break
-        inside = ax
-        guess = predicted(sweep, ax)
-        following = COARSE[k + 1] if k + 1 < len(COARSE) else None
-        if guess is None or following is None or not ax < guess < following:
-            continue
-        lower = max(round(guess - STEP / 2, 5), ax)
-        probes = [value for value in (lower, round(lower + STEP, 5)) if ax < value < following]
-        for probe in probes:
-            sweep.output(probe)
-            if sweep.outside(probe):
-                bracket = inside, probe
+    sweep.output(FIRST)
+    widths = []
+    while len(sweep.points) < MOST:
+        inside, outside = bracket(sweep)
+        if outside is None:
+            if inside >= CEILING:
                 break
-            inside = probe
-        if bracket:
+            runs = sorted(ax for ax in sweep.points if ax > REFERENCE)
+            guess = extrapolated(sweep, *runs[-2:]) if len(runs) > 1 else None
+            if guess is None and inside > REFERENCE:
+                guess = predicted(sweep, inside)
+            probe = CEILING if guess is None else min(max(guess + NUDGE, inside + NUDGE), CEILING)
+        elif outside - inside <= BRACKET + 1e-9:
             break
-    if bracket:
-        low, high = bracket
-        while high - low > STEP + 1e-9:
-            middle = round((low + high) / 2, 5)
-            sweep.output(middle)
-            if sweep.outside(middle):
-                high = middle
+        else:
+            widths.append(outside - inside)
+            sign = 1 if sweep.signed(outside) > 0 else -1
+            low, high = excess(sweep, inside, sign), excess(sweep, outside, sign)
+            guess = (inside ** 2 + (outside ** 2 - inside ** 2) * -low / (high - low)) ** 0.5
+            if outside - guess <= BRACKET - NUDGE:
+                probe = guess - NUDGE
+            elif guess - inside <= BRACKET - NUDGE:
+                probe = guess + NUDGE
             else:
-                low = middle
+                probe = guess
+            stalled = len(widths) > 1 and widths[-1] > widths[-2] / 2
+            if stalled or not inside < round(probe, 5) < outside:
+                probe = (inside + outside) / 2
+        sweep.output(round(probe, 5))
     amplitudes, outputs = sweep.measured()
     return measure.linear_range(amplitudes, outputs, REFERENCE, LIMIT)
 

@@ -8,6 +8,11 @@ class MeasurementError(RuntimeError):
     pass
 
 
+# Where the 4 GHz tone runs are measured: from 5 ns to the end of their 15 ns record, one period of the 100 MHz
+# difference. Read over 10 to 40 ns, the gain was within 0.002 dB of this at the five corners (doc/notes/ci-time.md).
+SETTLE = 5e-9
+
+
 # WRDATA FILES
 
 def _table(path, columns):

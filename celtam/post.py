@@ -8,7 +8,7 @@ import numpy as np
 from celtam import measure
 from celtam.measure import MeasurementError
 
-SETTLE = 10e-9
+SETTLE = measure.SETTLE
 FLAT_CENTRES_MHZ = (3750, 3875, 4000, 4125, 4250)
 QUADRANT_PAIRS = {"plusplus": (1, 1), "plusminus": (1, -1), "minusplus": (-1, 1), "minusminus": (-1, -1)}
 

@@ -39,7 +39,7 @@ def test_search_finds_compression_edge(tmp_path):
     edge, reached = linear.search(sweep)
     assert reached
     assert edge == pytest.approx(first_crossing(shape), abs=0.002)
-    assert len(sweep.points) <= 9
+    assert len(sweep.points) <= linear.MOST
 
 
 def test_search_finds_expansion_edge(tmp_path):
@@ -107,11 +107,32 @@ def test_sweep_fills_the_sim_bench(tmp_path):
     assert deck.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
 
 
-def test_search_predicts_the_crossing_in_five_runs(tmp_path):
-    # a curve that compresses with ax^2, as the extracted core's does, needs the three coarse points and one pair
+def test_search_finds_the_crossing_in_four_runs(tmp_path):
+    # a curve that compresses with ax^2, as the extracted core's does, needs the reference, 150 mV and one pair
     shape = lambda ax: 1 - 4.2 * ax ** 2
     sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
     edge, reached = linear.search(sweep)
     assert reached
-    assert edge == pytest.approx(first_crossing(shape), abs=0.001)
-    assert len(sweep.points) == 5
+    assert edge == pytest.approx(first_crossing(shape), abs=0.0002)
+    assert len(sweep.points) == 4
+
+
+@pytest.mark.parametrize("shape", [
+    lambda ax: 1 - 0.1 * (ax / 0.12) ** 2,
+    lambda ax: 1 - 0.1 * (ax / 0.17) ** 4,
+    lambda ax: 1 + 0.1 * (ax / 0.19) ** 2,
+])
+def test_search_finds_edges_below_and_above_the_first_probe(tmp_path, shape):
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
+    edge, reached = linear.search(sweep)
+    assert reached
+    assert edge == pytest.approx(first_crossing(shape), abs=0.0002)
+    assert len(sweep.points) <= linear.MOST
+
+
+def test_search_stops_at_the_ceiling_without_a_crossing(tmp_path):
+    shape = lambda ax: 1 - 0.01 * ax
+    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
+    edge, reached = linear.search(sweep)
+    assert not reached
+    assert edge == pytest.approx(linear.CEILING, abs=0.001)
