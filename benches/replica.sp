@@ -63,9 +63,9 @@ let drain_v = v(xdut.xcore.xquad_drain1)[final]
 let threshold_v = @n.xprobe.nsg13_lv_nmos[vth][final]
 let a_v = x_v - source_v - threshold_v
 let u_v = drain_v - source_v
-* target a(T), set from gain and range at the five corners
+* target a(T), set from gain and range at the five corners, tilted about 27 C for range under mismatch at 85 C
 let heat = v(temperature)[final] - 27
-let a_target_v = 0.1615 - 2.04e-4 * heat + 7.85e-7 * heat * heat
+let a_target_v = 0.1615 - 1.737e-4 * heat + 7.94e-7 * heat * heat
 let a_error_pct = 100 * (a_v - a_target_v) / a_target_v
 let x_headroom_v = v(vdd)[final] - x_v
 let y_headroom_v = v(vdd)[final] - y_v

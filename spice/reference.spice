@@ -305,7 +305,7 @@ xq288 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 * R_1, R_2 and the X generator's R_A are rppd of one width, so a = R_A I_X is a ratio times junction voltages.
 * R_1 sets the PTAT share and the slope of a(T), R_3 below the share that follows the MOS process.
 * At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back (42.3u at 8 against 64).
-xr1 ratio_node ratio_emitter VSS rppd w=1u l=39.0u $ R_1, about 10.1 kohm; sets the slope of a(T)
+xr1 ratio_node ratio_emitter VSS rppd w=1u l=35.1u $ R_1, about 9.1 kohm; sets the slope of a(T), tilted for 1.2 % more a at 85 C
 xr2 single_node VSS VSS rppd w=1u l=340u $ R_2, about 88 kohm; sets the V_BE share, 0.56 at tt
 xr3 ratio_node VSS VSS rppd w=1u l=340u $ R_2, as xr2
 * With 288 junctions the operating point took over 5 minutes of gmin stepping at slow_cold (under 1 s with 72),

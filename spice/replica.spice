@@ -30,7 +30,7 @@ xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_
 * X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
 * I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
 * diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
-xr8 X generator_gate VSS rppd w=1u l=29.16u $ R_A, about 7.6 kohm; the one resistor that sets the level of a
+xr8 X generator_gate VSS rppd w=1u l=27.84u $ R_A, about 7.2 kohm; the one resistor that sets the level of a
 xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, about 46 uA for eight diodes
 * Eight quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
 * Four carried 1.1 mV of sigma(X - V_S) at slow_hot; eight at the same density halve each one's share.
@@ -68,8 +68,40 @@ xr32 diode_sink VSS VSS rppd w=1u l=3.5u
 * At half scale each follower's V_T carried 0.66 mV of sigma(X - V_S) at slow_hot.
 xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M1
 xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M3
-xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=80u l=0.13u ng=16 $ follower M5
-xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=80u l=0.13u ng=16 $ follower M7
+* Followers M5 and M7 as sixteen 5u fingers each, as the extracted core has its own: the kit draws L once an
+* instance, so one 80u instance carried 0.78 mV of sigma(X - V_S) at slow_hot from L alone.
+xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ follower M5, 16 fingers of 5u
+xm12a VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12b VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12c VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12d VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12e VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12f VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12g VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12h VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12i VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12j VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12k VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12l VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12m VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12n VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm12o VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13 VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ follower M7, 16 fingers of 5u
+xm13a VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13b VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13c VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13d VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13e VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13f VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13g VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13h VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13i VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13j VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13k VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13l VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13m VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13n VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xm13o VDD YREPLICA replica_drain2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xm14 replica_drain1 NB replica_bleed1 VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 sink units, bleed M9
 xm15 replica_drain2 NB replica_bleed2 VSS sg13_lv_nmos w=72u l=0.5u ng=18 $ 18 sink units, bleed M11
 xr14 replica_bleed1 VSS VSS rppd w=18u l=3.5u
