@@ -36,8 +36,16 @@ test: measure signoff datasheet
 measure:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into its own log, shown in turn: the drawn blocks' short runs share the macro's
+# cores in place of waiting for it.
 signoff: layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # LAYOUT
 # The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).

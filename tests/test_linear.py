@@ -33,15 +33,6 @@ def first_crossing(shape):
     return grid[np.argmax(np.abs(signed) > 0.1)]
 
 
-def test_search_finds_compression_edge(tmp_path):
-    shape = lambda ax: 1 - 0.1 * (ax / 0.16) ** 2
-    sweep = linear.Sweep(tmp_path, "header.spice", "cells.spice", run=fake_ngspice(shape))
-    edge, reached = linear.search(sweep)
-    assert reached
-    assert edge == pytest.approx(first_crossing(shape), abs=0.002)
-    assert len(sweep.points) <= linear.MOST
-
-
 def test_search_finds_expansion_edge(tmp_path):
     # gain rises 12 % by 140 mV and falls back after, as followers with too little gm make it do
     shape = lambda ax: 1 + 0.12 * np.exp(-((ax - 0.14) / 0.05) ** 2)
@@ -118,6 +109,7 @@ def test_search_finds_the_crossing_in_four_runs(tmp_path):
 
 
 @pytest.mark.parametrize("shape", [
+    lambda ax: 1 - 0.1 * (ax / 0.16) ** 2,
     lambda ax: 1 - 0.1 * (ax / 0.12) ** 2,
     lambda ax: 1 - 0.1 * (ax / 0.17) ** 4,
     lambda ax: 1 + 0.1 * (ax / 0.19) ** 2,
