@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24) and on the plan beyond the specification (findings 25 to 29 and the fourth review's minor items m1 to m3). Every finding is listed below with the test or run that covers it and what that run gave. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise.
+The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24) on the plan beyond the specification (findings 25 to 29 and the fourth review's minor items m1 to m3), and on the bias drawn, the macro assembled, the views and the mismatch at the worst corner (findings 30 to 36). Every finding is listed below with the test or run that covers it and what that run gave. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise.
 
 - Rows 1 to 24 and S1 give the figures of the first signed design, where every bench simulated the extracted core and the other blocks as schematics; where a first-cut figure (schematic with wire estimates) is kept for comparison, the row says so.
-- Rows 25 onwards give the design as it stands, with the core, the input networks and the buffer drawn and every bench simulating their extractions. Its figures at the five corners are in doc/datasheet.md and the README.
+- Rows 25 to 29 and m1 to m3 give the signed design before the mismatch levers; rows 33, 35 and 36 give the design as it stands, with the core, the input networks and the buffer drawn and every bench simulating their extractions. Its figures at the five corners are in doc/datasheet.md and the README.
 
 The plan's block budgets and the margin rows are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
@@ -216,3 +216,45 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
      - None yet: the replica and reference are not drawn, so there is nothing to move. R_A stays in celtam_replica.
      - none
      - Open, not run.
+   * - 30
+     - Drawing the bias blocks voids the start-up and replica benches, which read devices inside them.
+     - serious
+     - None yet: the replica and reference are not drawn.
+     - none
+     - Open, not run.
+   * - 31
+     - The circuit faults stop being caught once the bias is drawn.
+     - serious
+     - None yet: the replica and reference are not drawn, so nb_master_width and startup_injector_node still edit schematics that every bench simulates.
+     - none
+     - Open, not run.
+   * - 32
+     - The macro's LVS can not match, with the follower well estimates as ideal capacitors and no layout of the PD cell.
+     - serious
+     - None yet: the macro is not assembled and has no PD cell.
+     - none
+     - Open, not run.
+   * - 33
+     - The mismatch budget did not close inside the supply row: four times the replica followers' area costs 1.3 mA, and the HBT term was left out.
+     - serious
+     - The full-scale replica node (0.43 mA), the unit junctions at four times (32 against 256), eight X generator diodes, and a raised at 85 C by tilting a(T) about 27 C only as far as margin_gain_band allows; the replica followers written by finger. The contributor table was measured first, at slow_hot with HBT area, rppd and mobility. No trim built.
+     - contributor table and levers on the replica bench at slow_hot (doc/notes/replica-mismatch.md), supply at tt and flat at fast_hot after the levers, ``make sweeps-mismatch`` at tt and slow_hot
+     - Contributor table 3.12 mV in root sum square against 3.04 mV in 96 samples; after the levers 2.40 mV of sigma(X - V_S) in 96 samples. Supply 3.809 mA at tt (4.2), lowest gain over the centres 12.404 dBV^-1 at fast_hot (12.3). Range over 100 samples: mean less three sigma 155.24 mV at tt and 149.67 mV at slow_hot (target 150), sigma 3.02 and 2.65 mV.
+   * - 34
+     - The Verilog-A comparison could not fail, being run at the model's own fit point.
+     - serious
+     - None yet: there is no Verilog-A view.
+     - none
+     - Open, not run.
+   * - 35
+     - Some parts miss the range at slow_hot: 24 samples gave a lowest of 149.68 mV and a mean less three sigma of 142.8 mV; CI samples tt only.
+     - serious
+     - Stretch row margin_range_mismatch_hot (lowest of ten samples at slow_hot, at least 153 mV) in every sign-off run; the contributors of X - V_S measured and cut in order of share (row 33); 100 samples at tt and slow_hot recorded.
+     - ``make sweeps-mismatch`` (doc/sweeps/mismatch.csv), margin_range_mismatch_hot in the sign-off run
+     - 100 samples at slow_hot: mean 157.63 mV, sigma 2.65 mV, lowest 150.65 mV, mean less three sigma 149.67 mV, 0.33 mV short of the 150 mV aimed at; none under 150 mV, five under 153 mV. At tt: mean 164.30 mV, sigma 3.02 mV, lowest 156.45 mV, mean less three sigma 155.24 mV. margin_range_mismatch_hot's ten samples: lowest 155.58 mV (153).
+   * - 36
+     - The junction area carries most of the bias chain's spread, about 2.6 mV of X - V_S by two 24-sample copies.
+     - serious
+     - The unit junctions at four times their number, 32 against 256, repeated instances so that each draws its own area; R_1 set again for the lower density (42.3u to 39.0u, then 35.1u with the tilt); a nodeset on the reference's core nodes, since the refloop operating point at slow_cold no longer converged in minutes. The common-centroid array belongs to the drawn reference.
+     - contributor table on the replica bench at slow_hot; startup and refloop at slow_cold
+     - The junctions' share measured 1.80 (node 1) and 0.57 mV (node 2), 1.89 mV together, not 2.6; with four times the units a 24-sample run fell from 3.77 to 2.78 mV. Reference loop 73.2 deg at slow_cold, start-up 961 ns (reference 819 ns) at slow_cold. Every macro transient now takes about half again as long (sim bench at tt, 35 against 53 s on an idle machine).

@@ -2,7 +2,7 @@
 
 Celtam is a four-quadrant multiplier macro in IHP SG13G2 for the impulse-radio UWB receiver of a real-time-locating tag. It multiplies the received pulse band y (3.75 to 4.25 GHz) by a template x and hands the baseband product to the tag's integrator, from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C.
 
-The core is the triode-transconductor multiplier of "A CMOS low-power four-quadrant multiplier for UWB systems" (Section 2). Four matched NMOS devices work in the linear region with gates at X + x and X - x. Their sources join in pairs at the output nodes A and B, and NMOS source followers hold their drains at Y + y and Y - y, so the differential current out of A and B is 4 beta x y. Current sinks at A and B turn it into a voltage, and PMOS followers buffer it to the pins. A replica of one quad half, held by a two-stage Miller amplifier, sets Y so that the quad's overdrive a = X - V_S - V_T is the one that the X generator sets. A current-mode bandgap sets the X generator's drop, so a follows resistor ratios and junction voltages and falls with temperature on a target a(T).
+The core is the triode-transconductor multiplier of "A CMOS low-power four-quadrant multiplier for UWB systems" (Section 2). Four matched NMOS devices work in the linear region with gates at X + x and X - x. Their sources join in pairs at the output nodes A and B, and NMOS source followers hold their drains at Y + y and Y - y, so the differential current out of A and B is 4 beta x y. Current sinks at A and B turn it into a voltage, and PMOS followers buffer it to the pins. A replica of one quad node, held by a two-stage Miller amplifier, sets Y so that the quad's overdrive a = X - V_S - V_T is the one that the X generator sets. A current-mode bandgap sets the X generator's drop, so a follows resistor ratios and junction voltages and falls with temperature on a target a(T).
 
 ```
  XP,XN (50 ohm) -> [inbias x] --GXP,GXN--+
@@ -22,10 +22,10 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.42 mA at tt |
 | celtam_load | spice/load.spice | one rppd-degenerated NMOS sink unit at A and at B, about 23 uA at tt, each gate cross-driven from the opposite output through a 1 pF cap_cmim and biased from NB through 50 kohm |
 | celtam_buffer | spice/buffer.spice | drawn by layout/buffer.py: PMOS followers 420u/0.2u interdigitated, each in its own well on its source, 0.35 mA PMOS sources |
-| celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, four quad-device diodes, V_SREF), half replica of one quad node, Miller amplifier driving Y, NB and PB masters |
-| celtam_reference | spice/reference.spice | bandgap core of 8 against 64 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror |
+| celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, eight quad-device diodes, V_SREF), replica of one quad node at the core's sizes, Miller amplifier driving Y, NB and PB masters |
+| celtam_reference | spice/reference.spice | bandgap core of 32 against 256 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror |
 
-The target a(T) is 0.1787 V at -40 C, 0.1615 V at 27 C and 0.1523 V at 85 C. It was set from the gain and range at the five corners with the drawn blocks extracted, after the cross-driven node sinks (doc/notes/gain-and-range.md), and the replica bench prints a against it.
+The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It was set from the gain and range at the five corners with the drawn blocks extracted, after the cross-driven node sinks (doc/notes/gain-and-range.md), then tilted about 27 C for range under mismatch at slow_hot, as far as the gain band at fast_hot allows (doc/notes/replica-mismatch.md). The replica bench prints a against it.
 
 ## Layout
 
@@ -100,7 +100,7 @@ The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no bu
 make sim CORNER=tt     # the whole macro with tones at 4.0 and 3.9 GHz, gain at 100 MHz
 make model CORNER=tt   # fits the model at one corner, prints its range edge, gain_error_db and dr_db
 make test              # measurement tests, signoff run on each configuration in signoff/, then make datasheet
-make -j3 sweeps        # the long runs into doc/sweeps, failures included (the mismatch record alone about three hours a corner on 8 cores)
+make -j3 sweeps        # the long runs into doc/sweeps, failures included (the mismatch record about half an hour a corner on 8 cores)
 make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 

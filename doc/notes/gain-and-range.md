@@ -124,6 +124,17 @@ With lever 1 the hot corners had gain to spare (fast_hot 12.73) and the range at
 
 Replica bench after the change (`signoff sim`, extracted blocks): a = 0.16137 V at tt, 0.17969 V at slow_cold, 0.15293 V at slow_hot, 0.17716 V at fast_cold and 0.1517 V at fast_hot, within 0.9 % of the target.
 
+### Target a(T) tilted for the range under mismatch
+
+Parts spread at slow_hot too, and there the range has the least margin (doc/notes/replica-mismatch.md). After the mismatch levers we tilted a(T) about 27 C, as far as the gain band at fast_hot allows: R_1 39.0u to 35.1u raises the PTAT share, and R_A 29.16u to 27.84u brings 27 C back. At -40 C a falls, where the range has 30 mV to spare.
+
+| target a(T) | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| before | 0.1787 V | 0.1615 V | 0.1523 V |
+| now | 0.1767 V | 0.1615 V | 0.1541 V |
+
+Replica bench after the change (`signoff sim signoff/celtam.toml replica --samples 0`, run build/rep_tilt): a = 0.16149 V at tt, 0.17779 V at slow_cold, 0.15442 V at slow_hot, 0.1755 V at fast_cold and 0.15366 V at fast_hot, within 0.7 % of the target. At fast_hot the gain fell from 12.648 to 12.544 dBV^-1 and the lowest over the centres from 12.507 to 12.404 (margin_gain_band, 12.3); at slow_hot the range rose from 156.14 to 157.75 mV (runs build/check_fast_hot and build/check_linear_hot, short benches).
+
 ## Sign-off run after the levers
 
 The clean-clone CI run of the design as it stands (`signoff run signoff/celtam.toml`, the three drawn blocks extracted). a and u (the quad device's drain less its source) are the replica bench's.

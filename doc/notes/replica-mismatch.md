@@ -164,7 +164,7 @@ Both: `signoff sim signoff/celtam.toml replica --corner slow_hot --samples 96 -j
 - b: the diodes at the same 6 uA each; V_S fell 7 mV at tt with the SREF current at 71 uA in place of 73 uA, and R_9 at 9.89u brings V_S within 0.3 mV of the base at tt (1.7 mV at fast_cold) and out_dc_v to 0.6034 V (0.6036 V before).
 - d: the V_T share of the pair goes down by the square root of 2, 0.08 mV off the sum, which the paired samples do not see (2.31 to 2.35 mV). a rose 0.7 to 1.0 %, most likely from the mirror ratio at unequal length, and the reference's start-up slowed from 773 to 919 ns. Not kept.
 
-Final values: R_1 39.0u (about 10.1 kohm), R_2 340u, R_3 338u, R_A 29.16u, R_9 9.89u; 32 and 256 unit junctions; eight X generator diodes; replica node at the core's sizes.
+Values of this step: R_1 39.0u (about 10.1 kohm), R_2 340u, R_3 338u, R_A 29.16u, R_9 9.89u; 32 and 256 unit junctions; eight X generator diodes; replica node at the core's sizes.
 
 ## Sim bench time
 
@@ -175,10 +175,40 @@ The sim bench at tt (`signoff sim signoff/celtam.toml sim --corner tt --samples 
 | one after the other | 109 s | 182 s |
 | at the same time | 116 s | 149 s |
 
-gain_db 13.03 and 13.023 dBV^-1. That is 30 to 70 % more a run, and every bench that simulates the macro pays it. We did not split it between the 216 added junctions (VBIC instances with internal nodes) and the larger replica node.
+gain_db 13.03 and 13.023 dBV^-1. That is 30 to 70 % more a run, and every bench that simulates the macro pays it. On an idle machine the short sim bench at tt took 35 s with the replica node at full scale and the old 8 against 64, and 53 s with 32 against 256 (doc/notes/ci-time.md), so nearly all of it is the added junctions.
+
+## After the levers
+
+Two more changes, each checked on the replica bench at the five corners and on the rows it can move:
+
+- The replica followers as sixteen 5u/0.13u fingers each, as the extracted core has its own, in place of one 80u instance. The device is the same, and the kit then draws L once a finger, as it does in the core's extraction. Over 96 samples at slow_hot it took sigma(X - V_S) from 2.67 to 2.36 mV (run e_fingers96, on a copy). Nominal a did not move (replica bench, five corners).
+- a(T) tilted about 27 C for 1.2 % more a at 85 C (R_1 39.0u to 35.1u, R_A 29.16u to 27.84u; doc/notes/gain-and-range.md), as far as margin_gain_band allows at fast_hot (12.404 dBV^-1 against 12.3). slow_hot's range rose from 156.14 to 157.75 mV.
+
+Checks on the final design: supply 3.809 mA at tt; loop 78.5 deg at fast_hot and 106.9 deg at slow_cold; reference loop 73.2 deg at slow_cold and 77.4 deg at slow_hot; start-up 961 ns (reference 819 ns) at slow_cold and 1089 ns (1000 ns) at slow_hot (`signoff sim` of supply, loop, startup and refloop, runs build/check_*). Ten samples of the range at slow_hot (`signoff sim signoff/celtam.toml linear --corner slow_hot --samples 10`): mean 157.86 mV, sigma 2.76 mV, lowest 155.58 mV.
+
+Final values: R_1 35.1u (about 9.1 kohm), R_2 340u, R_3 338u, R_A 27.84u, R_9 9.89u; 32 and 256 unit junctions; eight X generator diodes; the replica node at the core's sizes, its followers by finger.
+
+The final design over the same 96 samples (`signoff sim signoff/celtam.toml replica --corner slow_hot --samples 96`, run build/final96): sigma(X - V_S) 2.40 mV (3.04 mV committed, 2.67 mV after the levers), sigma a_v 3.93 mV, mean X - V_S 538.97 mV. The followers by finger account for most of the step from 2.67 mV; we did not sum the contributor table again for the final set.
+
+## Range over 100 samples
+
+`make sweeps-mismatch` on the final design (doc/sweeps/mismatch.csv, every sample kept, none failed), against the records before this work:
+
+| corner | record | samples | mean | sigma | lowest | mean less 3 sigma | under 150 mV |
+|---|---|---|---|---|---|---|---|
+| tt | first signed design (doc/sweeps/mismatch.csv before) | 100 | 161.2 mV | 3.84 mV | 154.46 mV | 149.7 mV | 0 |
+| tt | final design | 100 | 164.30 | 3.02 | 156.45 | 155.24 | 0 |
+| slow_hot | e1e7f37, 24 samples (finding 35) | 24 | 155.95 | 4.37 | 149.68 | 142.8 | 1 |
+| slow_hot | final design | 100 | 157.63 | 2.65 | 150.65 | 149.67 | 0 |
+
+- tt meets the target of 150 mV for the mean less three sigma, with 5.2 mV to spare.
+- slow_hot misses it by 0.33 mV: no sample falls under the specification's 150 mV, but five of the hundred lie under the margin row's 153 mV. The ten samples that CI runs there (margin_range_mismatch_hot) give 155.58 mV as their lowest.
+- The range's sigma at slow_hot is 2.65 mV against 1.10 times the 2.40 mV of X - V_S, so the bias chain still carries most of it.
+
+Three recorded attempts at slow_hot, each above: the levers (junctions at four times, the full-scale replica node and eight diodes, 3.04 to 2.67 mV of X - V_S over 96 samples), the followers by finger (2.36 mV on a copy, 2.40 mV on the final design), and a(T) tilted for 1.2 % more a at 85 C (mean range 156.14 to 157.75 mV nominal). The gap of 0.33 mV would need about 0.2 % more a at 85 C, which costs about 0.02 dB of margin_gain_band at fast_hot (12.404 dBV^-1 against 12.3); we did not take it, since the record would have to be run again. The R_A trim of the plan remains the fallback.
 
 ## Not taken
 
-- The replica followers written as 16 one-finger instances each (5u/0.13u, as the core's extraction draws them): 2.36 mV over 96 samples against 2.67 mV (run e_fingers96, on a copy). This changes the model's draw of L, not the device, and the drawn replica will be extracted this way anyway, so we leave the choice to the drawing.
-- R_A (0.66 mV) and the reference amplifier (0.74 mV for pair and mirror) are the largest shares left after the levers, with the core followers (0.72 mV for both).
-- Not run: flat, linear and model benches; 100 samples of the range at tt and slow_hot; the fault runs (tests/faults/startup_injector_node.patch still applies, at an offset of 219 lines); the crossings and skews.
+- The reference core PMOS at twice the area (lever d above).
+- The largest shares left are R_A (0.66 mV), the reference amplifier (0.74 mV for pair and mirror) and the core followers (0.72 mV for both). R_A shrinks only by area (it is 1u wide); the core followers only with more current at the same density, which costs gain.
+- No trim is built.
