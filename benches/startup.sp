@@ -41,7 +41,11 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 * STARTED STATE
 * Guesses in the started state, so that the operating point is the started one and not the zero state.
 * The ramp's transient starts from zero (uic) and does not see them.
-.nodeset v(xdut.reference_control)={vdd-0.5}
+* Y is guessed too: with 288 junctions, and the injector moved by the startup_injector_node fault, the operating
+* point at fast_hot otherwise settled with Y near VDD and 20 mV across R_1, which is not the started state.
+* A uic transient takes a nodeset as its initial value, so Y's guess is set to zero before the ramp.
+.param yguess=0.65
+.nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)={yguess}
 .nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65
 .nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.3
 
@@ -53,6 +57,10 @@ op
 let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
 let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)
 wrdata started.txt v(xdut.y) output ptat
+alterparam yguess=0
+reset
+* reset drops the saved vectors, so they are named again
+save v(xdut.y) @n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids] v(xdut.xreplica.xreference.ratio_node) v(xdut.xreplica.xreference.ratio_emitter)
 tran 0.1n 3u 0 1n uic
 let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
 let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)

@@ -86,7 +86,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 
 `signoff/pending` is empty: every row of the specification is built and met, and so are the three margin rows. Left open beyond the specification:
 
-- The 100 mismatch samples at tt and slow_hot (`make sweeps-mismatch`, about three hours a corner) were not run on this design; doc/sweeps/mismatch.csv is the tt record of the first signed design (mean 161.2 mV, sigma 3.84 mV), and the datasheet says so. The ten samples of the sign-off run give a sigma of 5.7 mV, above the 2.5 mV aimed at.
+- The range under mismatch at slow_hot: over 100 fixed-seed samples (`make sweeps-mismatch`, doc/sweeps/mismatch.csv) the mean less three sigma is 149.67 mV, 0.33 mV short of the 150 mV aimed at (mean 157.63 mV, sigma 2.65 mV, lowest 150.65 mV). At tt it is 155.24 mV (mean 164.30 mV, sigma 3.02 mV). The levers and what is left are in doc/notes/replica-mismatch.md; no trim is built.
 - a still moves 2.0 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md).
 - The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
 - The linear range stretch of 200 mV is unmet (156.2 mV at slow_hot).

@@ -78,4 +78,21 @@ The reference's junctions at 32 against 256 (doc/notes/replica-mismatch.md) add 
 
 ## After
 
-Filled from the closing CI run.
+A clean clone of 69d3902 with an empty HOME, `bash .ci/run` with CI=true on an otherwise idle 8-core machine: 1703 s (28.4 min) in all, against 2421 s before. signoff run on celtam.toml took 1458 s (spec) and 186 s (faults); the three drawn blocks' configurations, now run beside it, passed within its first minutes (celtam_core's spec 103 s). That run failed on the startup_injector_node fault, which gave an error in place of a miss at fast_hot (doc/notes/startup-started-state.md); the startup bench was mended after it and `signoff run signoff/celtam.toml --only faults` then caught both faults. We did not run the whole of CI again.
+
+Inside celtam.toml's spec, by the run folders' times (core-minutes over all corners and samples, out of 180):
+
+| bench | runs | core-minutes | a run |
+|---|---|---|---|
+| linear | 25 | 91 | 3.7 min |
+| quadrant | 5 | 22 | 4.4 min |
+| flat | 5 | 18 | 3.7 min |
+| model | 5 | 13 | 2.6 min |
+| startup | 15 | 11 | 0.8 min |
+| supply | 11 | 10 | 0.9 min |
+| sim | 5 | 7 | 1.4 min |
+| all the others | 70 | 7 | |
+
+- The linear rows now take 25 runs, ten of them the samples at slow_hot of margin_range_mismatch_hot, against 15 before.
+- Every macro transient pays the 216 added junctions (section above), so the short benches save less than their step counts: flat went from 7.7 to 3.7 min a run, not to a fifth.
+- What is left over 30 minutes' margin is thin (1.6 min). The next cuts in line are the quadrant bench, whose DC level needs no 15 ns, and the sample runs' share of the linear bench.
