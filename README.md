@@ -53,32 +53,35 @@ The replica and reference are schematics; the top level places the three drawn c
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` at the end of `make test` in a clean clone's CI run of the design as it stands (SIGNOFF PASS on all four configurations, 3707 s on 8 cores). The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 69d3902 (1703 s on 8 cores), in which the spec check of every configuration passed and celtam.toml's faults failed on startup_injector_node (doc/notes/startup-started-state.md). The bench was mended after that run, without changing any figure, and the faults group alone then caught both faults. The whole of CI was not run again. The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
 | function_tt, function | quadrants correct | 4 | 4 | 4 | transistors (quadrant) | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.03 dBV^-1 | 12.65 (fast_hot) | at least 12 | transistors (sim) | met |
-| core_gain, inbias_gain, buffer_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.69, 12.93, 12.95 (fast_hot) | at least 12 | transistors (sim) | met |
-| flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.102 dB | 0.121 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
-| linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.3 mV | 156.2 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt (mean 163.8 mV, sigma 5.7 mV) | 157.75 mV | | at least 150 | transistors (linear) | met |
-| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 92.4 uVrms | 93.3 uVrms (slow) | at most 300 | transistors (noise) | met |
-| dynamic_range | rms difference tone at the model's range edge over the noise | 47.8 dB | 47.3 dB (slow_hot) | at least 32 | model | met |
-| model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.012 dB | 0.026 dB (fast_hot) | at most 1 | model against transistors | met |
-| loop_phase_margin | replica loop phase margin | 88.8 deg | 78.4 deg (fast_hot) | at least 55 | transistors (loop) | met |
-| reference_phase_margin | reference loop phase margin | 74.3 deg | 70.6 deg (slow_cold) | at least 55 | transistors (refloop) | met |
-| loop_startup | start-up to Y within 1 % of its started value | 883 ns | 1157 ns (slow_cold) | at most 2000 | transistors (startup) | met |
-| reference_startup | start-up of the reference within 1 % of its started value | 690 ns | 829 ns (slow_hot) | at most 2000 | transistors (startup) | met |
-| reference_startup_mismatch | the same, longest of ten samples at tt | 703 ns | | at most 2000 | transistors (startup) | met |
-| supply_current | supply current, VDD and IREF | 3.38 mA | | at most 4.2 (tt) | transistors (supply) | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.02 dBV^-1 | 12.54 (fast_hot) | at least 12 | transistors (sim) | met |
+| core_gain, inbias_gain, buffer_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.58, 12.83, 12.84 (fast_hot) | at least 12 | transistors (sim) | met |
+| flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.103 dB | 0.123 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
+| linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.4 mV | 157.8 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
+| linear_range_mismatch | lowest of ten samples at tt (mean 164.5 mV, sigma 3.2 mV) | 161.6 mV | | at least 150 | transistors (linear) | met |
+| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 92.1 uVrms | 93.1 uVrms (slow) | at most 300 | transistors (noise) | met |
+| dynamic_range | rms difference tone at the model's range edge over the noise | 47.9 dB | 47.3 dB (slow_hot) | at least 32 | model | met |
+| model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.015 dB | 0.028 dB (fast_hot) | at most 1 | model against transistors | met |
+| loop_phase_margin | replica loop phase margin | 88.5 deg | 78.5 deg (fast_hot) | at least 55 | transistors (loop) | met |
+| reference_phase_margin | reference loop phase margin | 76.5 deg | 73.2 deg (slow_cold) | at least 55 | transistors (refloop) | met |
+| loop_startup | start-up to Y within 1 % of its started value | 811 ns | 1089 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup | start-up of the reference within 1 % of its started value | 804 ns | 1000 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup_mismatch | the same, longest of ten samples at tt | 815 ns | | at most 2000 | transistors (startup) | met |
+| supply_current | supply current, VDD and IREF | 3.81 mA | | at most 4.2 (tt) | transistors (supply) | met |
 | offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 3.71 mV | | at most 20 | transistors (supply) | met |
-| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.96 % | 6.19 % (slow_hot), 6.28 % in ten samples | at most 15 | transistors (node) | met |
-| margin_gain_band | lowest gain over the five centres (stretch) | 12.91 dBV^-1 | 12.51 (fast_hot) | at least 12.3 | transistors (flat) | met |
-| margin_range | linear range (stretch) | 164.3 mV | 156.2 mV (slow_hot) | at least 155 | transistors (linear) | met |
-| margin_range_mismatch | lowest of ten samples at tt (stretch) | 157.75 mV | | at least 153 | transistors (linear) | met |
+| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.95 % | 6.15 % (slow_hot), 6.08 % in ten samples | at most 15 | transistors (node) | met |
+| margin_gain_band | lowest gain over the five centres (stretch) | 12.89 dBV^-1 | 12.40 (fast_hot) | at least 12.3 | transistors (flat) | met |
+| margin_range | linear range (stretch) | 164.4 mV | 157.8 mV (slow_hot) | at least 155 | transistors (linear) | met |
+| margin_range_mismatch | lowest of ten samples at tt (stretch) | 161.6 mV | | at least 153 | transistors (linear) | met |
+| margin_range_mismatch_hot | lowest of ten samples at slow_hot (stretch; mean 157.9 mV, sigma 2.8 mV) | | 155.6 mV | at least 153 | transistors (linear) | met |
 
-At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.50 dBV^-1 and the range at least 153.0 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
+Over 100 samples (doc/sweeps/mismatch.csv) the range's mean less three sigma is 155.2 mV at tt and 149.7 mV at slow_hot, against the 150 mV aimed at (section Open).
+
+At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.40 dBV^-1 and the range at least 154.7 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
 
 Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, celtam_buffer.toml) holds it to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench with that block extracted. `make layout` counts zero LU.b and zero wide-metal spacing violations in each (layout/rules.py). The quad drains carry 25 to 28 fF of wiring, most of it inside the followers and bleed sinks (doc/notes/core-wiring-capacitance.md).
 
@@ -87,12 +90,12 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 `signoff/pending` is empty: every row of the specification is built and met, and so are the three margin rows. Left open beyond the specification:
 
 - The range under mismatch at slow_hot: over 100 fixed-seed samples (`make sweeps-mismatch`, doc/sweeps/mismatch.csv) the mean less three sigma is 149.67 mV, 0.33 mV short of the 150 mV aimed at (mean 157.63 mV, sigma 2.65 mV, lowest 150.65 mV). At tt it is 155.24 mV (mean 164.30 mV, sigma 3.02 mV). The levers and what is left are in doc/notes/replica-mismatch.md; no trim is built.
-- a still moves 2.0 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md).
+- a still moves about 2 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md, measured before the mismatch levers); at the skews a lies within 1.7 % of its target (doc/crossings.md).
 - The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
-- The linear range stretch of 200 mV is unmet (156.2 mV at slow_hot).
+- The linear range stretch of 200 mV is unmet (157.8 mV at slow_hot).
 - The replica and reference are not drawn. The macro has no power-down mode.
 
-The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.9 % of its target a(T), u lies between 0.0041 V (slow_cold) and 0.0084 V (fast_hot), and the reference draws 46.9 uA at tt with 0.43 mV sigma between its junction nodes.
+The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1703 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md).
 
 ## Use
 

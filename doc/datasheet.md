@@ -23,30 +23,31 @@ Every row of the specification at its worst corner (the five corners, or the sam
 |---|---|---|---|---|---|---|---|
 | function_tt | four-quadrant product sign and size, whole macro, typical corner | at least 4 quadrants | 4 | tt | 0 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | function | four-quadrant product sign and size, whole macro, every corner | at least 4 quadrants | 4 | tt | 0 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz | at least 12 dBV^-1 | 12.65 | fast_hot | 0.653 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| flatness | gain deviation from the 4.0 GHz centre, centres 3.75 to 4.25 GHz, 100 MHz difference | at most 1 dB | 0.1212 | slow_hot | 0.879 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| flatness_stretch | flatness_stretch | at most 0.5 dB | 0.1212 | slow_hot | 0.379 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| linear_range | x amplitude within 10 % of the extrapolated line, 50 mV y tone | at least 150 mV | 156.2 | slow_hot | 6.19 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| linear_range_mismatch | linear_range_mismatch, 10 samples | at least 150 mV | 157.8 | tt sample 2 | 7.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| linear_range_stretch | linear_range_stretch | at least 200 mV | 156.2 | slow_hot | -43.8 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | unmet (stretch) |
-| noise | integrated differential output noise, 1 to 250 MHz, estimate from .noise at the operating point | at most 300 uVrms | 93.35 | slow_cold temp=85 | 207 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic; estimate from .noise at the operating point | met |
-| dynamic_range | rms difference-frequency output at the linear-range edge over the integrated noise (model) | at least 32 dB | 47.28 | slow_hot | 15.3 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
-| model_agreement | model conversion gain against the transistors at the same corner | at most 1 dB | 0.02581 | fast_hot | 0.974 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
-| loop_phase_margin | loop_phase_margin | at least 55 deg | 78.36 | fast_hot | 23.4 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| loop_startup | supply ramp to Y within 1 % of its final value | at most 2000 ns | 1157 | slow_cold | 843 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| reference_startup | supply ramp to the overdrive reference within 1 % of its value in an operating point that has started | at most 2000 ns | 829.3 | slow_hot | 1.17e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| reference_startup_mismatch | start-up of the overdrive reference in ten mismatch samples, where the amplifier's offset can hold the core in its dead zone, 10 samples | at most 2000 ns | 703.3 | tt sample 4 | 1.3e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| reference_phase_margin | loop of the overdrive reference that equalises its two junction nodes | at least 55 deg | 70.6 | slow_cold | 15.6 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| supply_current | supply_current | at most 4.2 mA | 3.382 | tt | 0.818 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| offset | untrimmed differential DC output offset, reported only, 10 samples (3sigma) | at most 20 mV | 3.706 | tt, 3sigma of 10 samples | 16.3 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| budget_cross_drive | negative conductance of the cross-driven node sinks over the node conductance, at 100 MHz | at most 15 % | 6.186 | slow_hot | 8.81 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| budget_cross_drive_mismatch | the same in ten samples, 10 samples | at most 15 % | 6.278 | tt sample 2 | 8.72 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| margin_gain_band | lowest conversion gain over the five centres of the flatness definition | at least 12.3 dBV^-1 | 12.51 | fast_hot | 0.215 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| margin_range | margin_range | at least 155 mV | 156.2 | slow_hot | 1.19 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| margin_range_mismatch | lowest of ten samples, 10 samples | at least 153 mV | 157.8 | tt sample 2 | 4.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| core_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn core extracted | at least 12 dBV^-1 | 12.69 | fast_hot | 0.688 | transistors: extracted core alone in its configuration, schematic blocks around it | met |
-| inbias_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn input network extracted (used for x and for y) | at least 12 dBV^-1 | 12.93 | fast_hot | 0.931 | transistors: extracted input network alone in its configuration, schematic blocks around it | met |
-| buffer_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn output buffer extracted | at least 12 dBV^-1 | 12.95 | fast_hot | 0.949 | transistors: extracted buffer alone in its configuration, schematic blocks around it | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz | at least 12 dBV^-1 | 12.54 | fast_hot | 0.544 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| flatness | gain deviation from the 4.0 GHz centre, centres 3.75 to 4.25 GHz, 100 MHz difference | at most 1 dB | 0.1229 | slow_hot | 0.877 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| flatness_stretch | flatness_stretch | at most 0.5 dB | 0.1229 | slow_hot | 0.377 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| linear_range | x amplitude within 10 % of the extrapolated line, 50 mV y tone | at least 150 mV | 157.8 | slow_hot | 7.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| linear_range_mismatch | linear_range_mismatch, 10 samples | at least 150 mV | 161.6 | tt sample 3 | 11.6 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| linear_range_stretch | linear_range_stretch | at least 200 mV | 157.8 | slow_hot | -42.2 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | unmet (stretch) |
+| noise | integrated differential output noise, 1 to 250 MHz, estimate from .noise at the operating point | at most 300 uVrms | 93.05 | slow_cold temp=85 | 207 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic; estimate from .noise at the operating point | met |
+| dynamic_range | rms difference-frequency output at the linear-range edge over the integrated noise (model) | at least 32 dB | 47.31 | slow_hot | 15.3 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
+| model_agreement | model conversion gain against the transistors at the same corner | at most 1 dB | 0.02812 | fast_hot | 0.972 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
+| loop_phase_margin | loop_phase_margin | at least 55 deg | 78.47 | fast_hot | 23.5 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| loop_startup | supply ramp to Y within 1 % of its final value | at most 2000 ns | 1089 | slow_hot | 911 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| reference_startup | supply ramp to the overdrive reference within 1 % of its value in an operating point that has started | at most 2000 ns | 1000 | slow_hot | 1e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| reference_startup_mismatch | start-up of the overdrive reference in ten mismatch samples, where the amplifier's offset can hold the core in its dead zone, 10 samples | at most 2000 ns | 815.4 | tt sample 6 | 1.18e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| reference_phase_margin | loop of the overdrive reference that equalises its two junction nodes | at least 55 deg | 73.19 | slow_cold | 18.2 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| supply_current | supply_current | at most 4.2 mA | 3.809 | tt | 0.391 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| offset | untrimmed differential DC output offset, reported only, 10 samples (3sigma) | at most 20 mV | 3.709 | tt, 3sigma of 10 samples | 16.3 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| budget_cross_drive | negative conductance of the cross-driven node sinks over the node conductance, at 100 MHz | at most 15 % | 6.151 | slow_hot | 8.85 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| budget_cross_drive_mismatch | the same in ten samples, 10 samples | at most 15 % | 6.084 | tt sample 2 | 8.92 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| margin_gain_band | lowest conversion gain over the five centres of the flatness definition | at least 12.3 dBV^-1 | 12.4 | fast_hot | 0.104 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range | margin_range | at least 155 mV | 157.8 | slow_hot | 2.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range_mismatch | lowest of ten samples, 10 samples | at least 153 mV | 161.6 | tt sample 3 | 8.57 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range_mismatch_hot | lowest of ten samples at slow_hot, 10 samples | at least 153 mV | 155.6 | slow_hot sample 1 | 2.58 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| core_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn core extracted | at least 12 dBV^-1 | 12.58 | fast_hot | 0.579 | transistors: extracted core alone in its configuration, schematic blocks around it | met |
+| inbias_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn input network extracted (used for x and for y) | at least 12 dBV^-1 | 12.83 | fast_hot | 0.825 | transistors: extracted input network alone in its configuration, schematic blocks around it | met |
+| buffer_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn output buffer extracted | at least 12 dBV^-1 | 12.84 | fast_hot | 0.843 | transistors: extracted buffer alone in its configuration, schematic blocks around it | met |
 
 ## Gain against centre frequency
 
@@ -54,11 +55,11 @@ Every row of the specification at its worst corner (the five corners, or the sam
 
 | corner | 3.75 GHz | 3.875 GHz | 4 GHz | 4.125 GHz | 4.25 GHz | flatness |
 |---|---|---|---|---|---|---|
-| tt | 13.11 | 13.06 | 13.01 | 12.96 | 12.91 | 0.102 dB |
-| slow_cold | 12.82 | 12.77 | 12.73 | 12.68 | 12.64 | 0.0924 dB |
-| slow_hot | 12.98 | 12.92 | 12.86 | 12.8 | 12.74 | 0.121 dB |
-| fast_cold | 12.83 | 12.79 | 12.75 | 12.71 | 12.67 | 0.0838 dB |
-| fast_hot | 12.74 | 12.69 | 12.63 | 12.57 | 12.51 | 0.116 dB |
+| tt | 13.1 | 13.05 | 13 | 12.95 | 12.89 | 0.103 dB |
+| slow_cold | 12.92 | 12.88 | 12.83 | 12.78 | 12.74 | 0.0941 dB |
+| slow_hot | 12.91 | 12.85 | 12.79 | 12.73 | 12.66 | 0.123 dB |
+| fast_cold | 12.92 | 12.88 | 12.83 | 12.79 | 12.75 | 0.0858 dB |
+| fast_hot | 12.63 | 12.58 | 12.52 | 12.46 | 12.4 | 0.118 dB |
 
 Gain in dBV^-1, from `signoff sim signoff/celtam.toml flat --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/sweeps/gain -j 2`.
 
@@ -68,11 +69,11 @@ Gain in dBV^-1, from `signoff sim signoff/celtam.toml flat --corner tt,slow_cold
 
 | corner | linear bench (transistors) | model's fitted curve |
 |---|---|---|
-| tt | 164.3 mV | 159.7 mV |
-| slow_cold | 186.2 mV | 177.8 mV |
-| slow_hot | 156.2 mV | 153.9 mV |
-| fast_cold | 185.4 mV | 182.3 mV |
-| fast_hot | 156.7 mV | 155.1 mV |
+| tt | 164.3 mV | 159.8 mV |
+| slow_cold | 183.2 mV | 174.6 mV |
+| slow_hot | 157.7 mV | 155.2 mV |
+| fast_cold | 182.6 mV | 179.0 mV |
+| fast_hot | 158.6 mV | 156.9 mV |
 
 Linear bench from `CELTAM_LINEAR_CURVE=1 signoff sim signoff/celtam.toml linear --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/sweeps/linear -j 2 --samples 0`.
 
@@ -82,12 +83,11 @@ The model's edge is read off its own fitted curve (four x amplitudes, 25 to 200 
 
 | corner | samples run | measured | mean | sigma | lowest | mean less 3 sigma | below 150 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 100 | 161.2 mV | 3.84 mV | 154.5 mV | 149.7 mV | 0 |
-| slow_hot | not recorded |||||||
+| tt | 100 | 100 | 164.3 mV | 3.02 mV | 156.4 mV | 155.2 mV | 0 |
+| slow_hot | 100 | 100 | 157.6 mV | 2.65 mV | 150.7 mV | 149.7 mV | 0 |
 
-- from `signoff sim signoff/celtam.toml linear --corner tt --out build/sweeps/mismatch -j 6 --samples 100`
-- source: extracted core (Magic, wiring capacitance), other blocks as schematics
-- this record was made on an earlier design and not run again on this one, whose source is: extracted celtam_inbias, celtam_core, celtam_buffer (Magic, wiring capacitance), other blocks as schematics
+- from `signoff sim signoff/celtam.toml linear --corner tt --out build/sweeps/mismatch_tt -j 8 --samples 100; then signoff sim signoff/celtam.toml linear --corner slow_hot --out build/sweeps/mismatch_slow_hot -j 8 --samples 100`
+- source: extracted celtam_inbias, celtam_core, celtam_buffer (Magic, wiring capacitance), other blocks as schematics
 
 ## Model
 
@@ -95,13 +95,13 @@ out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n, with x_g and y_d the pins through a 
 
 | corner | K (V^-1) | k3 (V^-2) | y pole (GHz) | output pole (MHz) | noise (uVrms) | range (mV) | dr_db | gain_error_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14.26 | -5.442 | 10.49 | 1074 | 92.43 | 159.7 | 47.8 | 0.012 |
-| slow_cold | 14.19 | -4.365 | 11.69 | 1425 | 93.35 | 177.8 | 48.4 | 0.003 |
-| slow_hot | 13.97 | -5.861 | 9.199 | 742.7 | 93.35 | 153.9 | 47.3 | 0.024 |
-| fast_cold | 14.18 | -4.166 | 12.18 | 1658 | 90.49 | 182.3 | 48.9 | 0.003 |
-| fast_hot | 13.7 | -5.79 | 9.439 | 851.9 | 90.49 | 155.1 | 47.4 | 0.026 |
+| tt | 14.24 | -5.439 | 10.48 | 1074 | 92.07 | 159.8 | 47.9 | 0.015 |
+| slow_cold | 14.33 | -4.53 | 11.64 | 1420 | 93.05 | 174.6 | 48.4 | 0.001 |
+| slow_hot | 13.86 | -5.76 | 9.229 | 747.9 | 93.05 | 155.2 | 47.3 | 0.026 |
+| fast_cold | 14.3 | -4.328 | 12.11 | 1653 | 90.08 | 179.0 | 48.9 | 0.005 |
+| fast_hot | 13.56 | -5.652 | 9.45 | 859.9 | 90.08 | 156.9 | 47.4 | 0.028 |
 
-From `signoff sim signoff/celtam.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/sweeps/model -j 1`.
+From `signoff sim signoff/celtam.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/sweeps/model -j 2`.
 
 ![output noise](datasheet/noise.png)
 
@@ -113,8 +113,8 @@ Carrier-locked Gaussian pulses at 4.0 GHz (-10 dB band 3.75 to 4.25 GHz), 100 mV
 
 | source | peak | phase |
 |---|---|---|
-| transistors, one sliding-pulse run at tt | 4.657 mV | 14.0 deg |
-| model at tt | 4.723 mV | 13.5 deg |
+| transistors, one sliding-pulse run at tt | 4.652 mV | 14.0 deg |
+| model at tt | 4.716 mV | 13.5 deg |
 | .ac of the x and y paths at 4.0 GHz (model bench, tt) | | 13.5 deg |
 
 Transistor run from `signoff sim signoff/celtam.toml correlation --corner tt --out build/sweeps/correlation -j 1`.
