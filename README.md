@@ -53,7 +53,7 @@ The replica and reference are schematics; the top level places the three drawn c
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 69d3902 (1703 s on 8 cores), in which the spec check of every configuration passed and celtam.toml's faults failed on startup_injector_node (doc/notes/startup-started-state.md). The bench was mended after that run, without changing any figure, and the faults group alone then caught both faults. The whole of CI was not run again. The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 69d3902 (1703 s on 8 cores), in which the spec check of every configuration passed and celtam.toml's faults failed on startup_injector_node (doc/notes/startup-started-state.md). The bench was mended after that run, without changing any figure, and `signoff run signoff/celtam.toml --only faults` then passed with both faults caught. The whole of CI was not run again. The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
@@ -93,6 +93,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 - a still moves about 2 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md, measured before the mismatch levers); at the skews a lies within 1.7 % of its target (doc/crossings.md).
 - The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
 - The linear range stretch of 200 mV is unmet (157.8 mV at slow_hot).
+- At the ff_wcs_cold crossing the sim and linear benches stall inside their transient since the mismatch levers, so doc/crossings.md has no gain or range there (doc/notes/crossing-ff-wcs-cold-stall.md).
 - The replica and reference are not drawn. The macro has no power-down mode.
 
 The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1703 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md).
