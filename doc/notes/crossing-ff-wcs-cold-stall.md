@@ -1,6 +1,6 @@
 # Transient stall at the ff_wcs_cold crossing
 
-With the mismatch levers (32 against 256 junctions, the full-scale replica node), the sim and linear benches at the ff_wcs_cold crossing (ff MOS, res/cap wcs, hbt bcs, 1.32 V, -40 C) do not finish. In `make crossings` both timed out after 1800 s, and doc/crossings.md marks those two cells failed. In a second run on an idle part of the machine the sim run was still inside its 15 ns transient after 15 minutes, against 34 to 72 s for the sim bench at the other crossings, and we ended it.
+With the mismatch levers (32 against 256 junctions, the full-scale replica node), the sim and linear benches at the ff_wcs_cold crossing (ff MOS, res/cap wcs, hbt bcs, 1.32 V, -40 C) do not finish. In `make crossings` both timed out after 1800 s, and doc/crossings.md marks those two cells failed. In a second run, beside the faults run, the sim run was still inside its 15 ns transient after 15 minutes, against 34 to 72 s for the sim bench at the other crossings, and we ended it.
 
 ## What was seen
 
