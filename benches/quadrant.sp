@@ -50,7 +50,8 @@ foreach pair none plusplus plusminus minusplus minusminus
   alterparam signx = $&thisx
   alterparam signy = $&thisy
   reset
-  * 15 ns at 5 ps: settled by 5 ns, and within 0.01 dB of 40 ns at 2.5 ps at every corner (doc/notes/ci-time.md).
+  * 15 ns at 5 ps, read from 5 ns: the shifts read 0.3 to 0.5 % above 20 ns at 2.5 ps read from 10 ns, and all four
+  * quadrants count at every corner (doc/notes/ci-time.md).
   tran 5p 15n 0 5p
   wrdata quadrant_$pair v(outp) v(outn)
   let k = k + 1

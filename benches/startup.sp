@@ -43,7 +43,7 @@ xdut xp xn yp yn outp outn iref vdd 0 celtam
 * The ramp's transient starts from zero (uic) and does not see them.
 * Y is guessed too: with 288 junctions, and the injector moved by the startup_injector_node fault, the operating
 * point at fast_hot otherwise settled with Y near VDD and 20 mV across R_1, which is not the started state.
-* A uic transient takes a nodeset as its initial value, so Y's guess is set to zero before the ramp.
+* The uic transient took Y's nodeset as Y's initial value (0.59 V at 1 ps), so the guess is set to zero before the ramp.
 .param yguess=0.65
 .nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)={yguess}
 .nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65

@@ -1,11 +1,12 @@
 .subckt celtam_reference IX DRIVE GATE BIAS VDD VSS
 
 * BANDGAP CORE
-* I = dV_BE / R_1 + V_BE / R_2 + I_T in each branch, about 13 uA at tt: 0.38 PTAT, 0.56 V_BE and 0.06 threshold
-* current. The PTAT share is not 0.16, because the X generator's diode (weak inversion) falls 25 mV from -40 to 85 C
-* and the drop must make up for it. V_BE / R_2 is the only part that follows the HBT corner: it moves a by about 2 %
-* between hbt bcs and wcs at 85 C, and no ratio of R_1 to R_2 takes that away while a keeps its fall (see
-* doc/notes/reference-hbt-skew.md).
+* I = dV_BE / R_1 + V_BE / R_2 + I_T in each branch, about 14 uA at tt, of which dV_BE / R_1 is 0.43 (54.6 mV across
+* R_1, startup bench); with 8 against 64 and R_1 at 42.3u the shares were 0.38 PTAT, 0.56 V_BE and 0.06 threshold
+* current, and the other two were not measured again. The PTAT share is not 0.16, because the X generator's diode
+* (weak inversion) falls 25 mV from -40 to 85 C and the drop must make up for it. V_BE / R_2 is the only part that
+* follows the HBT corner: it moved a by about 2 % between hbt bcs and wcs at 85 C with 8 against 64, and no ratio of
+* R_1 to R_2 takes that away while a keeps its fall (see doc/notes/reference-hbt-skew.md).
 * npn13G2 in place of pnpMPA: 0.78 V at -40 C and wcs against 0.86 V leaves 0.3 V for the PMOS mirror at 1.08 V.
 * Self-heating is off on every junction (selft=0), because the kit's thermal node stalls at zero current and in
 * the cold; at 1 uA a junction it would add under 0.01 K.

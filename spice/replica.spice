@@ -69,7 +69,7 @@ xr32 diode_sink VSS VSS rppd w=1u l=3.5u
 xm10 replica_drain1 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M1
 xm11 replica_drain2 X replica_node VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ quad device M3
 * Followers M5 and M7 as sixteen 5u fingers each, as the extracted core has its own: the kit draws L once an
-* instance, so one 80u instance carried 0.78 mV of sigma(X - V_S) at slow_hot from L alone.
+* instance, so one instance (40u, at half scale) carried 0.78 mV of sigma(X - V_S) at slow_hot from L alone.
 xm12 VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ follower M5, 16 fingers of 5u
 xm12a VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xm12b VDD YREPLICA replica_drain1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
