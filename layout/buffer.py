@@ -10,6 +10,7 @@ from primitives import Drawing, LayoutError  # noqa: E402
 SIZES = {
     "follower": {"w": 420.0, "l": 0.2, "ng": 42, "parts": 2},
     "source": {"w": 210.0, "l": 0.75, "ng": 28, "parts": 2},
+    "pullup": {"w": 0.15, "l": 0.13, "ng": 1, "parts": 1},
 }
 
 GDS = "build/gds/celtam_buffer.gds"
@@ -39,6 +40,16 @@ GATE_PITCH = 1.2  # A and B carry opposite signals: at 0.6 um their 31 um tracks
 WIRE = 0.3
 PAD = 0.38
 VIA = 0.095
+# The PCell widens a finger under 0.3 um to 0.3 um square contact pads at both ends.
+PULLUP_PAD = 0.3
+PULLUP_WIDTH = 0.87
+PULLUP_PITCH = 1.2  # keeps A's pSD 0.15 from B's tie (pSD.d1)
+PULLUP_RISE = 0.8
+
+
+def on_grid(value):
+    """The nearest point of the 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
 
 
 def device_width(size):
@@ -52,7 +63,7 @@ class Buffer(Drawing):
     # DRAWING
     def via_row(self, via, x1, x2, y):
         count = max(1, int((x2 - x1 - 2 * VIA) / 0.41) + 1)
-        start = (x1 + x2) / 2 - (count - 1) * 0.205
+        start = on_grid((x1 + x2) / 2 - (count - 1) * 0.205)
         for k in range(count):
             self.square(via, start + 0.41 * k, y, VIA)
 
@@ -69,7 +80,7 @@ class Buffer(Drawing):
         self.box("Activ", x1, bottom, x2, top)
         self.box("Metal1", x1, bottom, x2, top)
         count = int((x2 - x1 - 0.3) / 0.34) + 1
-        start = (x1 + x2) / 2 - (count - 1) * 0.17
+        start = on_grid((x1 + x2) / 2 - (count - 1) * 0.17)
         for k in range(count):
             self.square("Cont", start + 0.34 * k, (top + bottom) / 2, 0.08)
 
@@ -107,6 +118,29 @@ class Buffer(Drawing):
         return {"left": xs[0], "right": xs[1], "drains": drain_xs, "top": y + finger,
                 "gate": (gx(width + (reach or 0)), y + finger + 0.34)}
 
+    def pullup(self, x, y, track, gate_x):
+        """One minimum pmos whose active starts at x, y: source down to a tie below, gate bar left to gate_x, drain
+        on a Metal2 riser to the track at y = track."""
+        size = SIZES["pullup"]
+        strips, gates, _ = self.fingers("pmos", size, size["ng"], x, y, False, PULLUP_WIDTH)
+        source, drain = x + strips[0], x + strips[1]
+        left, right = x + gates[0][0], x + gates[0][1]
+        top = y + PULLUP_PAD
+        # SOURCE
+        # The PCell's strips stop 0.02 um inside the pads, so the Metal1 to the tie overlaps them.
+        self.box("Metal1", source - 0.08, y - TIE_GAP, source + 0.08, y + PULLUP_PAD / 2)
+        # GATE BAR
+        self.box("GatPoly", left - 0.1, top + 0.10, right + 0.1, top + 0.50)
+        self.box("Cont", (left + right) / 2 - 0.08, top + 0.26, (left + right) / 2 + 0.08, top + 0.42)
+        self.box("Metal1", gate_x, top + 0.21, right + 0.1, top + 0.47)
+        # DRAIN RISER
+        centre = y + PULLUP_PAD / 2
+        self.box("Metal1", drain - 0.145, y - 0.02, drain + 0.145, top + 0.02)  # M1.d
+        self.square("Via1", drain, centre, VIA)
+        self.box("Metal2", drain - PAD / 2, centre - PAD / 2, drain + PAD / 2, track + PAD / 2)
+        self.square("Via2", drain, track, VIA)
+        return {"drain": drain, "gate": (top + 0.21, top + 0.47)}
+
     def row(self, size, flips, y, gap, strap_top, reach=None):
         """Four parts centred on x = 0 at the given gap between active areas."""
         width = device_width(size)
@@ -128,7 +162,7 @@ def build():
 
     # FLOOR PLAN
     # Bottom up: ring, VDD tie, current sources, their drain bars and the output tracks, follower ties, followers,
-    # the A and B tracks, and the VSS bar on the ring.
+    # the A and B tracks, and the VSS bar on the ring. The pull-ups stand in a column on the right.
     source_y = RING_WIDTH + RING_GAP + well_bottom
     drain_bar = source_y + source_finger + 0.7
     follower_y = source_y + source_finger + WELL_ACTIVE + WELL_SPACE + well_bottom
@@ -181,11 +215,35 @@ def build():
         buffer.square("Via2", (x1 + x2) / 2, output_rows[net], VIA)
         outputs[net].append((x1 + x2) / 2)
 
+    # PULL-UPS
+    # Both stand in a column of the current sources' well right of the followers, on one VDD riser from the rail.
+    # B's is A's moved by PULLUP_PITCH and GATE_PITCH, so each drain rises the same length to its track.
+    column = followers[-1]["right"] + WELL_ACTIVE + WELL_SPACE
+    riser = (right - 0.85, right - 0.15)
+    x = column + WELL_ACTIVE
+    y = gate_rows["A"] - PULLUP_RISE - PULLUP_PAD / 2
+    places = {"A": (x, y), "B": (x + PULLUP_PITCH, y + GATE_PITCH)}
+    gate_x = x - 0.5
+    pullups = {}
+    for net, (px, py) in places.items():
+        buffer.tie(px, riser[1], py)
+        buffer.via_row("Via1", riser[0], riser[1], py - TIE_GAP - TIE_HEIGHT / 2)
+        pullups[net] = buffer.pullup(px, py, gate_rows[net], gate_x)
+    top = places["B"][1] + PULLUP_PAD + WELL_ACTIVE
+    if top > ring_top - 0.24:
+        raise LayoutError("pull-up well within NW.f of the ring")
+    buffer.box("NWell", column, source_y, right + WELL_ACTIVE, top)
+    buffer.box("Metal2", riser[0], rail - TIE_HEIGHT / 2, riser[1], places["B"][1] - TIE_GAP)
+    buffer.box("Metal1", gate_x, pullups["A"]["gate"][0], gate_x + 0.26, pullups["B"]["gate"][1])
+    buffer.label("ACTIVE", "Metal1", gate_x + 0.13, sum(pullups["A"]["gate"]) / 2)
+
     # TRACKS
-    # A and B span the same length, so both gates carry the same wiring; the outputs run only between their parts.
+    # A and B span the same length, out to the pull-ups, so both gates carry the same wiring; the outputs run only
+    # between their parts.
     span = max(abs(x) for xs in gates.values() for x in xs) + PAD / 2
+    end = max(pullup["drain"] for pullup in pullups.values()) + PAD / 2
     for net, ty in gate_rows.items():
-        buffer.box("Metal3", -span, ty - WIRE / 2, span, ty + WIRE / 2)
+        buffer.box("Metal3", -span, ty - WIRE / 2, end, ty + WIRE / 2)
         buffer.label(net, "Metal3", -span + 0.2 if net == "A" else span - 0.2, ty)
     for net, ty in output_rows.items():
         reach = max(abs(x) for x in outputs[net]) + 0.5
