@@ -65,7 +65,7 @@ model: layout
 
 # SWEEPS
 # The runs that CI is too short for, failures included, into doc/sweeps (make -j3 sweeps runs three at once).
-SWEEPS = linear gain mismatch model correlation loops startup
+SWEEPS = linear gain mismatch model correlation loops startup power
 SWEEP_JOBS ?= 4
 sweeps: $(addprefix sweeps-,$(SWEEPS))
 

@@ -9,6 +9,7 @@ Celtam pulse correlation against template delay, sliding 4.0 GHz pulses, one tra
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -18,6 +19,7 @@ Celtam pulse correlation against template delay, sliding 4.0 GHz pulses, one tra
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 * Carrier-locked Gaussian pulses after one idle period: the template every period on x, the received pulse every
@@ -42,7 +44,7 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 .control
 save v(outp) v(outn)

@@ -9,6 +9,7 @@ Celtam gain flatness, five centres at a 100 MHz difference
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -18,6 +19,7 @@ Celtam gain flatness, five centres at a 100 MHz difference
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0 sin(0 {2*ax} {fx})
@@ -36,7 +38,7 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 .control
 save v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)

@@ -9,6 +9,7 @@ Celtam input networks: loss from each pin pair to its gates, and the high-pass c
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -18,6 +19,7 @@ Celtam input networks: loss from each pin pair to its gates, and the high-pass c
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0 ac {drivex}
@@ -36,7 +38,7 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 .control
 * x side, then y side

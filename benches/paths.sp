@@ -9,6 +9,7 @@ Celtam x, y and output paths by .ac at the operating point, for the model
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -17,6 +18,7 @@ Celtam x, y and output paths by .ac at the operating point, for the model
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0 ac 0.5
@@ -35,7 +37,7 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 * PRODUCT CURRENT
 * Opposite ac currents into A and B stand for the quad's product current, so the output path is seen from the nodes.

@@ -9,6 +9,7 @@ Celtam overdrive reference loop gain by a Tian probe between its amplifier outpu
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -18,6 +19,7 @@ Celtam overdrive reference loop gain by a Tian probe between its amplifier outpu
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0
@@ -42,11 +44,12 @@ routn outn cm 10k
 xinputx xp xn gxp gxn x 0 celtam_inbias
 xinputy yp yn gyp gyn y 0 celtam_inbias
 xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
-xbuffer a b outp outn pb vdd 0 celtam_buffer
+xpower pd down active vdd 0 celtam_power
+xbuffer a b outp outn pb active vdd 0 celtam_buffer
 * follower well estimate, as in celtam
 cwellp outp 0 53f
 cwelln outn 0 53f
-xreplica iref x y y drive sense nb pb vdd 0 celtam_replica
+xreplica iref x y y drive sense nb pb down active vdd 0 celtam_replica
 
 * TIAN PROBE
 vprobe drive sense dc 0 ac {1-current}

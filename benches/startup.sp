@@ -9,6 +9,7 @@ Celtam start-up, VDD and IREF ramped from zero in 100 ns
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -18,6 +19,7 @@ Celtam start-up, VDD and IREF ramped from zero in 100 ns
 * The dc values serve the started operating point, the ramps the transient.
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 iref vdd iref dc 100u pwl(0 0 100n 100u)
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0
@@ -36,18 +38,16 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 * STARTED STATE
 * Guesses in the started state, so that the operating point is the started one and not the zero state.
-* The ramp's transient starts from zero (uic) and does not see them.
-* Y is guessed too: with 288 junctions, and the injector moved by the startup_injector_node fault, the operating
-* point at fast_hot otherwise settled with Y near VDD and 20 mV across R_1, which is not the started state.
-* The uic transient took Y's nodeset as Y's initial value (0.59 V at 1 ps), so the guess is set to zero before the ramp.
-.param yguess=0.65
-.nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)={yguess}
+* Y and the injector's gate are guessed too: with 288 junctions, and the injector moved by the startup_injector_node
+* fault, the operating point at fast_hot otherwise settled with Y near VDD and 20 mV across R_1, which is not the
+* started state. The injector's gate is guessed low, where the injector is off.
+.nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)=0.65
 .nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65
-.nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.3
+.nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.1
 
 .control
 * Y, the reference's output current I_X (one of its two copy devices), and the drop across R_1, which shows
@@ -57,11 +57,9 @@ op
 let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
 let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)
 wrdata started.txt v(xdut.y) output ptat
-alterparam yguess=0
-reset
-* reset drops the saved vectors, so they are named again
-save v(xdut.y) @n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids] v(xdut.xreplica.xreference.ratio_node) v(xdut.xreplica.xreference.ratio_emitter)
-tran 0.1n 3u 0 1n uic
+* The ramp takes no uic, since a uic transient takes every nodeset as its node's initial value (the junction nodes
+* at 0.13 to 0.35 V at 1 ps). Its own operating point, at zero supply, is the zero state.
+tran 0.1n 3u 0 1n
 let output = abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[ids])
 let ptat = v(xdut.xreplica.xreference.ratio_node) - v(xdut.xreplica.xreference.ratio_emitter)
 wrdata startup.txt v(xdut.y) output ptat

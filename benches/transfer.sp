@@ -9,6 +9,7 @@ Celtam y transfer from the follower gates to the quad drains
 .include ../spice/load.spice
 .include ../spice/core.spice
 .include ../spice/buffer.spice
+.include ../spice/power.spice
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
@@ -17,6 +18,7 @@ Celtam y transfer from the follower gates to the quad drains
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vpd pd 0 0 $ PD low, active
 
 * PIN SOURCES
 vxp sourcexp 0 dc 0
@@ -35,7 +37,7 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref vdd 0 celtam
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 .control
 ac lin 3 3.8g 4.0g

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("celtam", "celtam_core", "celtam_inbias", "celtam_buffer")
 # the project's own rows that the datasheet gives beside the specification's
 OWN_ROWS = ("margin_gain_band", "margin_range", "margin_range_mismatch", "margin_range_mismatch_hot",
-            "budget_cross_drive", "budget_cross_drive_mismatch")
+            "budget_cross_drive", "budget_cross_drive_mismatch", "pd_current", "pd_current_hot", "wake_ns",
+            "wake_ns_mismatch", "mode_changes")
 SWEEPS = ROOT / "doc/sweeps"
 OUTPUT = ROOT / "doc/datasheet.md"
 FIGURES = ROOT / "doc/datasheet"
@@ -217,6 +218,25 @@ def model_section(rows, comments):
     return lines + [""] + [f"From `{command_of(comments)}`."]
 
 
+POWER_COLUMNS = (("idd_off_ua", "VDD, IREF off (uA)", 3), ("idd_iref_ua", "VDD, IREF at 100 uA (uA)", 3),
+                 ("load_off_ua", "from the loads' 0.6 V (uA)", 2), ("outp_off_v", "OUTP (V)", 4),
+                 ("outn_off_v", "OUTN (V)", 4), ("mirror_gate_iref_v", "IREF mirror gate, IREF on (V)", 3),
+                 ("wake_ns", "wake (ns)", 4), ("pulse_ns", "50 ns pulse (ns)", 4),
+                 ("ramp_ns", "PD through the ramp (ns)", 4), ("iref_ns", "IREF 200 ns late (ns)", 4))
+
+
+def power_section(rows, comments):
+    lines = ["| corner | " + " | ".join(title for _, title, _ in POWER_COLUMNS) + " |",
+             "|---|" + "---|" * len(POWER_COLUMNS)]
+    for row in rows:
+        if row["status"] != "ok":
+            lines.append(f"| {row['corner']} | {row['status']} |" + "|" * (len(POWER_COLUMNS) - 1))
+            continue
+        lines.append(f"| {row['corner']} | " + " | ".join(number(float(row[name]), digits)
+                                                       for name, _, digits in POWER_COLUMNS) + " |")
+    return lines + [""] + [f"From `{command_of(comments)}`; source: {source_of(comments)}."]
+
+
 def parameters_of(row):
     names = ("gain", "cubic", "x_gain", "x_pole", "x_zero", "x_delay", "y_gain", "y_pole", "y_zero", "y_delay",
              "output_pole")
@@ -239,6 +259,8 @@ def build(values_paths):
     correlation_rows, correlation_comments = sweep("correlation")
     sweep("loops")
     sweep("startup")
+    power_rows, power_comments = sweep("power")
+    sweep("wake")
 
     FIGURES.mkdir(parents=True, exist_ok=True)
     plots.gain_centre(SWEEPS / "gain.csv", FIGURES / "gain_centre.png")
@@ -246,6 +268,7 @@ def build(values_paths):
     plots.noise_spectrum(SWEEPS / "noise.csv", FIGURES / "noise.png")
     plots.loop_gains(SWEEPS / "loops.csv", FIGURES / "loops.png")
     plots.startup(SWEEPS / "startup.csv", FIGURES / "startup.png")
+    plots.wake(SWEEPS / "wake.csv", post.WAKE_RELEASE * 1e9, FIGURES / "wake.png")
 
     # correlation: the transistor run's deck gives the pulses, the model at tt runs the same ones
     deck = post.deck_parameters(ROOT / "benches/correlation.sp", ("period", "sigma", "carrier", "template", "pulse"))
@@ -294,6 +317,7 @@ def build(values_paths):
         "| YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip, ac-coupled |",
         "| OUTP, OUTN | output | about 0.6 V | baseband product, each into 0.5 pF and 10 kohm to 0.6 V |",
         "| IREF | input | about 0.6 V | 100 uA sourced into the pin |",
+        "| PD | input | 0 V | power-down, high = down, VDD-level CMOS; floating is not supported |",
         "",
         "## Rows",
         "",
@@ -352,6 +376,21 @@ def build(values_paths):
         "![loop gain](datasheet/loops.png)",
         "",
         "![start-up](datasheet/startup.png)",
+        "",
+        "## Power-down",
+        "",
+        "PD high turns every current of the macro off: an inverter pair (celtam_power) hands PD and its inverse to "
+        "the bias blocks, which pull every NMOS gate, X and Y to VSS and every PMOS gate to VDD and hold the "
+        "reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest "
+        "at the loads' 0.6 V. The tag's IREF may stay on: its 100 uA then flows to VSS through the IREF mirror's "
+        "pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of "
+        "power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. "
+        "The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD "
+        "falls, each counted from its last event. The model covers the active mode alone (PD low).",
+        "",
+        *power_section(power_rows, power_comments),
+        "",
+        "![wake-up](datasheet/wake.png)",
         "",
         "## Layout",
         "",

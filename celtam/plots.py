@@ -123,6 +123,28 @@ def startup(path, output):
     finish(figure, axes, "Start-up from the supply ramp (make sweeps)", output)
 
 
+def wake(path, release_ns, output):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), dpi=DPI, sharex=True)
+    right = upper.twinx()
+    rows = [r for r in records(path) if r["status"] == "ok"]
+    corner = rows[0]["corner"] if rows else "no record"
+    time = [float(r["time_ns"]) - release_ns for r in rows]
+    upper.plot(time, [float(r["y_v"]) for r in rows], label="Y")
+    right.plot(time, [float(r["drop_mv"]) for r in rows], linestyle="--", color="tab:red")
+    lower.plot(time, [float(r["output_mv"]) for r in rows], color="tab:green")
+    for axes in (upper, lower):
+        axes.axvline(0, color="grey", linewidth=0.5)
+        axes.grid(True, linewidth=0.3)
+    upper.set_ylabel("Y (V), solid")
+    right.set_ylabel("drop across R_A (mV), dashed")
+    lower.set_ylabel("OUTP - OUTN (mV)")
+    lower.set_xlabel("time from PD falling (ns)")
+    upper.set_title(f"Wake-up from 1 us of power-down at {corner} (make sweeps-power)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def correlation(path, delays_ps, model_mv, output):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     rows = records(path)

@@ -87,47 +87,114 @@ def refloop(folder):
     return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
-def startup(folder):
-    # the started operating point is one row of wrdata pairs: Y, half of I_X and the R_1 drop
-    path = folder / "started.txt"
+def started_row(path, names):
+    """The started operating point: one row of wrdata pairs, one pair for each name."""
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 6:
-        raise MeasurementError(f"{path}: expected one row of six columns")
+    if len(rows) != 1 or len(rows[0]) != 2 * len(names):
+        raise MeasurementError(f"{path}: expected one row of {2 * len(names)} columns")
     try:
-        started_y, started_output, started_ptat = (float(field) for field in rows[0][1::2])
+        values = [float(field) for field in rows[0][1::2]]
     except ValueError:
         raise MeasurementError(f"{path}: not a number in {' '.join(rows[0])!r}") from None
-    if not all(math.isfinite(v) for v in (started_y, started_output, started_ptat)):
+    if not all(math.isfinite(v) for v in values):
         raise MeasurementError(f"{path}: a value is not finite")
+    return dict(zip(names, values))
+
+
+def settle_time(time, value, target, name, tolerance, since=0.0, final_window=100e-9):
+    """Last entry after since into the band of tolerance (absolute) about the started value, which it must hold
+    to the end, counted from since.
+
+    A value still outside the band in the final window has not settled within the record, so the record's length
+    after since is given, which no settle limit shorter than the record passes."""
+    if time[-1] - since < 2 * final_window:
+        raise MeasurementError("record too short for its final window")
+    after = time >= since
+    outside = np.flatnonzero(after & (np.abs(value - target) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    if time[outside[-1]] >= time[-1] - final_window:
+        print(f"note: {name} ends at {value[-1]:.4g}, not within {tolerance:.3g} of its started {target:.4g}; "
+              f"the record's length is given", file=sys.stderr)
+        return time[-1] - since
+    return time[outside[-1] + 1] - since
+
+
+def startup(folder):
+    # Y, half of I_X and the R_1 drop
+    started = started_row(folder / "started.txt", ("y", "output", "ptat"))
     # The drop across R_1 exists only when the junctions conduct: under 30 mV the operating point has not started.
-    if started_ptat < 0.03:
-        raise MeasurementError(f"the started operating point has {started_ptat * 1e3:.1f} mV across R_1, so it has not started")
-
+    if started["ptat"] < 0.03:
+        raise MeasurementError(f"the started operating point has {started['ptat'] * 1e3:.1f} mV across R_1, so it has not started")
     time, (y, output, ptat) = measure.read_wrdata(folder / "startup.txt", 3)
+    start = time[0]
+    return {"settle_ns": (settle_time(time, y, started["y"], "Y", 0.01 * abs(started["y"])) + start) * 1e9,
+            "reference_settle_ns": (settle_time(time, output, started["output"], "the reference's output current",
+                                                0.01 * abs(started["output"])) + start) * 1e9,
+            "y_final_v": float(y[-1]), "y_started_v": started["y"],
+            "output_final_ua": float(output[-1]) * 1e6, "output_started_ua": started["output"] * 1e6,
+            "ptat_final_v": float(ptat[-1]), "ptat_started_v": started["ptat"]}
 
-    def settle(value, target, name, tolerance=0.01, final_window=100e-9):
-        """Last entry into the band of tolerance about the started value, which it must hold to the end.
 
-        A value still outside the band in the final window has not started within the record, so the record's
-        length is given, which no settle limit shorter than the record passes."""
-        if time[-1] - time[0] < 2 * final_window:
-            raise MeasurementError("record too short for its final window")
-        outside = np.flatnonzero(np.abs(value - target) > tolerance * abs(target))
-        if outside.size == 0:
-            return time[0]
-        if time[outside[-1]] >= time[-1] - final_window:
-            print(f"note: {name} ends at {value[-1]:.4g}, not within 1 % of its started {target:.4g}; "
-                  f"the record's length is given", file=sys.stderr)
-            return time[-1]
-        return time[outside[-1] + 1]
+# POWER-DOWN
+# Y and the reference's output current (the drop across R_A) within 1 %, the differential output within 1 mV.
+WAKE_RELEASE = 1e-6
+OUTPUT_BAND = 1e-3
 
-    return {"settle_ns": settle(y, started_y, "Y") * 1e9,
-            "reference_settle_ns": settle(output, started_output, "the reference's output current") * 1e9,
-            "y_final_v": float(y[-1]), "y_started_v": started_y,
-            "output_final_ua": float(output[-1]) * 1e6, "output_started_ua": started_output * 1e6,
-            "ptat_final_v": float(ptat[-1]), "ptat_started_v": started_ptat}
+
+def wake_times(time, record, started, since):
+    """Settle times after since of Y, I_X and the differential output, against the started operating point."""
+    y, drop, output = record
+    if started["drop"] < 0.05:
+        raise MeasurementError(f"the started operating point has {started['drop'] * 1e3:.1f} mV across R_A, so it has not started")
+    return {"y": settle_time(time, y, started["y"], "Y", 0.01 * abs(started["y"]), since),
+            "reference": settle_time(time, drop, started["drop"], "the drop across R_A", 0.01 * abs(started["drop"]), since),
+            "output": settle_time(time, output, started["output"], "the differential output", OUTPUT_BAND, since)}
+
+
+def wake(folder):
+    started = started_row(folder / "started.txt", ("y", "drop", "output"))
+    time, record = measure.read_wrdata(folder / "wake.txt", 3)
+    times = wake_times(time, record, started, WAKE_RELEASE)
+    held = time <= WAKE_RELEASE
+    return {"wake_ns": max(times.values()) * 1e9, "y_ns": times["y"] * 1e9, "reference_ns": times["reference"] * 1e9,
+            "output_ns": times["output"] * 1e9, "y_down_v": float(record[0][held][-1]),
+            "drop_down_mv": float(record[1][held][-1]) * 1e3, "y_started_v": started["y"],
+            "drop_started_mv": started["drop"] * 1e3, "output_started_mv": started["output"] * 1e3}
+
+
+# Each case's last event: PD falling after its 50 ns pulse, PD falling after the supply ramp, IREF arriving.
+MODE_CASES = {"pulse": 150e-9, "ramp": 300e-9, "iref": 400e-9}
+
+
+def modes(folder):
+    started = started_row(folder / "started.txt", ("y", "drop", "output"))
+    figures = {}
+    for case, since in MODE_CASES.items():
+        time, record = measure.read_wrdata(folder / f"modes_{case}.txt", 3)
+        times = wake_times(time, record, started, since)
+        figures[f"{case}_ns"] = max(times.values()) * 1e9
+        figures.update({f"{case}_{name}_ns": value * 1e9 for name, value in times.items()})
+    figures["slowest_ns"] = max(figures[f"{case}_ns"] for case in MODE_CASES)
+    return figures
+
+
+def pd(folder):
+    figures = {}
+    for run, name in (("off", "pd_off.txt"), ("iref", "pd_on.txt")):
+        time, (supply, load, outp, outn, pin, gate) = measure.read_wrdata(folder / name, 6)
+        if time[-1] < 200e-9 * 0.999:
+            raise MeasurementError(f"{name}: record ends at {time[-1]:.3g} s, short of 200 ns")
+        window = time[-1] - 100e-9
+        figures[f"idd_{run}_ua"] = -measure.window_mean(time, supply, window) * 1e6
+        figures[f"load_{run}_ua"] = -measure.window_mean(time, load, window) * 1e6
+        figures[f"outp_{run}_v"] = measure.window_mean(time, outp, window)
+        figures[f"outn_{run}_v"] = measure.window_mean(time, outn, window)
+        figures[f"iref_pin_{run}_v"] = measure.window_mean(time, pin, window)
+        figures[f"mirror_gate_{run}_v"] = measure.window_mean(time, gate, window)
+    return figures
 
 
 def supply(folder):
@@ -201,7 +268,8 @@ def correlation(folder):
 
 
 BENCHES = {"sim": sim, "flat": flat, "quadrant": quadrant, "noise": noise, "loop": loop,
-           "refloop": refloop, "startup": startup, "supply": supply, "correlation": correlation}
+           "refloop": refloop, "startup": startup, "supply": supply, "correlation": correlation,
+           "pd": pd, "wake": wake, "modes": modes}
 
 
 def main(argv):

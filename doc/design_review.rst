@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and further rounds were held on the changed plan (findings 13 to 24) on the plan beyond the specification (findings 25 to 29 and the fourth review's minor items m1 to m3), and on the bias drawn, the macro assembled, the views and the mismatch at the worst corner (findings 30 to 36). Every finding is listed below with the test or run that covers it and what that run gave. Figures come from ``signoff sim signoff/celtam.toml BENCH`` at the five corners unless the row says otherwise.
 
 - Rows 1 to 24 and S1 give the figures of the first signed design, where every bench simulated the extracted core and the other blocks as schematics; where a first-cut figure (schematic with wire estimates) is kept for comparison, the row says so.
-- Rows 25 to 29 and m1 to m3 give the signed design before the mismatch levers; rows 33, 35 and 36 give the design as it stands, with the core, the input networks and the buffer drawn and every bench simulating their extractions. Its figures at the five corners are in doc/datasheet.md and the README.
+- Rows 25, 26, 28, 29, m1 and m3 give the signed design before the mismatch levers; rows 27 and m2 give the power-down mode; rows 33, 35 and 36 give the design as it stands, with the core, the input networks and the buffer drawn and every bench simulating their extractions. Its figures at the five corners are in doc/datasheet.md and the README.
 
 The plan's block budgets and the margin rows are stretch rows of the project's configuration, so every sign-off run prints them and none of them gates.
 
@@ -183,9 +183,9 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
    * - 27
      - In power-down the outputs would be pulled down to about 0.4 V through the followers.
      - serious
-     - None yet: the macro has no power-down mode. The pull-up of A and B belongs to the power-down work, which is not built.
-     - none
-     - Open, not run.
+     - A minimum PMOS (0.15u/0.13u) on A and one on B in celtam_buffer, gate on ACTIVE, pull both to VDD in power-down; the buffer drawn, extracted and signed again (``doc/notes/power-down.md``).
+     - pd bench at the five corners (``make sweeps-power``, doc/sweeps/power.csv); ``signoff run signoff/celtam_buffer.toml``; buffer bench at slow_hot
+     - In power-down OUTP and OUTN rest at 0.6000 to 0.6004 V, and the loads' 0.6 V takes in 70 nA at most (fast_hot) rather than giving 20 uA. Buffer signed again: zero DRC errors, LVS match, buffer_gain 12.8427 dBV^-1 at fast_hot (12.8432 before); A and B gain 2.1 and 2.3 fF of wiring; -3 dB point at slow_hot 0.9536 GHz (0.9538 before).
    * - 28
      - A slow MOS with a fast HBT fails the rows at 85 C: a moved by -2.2 %, range near 149 mV at slow_hot, gain near 12.0 dBV^-1 at fast_hot.
      - serious
@@ -207,9 +207,9 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
    * - m2
      - With IREF still at 100 uA in power-down, the mirror gate's pull-down must hold it under about 0.1 V at fast_hot.
      - minor
-     - None yet: belongs to the power-down work, which is not built.
-     - none
-     - Open, not run.
+     - An NMOS of 4u/0.13u (xm50) pulls the IREF mirror gate to VSS in power-down and takes the whole 100 uA.
+     - pd bench at the five corners, second run with IREF at 100 uA (``make sweeps-power``)
+     - Mirror gate 16.2 mV at fast_hot, 22.3 mV at most (slow_hot); the IREF pin 0.086 to 0.112 V. The VDD current rises by 0.09 uA at most with IREF on (1.74 against 1.65 uA at fast_hot).
    * - m3
      - R_A can not be interleaved with R_1 and R_2 once the reference is its own leaf; the X generator's diodes should take the quad's finger pattern.
      - minor
@@ -219,13 +219,13 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
    * - 30
      - Drawing the bias blocks voids the start-up and replica benches, which read devices inside them.
      - serious
-     - None yet: the replica and reference are not drawn.
+     - None yet: the replica and reference are not drawn. The power-down benches (wake, modes) read nets from the start: I_X as the drop across R_A, Y and the outputs; the startup and replica benches still read devices.
      - none
      - Open, not run.
    * - 31
      - The circuit faults stop being caught once the bias is drawn.
      - serious
-     - None yet: the replica and reference are not drawn, so nb_master_width and startup_injector_node still edit schematics that every bench simulates.
+     - None yet: the replica and reference are not drawn, so nb_master_width, startup_injector_node and the power-down fault startup_pullup_phase still edit schematics that every bench simulates.
      - none
      - Open, not run.
    * - 32

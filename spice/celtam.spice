@@ -1,4 +1,4 @@
-.subckt celtam XP XN YP YN OUTP OUTN IREF VDD VSS
+.subckt celtam XP XN YP YN OUTP OUTN IREF PD VDD VSS
 
 * INPUT NETWORKS
 xinputx XP XN GXP GXN X VSS celtam_inbias
@@ -8,16 +8,20 @@ xinputy YP YN GYP GYN Y VSS celtam_inbias
 xcore GXP GXN GYP GYN A B NB OUTP OUTN VDD VSS celtam_core
 
 * OUTPUT BUFFERS
-xbuffer A B OUTP OUTN PB VDD VSS celtam_buffer
+xbuffer A B OUTP OUTN PB ACTIVE VDD VSS celtam_buffer
 * follower well estimate
 * Magic's extraction for the kit carries no n-well junction, so each follower well (305 um2 and 99 um of edge on its
 * output) is added here, 53 fF at 0.6 V from the kit's isolbox junction per area and edge.
 cwellp OUTP VSS 53f
 cwelln OUTN VSS 53f
 
+* POWER-DOWN INPUT
+* PD high turns every current off. DOWN follows PD and ACTIVE is its inverse; PD floating is not supported.
+xpower PD DOWN ACTIVE VDD VSS celtam_power
+
 * BIAS
 * The replica's follower gates (YREPLICA) join Y here, and the reference's amplifier output joins its mirror gate
 * at reference_control, so that the loop and refloop benches can open each loop at these nets.
-xreplica IREF X Y Y reference_control reference_control NB PB VDD VSS celtam_replica
+xreplica IREF X Y Y reference_control reference_control NB PB DOWN ACTIVE VDD VSS celtam_replica
 
 .ends celtam

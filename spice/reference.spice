@@ -1,4 +1,4 @@
-.subckt celtam_reference IX DRIVE GATE BIAS VDD VSS
+.subckt celtam_reference IX DRIVE GATE BIAS DOWN ACTIVE VDD VSS
 
 * BANDGAP CORE
 * I = dV_BE / R_1 + V_BE / R_2 + I_T in each branch, about 14 uA at tt, of which dV_BE / R_1 is 0.43 (54.6 mV across
@@ -365,7 +365,14 @@ xm14 startup_mirror ratio_emitter startup_tail VSS sg13_lv_nmos w=16u l=1u ng=4 
 xm15 startup_mirror startup_mirror VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 xm16 kick startup_mirror VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 * With every node at 0 V the pair is off, so a weak pull-up holds the injector on.
-xm17 kick VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 $ near 0.1 uA, well under the pair's pull-down when started
+* Its gate is on DOWN, so that it is cut in power-down rather than fighting the injector's pull-down there.
+xm17 kick DOWN VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 $ near 0.1 uA, well under the pair's pull-down when started
 xm18 VDD kick single_node VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ injector, its gate 0.14 to 0.36 V under its source when started
+
+* POWER-DOWN SWITCHES
+* The tails hang on BIAS, which the replica pulls to VSS. The core leaves power-down in its zero state with the supply
+* present, so on release the weak pull-up starts it as the supply ramp does.
+xm27 GATE ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ mirror gate; the core, output and threshold mirrors off
+xm28 kick DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ injector held off
 
 .ends celtam_reference

@@ -1,4 +1,4 @@
-.subckt celtam_replica IREF X Y YREPLICA REFERENCE_AMPLIFIER REFERENCE_MIRROR NB PB VDD VSS
+.subckt celtam_replica IREF X Y YREPLICA REFERENCE_AMPLIFIER REFERENCE_MIRROR NB PB DOWN ACTIVE VDD VSS
 
 * REFERENCE MIRROR
 * The outputs sit about 0.3 V above the diode, so the devices are long to keep the copies within 4 % at typical.
@@ -24,7 +24,7 @@ xr7 nb_source VSS VSS rppd w=1u l=3.5u
 * The amplifier output and the mirror gate leave the block as REFERENCE_AMPLIFIER and REFERENCE_MIRROR and join in
 * celtam, so that the refloop bench can open that loop with every load in place.
 * The reference's amplifier and start-up take their tails from the IREF mirror.
-xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate VDD VSS celtam_reference
+xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate DOWN ACTIVE VDD VSS celtam_reference
 
 * X GENERATOR
 * X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
@@ -125,6 +125,19 @@ xm23 Y pmos_gate VDD VDD sg13_lv_pmos w=240u l=2u ng=24 $ three PMOS units, 75 u
 * The bottom plate goes on Y, where the second stage swamps its substrate capacitance.
 xc24 compensation Y cap_cmim w=64u l=64u $ about 6 pF: twice the first stage's gm, so twice the 3 pF of a 25 uA tail for the same unity gain
 xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm of xm22, so the zero sits in the left half-plane near the unity gain
+
+* POWER-DOWN SWITCHES
+* DOWN is high and ACTIVE low in power-down. Every NMOS gate of the block is pulled to VSS and every PMOS gate to VDD,
+* and X and Y to VSS, so that every follower and sink of the macro is off and nothing is left floating.
+* With the tag's IREF still at 100 uA its whole current flows to VSS through xm50, which must hold the gate under
+* 0.1 V at fast_hot, or the mirrors copy it into the pulled-up gates.
+xm50 reference_gate DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; about 0.3 kohm, so about 30 mV with 100 uA
+xm51 NB DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NB, the master of every sink and bleed; only its capacitance
+xm52 X DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ X, the quad and replica gates
+xm53 Y DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ Y, the followers; wider for the 6 pF Miller capacitor on a short pulse
+xm54 PB ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PB, the buffer's current sources
+xm55 pmos_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the PMOS master's gate: the loop tail, NB and V_SREF units
+xm56 diode_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the diode current master's gate
 
 * WIRE ESTIMATES
 cw1 X VSS 10f

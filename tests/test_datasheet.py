@@ -94,6 +94,18 @@ def test_mismatch_record_of_an_earlier_design_says_so():
     assert not any("earlier design" in line for line in current)
 
 
+# POWER-DOWN
+
+def test_power_section_gives_each_corner_and_its_failure():
+    good = {name: "1.5" for name, _, _ in datasheet.POWER_COLUMNS}
+    rows = [{"corner": "tt", **good, "status": "ok"},
+            {"corner": "fast_hot", **{name: "" for name in good}, "status": "failed: ngspice exit 1"}]
+    lines = datasheet.power_section(rows, ["command: make sweeps-power", "source: extracted"])
+    assert lines[2] == "| tt | " + " | ".join("1.5" for _ in datasheet.POWER_COLUMNS) + " |"
+    assert lines[3].startswith("| fast_hot | failed: ngspice exit 1 |")
+    assert lines[3].count("|") == lines[2].count("|")
+
+
 @pytest.mark.parametrize("argument", ["celtam", "celtam_top=build/values.csv", "celtam="])
 def test_values_argument_garbled_fails(argument):
     with pytest.raises(SystemExit):

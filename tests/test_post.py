@@ -115,6 +115,88 @@ def test_startup_missing_or_garbled_started_point_fails(tmp_path):
         post.startup(tmp_path)
 
 
+# POWER-DOWN
+
+def wake_record(path, since, y_tau=200e-9, drop_tau=400e-9, y_final=0.65, drop_final=0.2, output_step=0.0, end=3.5e-6):
+    # Everything held at zero in power-down until since, then rising to its final value
+    time = np.linspace(0, end, 3501)
+    rise = lambda tau: np.where(time < since, 0.0, 1 - np.exp(-np.clip(time - since, 0, None) / tau))
+    output = output_step * np.where(time < since, 0.0, np.exp(-np.clip(time - since, 0, None) / 100e-9))
+    write(path, time, y_final * rise(y_tau), drop_final * rise(drop_tau), output)
+
+
+def wake_started(folder, drop=0.2):
+    folder.joinpath("started.txt").write_text(f" 1 0.65 1 {drop:.9e} 1 0.0\n")
+
+
+def test_wake_counts_from_release(tmp_path):
+    wake_started(tmp_path)
+    # a 10 mV differential step at release, within 1 mV after ln(10) of its 100 ns
+    wake_record(tmp_path / "wake.txt", post.WAKE_RELEASE, output_step=0.01)
+    figures = post.wake(tmp_path)
+    assert figures["y_ns"] == pytest.approx(200 * np.log(100), abs=2)
+    assert figures["reference_ns"] == pytest.approx(400 * np.log(100), abs=2)
+    assert figures["output_ns"] == pytest.approx(100 * np.log(10), abs=2)
+    assert figures["wake_ns"] == figures["reference_ns"]
+    assert figures["y_down_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wake_stuck_reference_gives_the_record_length(tmp_path):
+    wake_started(tmp_path)
+    # a core held in its zero state after release: the drop across R_A stays at half its started value
+    wake_record(tmp_path / "wake.txt", post.WAKE_RELEASE, drop_final=0.1)
+    assert post.wake(tmp_path)["wake_ns"] == pytest.approx(2500)
+
+
+def test_wake_unstarted_operating_point_fails(tmp_path):
+    wake_started(tmp_path, drop=0.001)
+    wake_record(tmp_path / "wake.txt", post.WAKE_RELEASE)
+    with pytest.raises(MeasurementError):
+        post.wake(tmp_path)
+
+
+def test_modes_each_case_from_its_last_event(tmp_path):
+    wake_started(tmp_path)
+    for case, since in post.MODE_CASES.items():
+        wake_record(tmp_path / f"modes_{case}.txt", since, end=since + 2.5e-6)
+    figures = post.modes(tmp_path)
+    for case in post.MODE_CASES:
+        assert figures[f"{case}_ns"] == pytest.approx(400 * np.log(100), abs=3)
+    assert figures["slowest_ns"] == max(figures[f"{case}_ns"] for case in post.MODE_CASES)
+
+
+def test_modes_missing_case_fails(tmp_path):
+    wake_started(tmp_path)
+    wake_record(tmp_path / "modes_pulse.txt", post.MODE_CASES["pulse"])
+    with pytest.raises(MeasurementError):
+        post.modes(tmp_path)
+
+
+def pd_file(path, supply_ua, load_ua, end=200e-9):
+    # i(vdd) and i(vcm) are negative while the sources deliver current
+    time = np.linspace(0, end, 201)
+    flat = lambda value: np.full(time.size, value)
+    write(path, time, flat(-supply_ua * 1e-6), flat(-load_ua * 1e-6), flat(0.6), flat(0.6), flat(0.09), flat(0.016))
+
+
+def test_pd_currents_and_levels(tmp_path):
+    pd_file(tmp_path / "pd_off.txt", 0.04, -0.001)
+    pd_file(tmp_path / "pd_on.txt", 0.05, -0.001)
+    figures = post.pd(tmp_path)
+    assert figures["idd_off_ua"] == pytest.approx(0.04)
+    assert figures["idd_iref_ua"] == pytest.approx(0.05)
+    assert figures["load_off_ua"] == pytest.approx(-0.001)
+    assert figures["outp_off_v"] == pytest.approx(0.6)
+    assert figures["mirror_gate_iref_v"] == pytest.approx(0.016)
+
+
+def test_pd_short_record_fails(tmp_path):
+    pd_file(tmp_path / "pd_off.txt", 0.04, 0.0, end=50e-9)
+    pd_file(tmp_path / "pd_on.txt", 0.04, 0.0)
+    with pytest.raises(MeasurementError):
+        post.pd(tmp_path)
+
+
 def refloop_files(folder, loop_gain, frequency):
     # With no current in the first run and no voltage in the second, the probe formula reduces to
     # T = -1 / (1 - 1 / v1), so v1 = T / (1 + T) gives back T.

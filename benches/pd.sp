@@ -1,0 +1,58 @@
+Celtam power-down current, PD high, with IREF off and then at 100 uA
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.include ../spice/inbias.spice
+.include ../spice/quad.spice
+.include ../spice/load.spice
+.include ../spice/core.spice
+.include ../spice/buffer.spice
+.include ../spice/power.spice
+.include ../spice/reference.spice
+.include ../spice/replica.spice
+.include ../spice/celtam.spice
+.option num_threads=1 method=gear reltol=1e-4
+.param iref_level=0
+
+* SUPPLY AND REFERENCE
+* IREF has a supply of its own here, so that the VDD source carries the macro's current alone.
+vdd vdd 0 {vdd}
+vtag tag 0 {vdd}
+iref tag iref {iref_level}
+vpd pd 0 {vdd} $ PD high, down
+
+* PIN SOURCES
+vxp sourcexp 0 dc 0
+vxn sourcexn 0 dc 0
+vyp sourceyp 0 dc 0
+vyn sourceyn 0 dc 0
+rxp sourcexp xp 50
+rxn sourcexn xn 50
+ryp sourceyp yp 50
+ryn sourceyn yn 50
+
+* OUTPUT LOADS
+vcm cm 0 0.6
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+routp outp cm 10k
+routn outn cm 10k
+
+xdut xp xn yp yn outp outn iref pd vdd 0 celtam
+
+.control
+* VDD current, the loads' 0.6 V current, both outputs, the IREF pin and the IREF mirror gate
+save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+* An idle transient, since a failed .op would silently become a transient one.
+tran 1n 200n 0 1n
+wrdata pd_off.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+alterparam iref_level=100u
+reset
+* reset drops the saved vectors, so they are named again
+save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+tran 1n 200n 0 1n
+wrdata pd_on.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+.endc
+.end

@@ -10,6 +10,8 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
  YP,YN (50 ohm) -> [inbias y] --GYP,GYN--+        |                                  0.5 pF, 10 kohm to 0.6 V
                       ^ X, Y                      NB
  IREF 100 uA -> [replica: reference, X, Y, NB, PB] ------------------- PB -> [buffer]
+                      ^ DOWN, ACTIVE                                         ^ ACTIVE
+ PD -----------> [power: inverter pair] ---------------------------------------+
 ```
 
 ## Blocks
@@ -17,13 +19,14 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | cell | file | contents |
 |---|---|---|
 | celtam | spice/celtam.spice | top level; its only devices are the estimates of the buffer's well junctions, 53 fF on each output, which Magic does not extract (doc/notes/buffer-well-junction.md) |
+| celtam_power | spice/power.spice | the power-down input: an inverter pair that hands DOWN (PD buffered) and ACTIVE (its inverse) to the bias blocks and the buffer |
 | celtam_inbias | spice/inbias.spice | drawn by layout/inbias.py, one cell used for x and for y: per pin a 50 ohm rppd termination, an 8.2 pF cap_cmim to the gate and a 5.3 kohm rppd to the bias |
 | celtam_core | spice/core.spice | the drawn core: celtam_quad and celtam_load, laid out by layout/core.py |
 | celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.42 mA at tt |
 | celtam_load | spice/load.spice | one rppd-degenerated NMOS sink unit at A and at B, about 23 uA at tt, each gate cross-driven from the opposite output through a 1 pF cap_cmim and biased from NB through 50 kohm |
-| celtam_buffer | spice/buffer.spice | drawn by layout/buffer.py: PMOS followers 420u/0.2u interdigitated, each in its own well on its source, 0.35 mA PMOS sources |
-| celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, eight quad-device diodes, V_SREF), replica of one quad node at the core's sizes, Miller amplifier driving Y, NB and PB masters |
-| celtam_reference | spice/reference.spice | bandgap core of 32 against 256 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror |
+| celtam_buffer | spice/buffer.spice | drawn by layout/buffer.py: PMOS followers 420u/0.2u interdigitated, each in its own well on its source, 0.35 mA PMOS sources, and a minimum PMOS on A and on B that pulls them to VDD in power-down |
+| celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, eight quad-device diodes, V_SREF), replica of one quad node at the core's sizes, Miller amplifier driving Y, NB and PB masters, and the power-down switches on the mirror gates, NB, PB, X and Y |
+| celtam_reference | spice/reference.spice | bandgap core of 32 against 256 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror; in power-down its mirror gate is pulled to VDD and its start-up held off |
 
 The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It was set from the gain and range at the five corners with the drawn blocks extracted, after the cross-driven node sinks (doc/notes/gain-and-range.md), then tilted about 27 C for range under mismatch at slow_hot, as far as the gain band at fast_hot allows (doc/notes/replica-mismatch.md). The replica bench prints a against it.
 
@@ -50,6 +53,7 @@ The replica and reference are schematics; the top level places the three drawn c
 | YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip |
 | OUTP, OUTN | output | 0.604 V | each loaded by 0.5 pF and 10 kohm to 0.6 V |
 | IREF | input | about 0.6 V | 100 uA sourced into the pin |
+| PD | input | 0 V | power-down, high = down, VDD-level CMOS; floating is not supported |
 
 ## Results
 
@@ -94,7 +98,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 - The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
 - The linear range stretch of 200 mV is unmet (157.8 mV at slow_hot).
 - At the ff_wcs_cold crossing the sim and linear benches stall inside their transient since the mismatch levers, so doc/crossings.md has no gain or range there (doc/notes/crossing-ff-wcs-cold-stall.md).
-- The replica and reference are not drawn. The macro has no power-down mode.
+- The replica, the reference and the power-down cell are not drawn.
 
 The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1703 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md).
 
@@ -116,7 +120,7 @@ make datasheet         # doc/datasheet.md and its plots, from make test's figure
 
 with x_g and y_d the pin signals through a single pole or a single zero and a delay each (fitted to the .ac), h_o the output pole, and n the .noise density. From these it prints the range edge of its own fitted curve, gain_error_db (its gain against the check run, a point that the fit does not use) and dr_db (the rms difference tone at the range edge over the noise from 1 to 250 MHz, from a 20 us record with a fixed seed). It also runs a 20 us pulse-train record (4.0 GHz carrier-locked pulses, 100 mV template, 50 mV pulse with in-band noise 20 dB below it) and prints the mean output and its spread.
 
-`make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt and at slow_hot (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv) and the start-up at tt and slow_cold (startup.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and the sim and linear benches at those and at the four MOS against HBT skews, and writes doc/crossings.md.
+`make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt and at slow_hot (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv), the start-up at tt and slow_cold (startup.csv), and the power-down figures, wake-up and mode changes at the five corners with the wake-up waveform at slow_cold (power.csv, wake.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and the sim and linear benches at those and at the four MOS against HBT skews, and writes doc/crossings.md.
 
 `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from the values.csv that make test leaves in build/signoff/ for each of the four configurations (celtam, celtam_core, celtam_inbias, celtam_buffer) (it runs make signoff when they are missing), and from doc/sweeps.
 

@@ -11,3 +11,7 @@ The clean-clone CI run of 69d3902 failed in its faults: startup_injector_node (t
 
 - Y is guessed from a parameter, set to zero with alterparam before the ramp, and the saved vectors are named again after reset, which drops them.
 - Unfaulted, the startup bench gives the same figures as the CI run to the digit at the five corners (811.41 / 804.41 ns at tt, 961.19 / 819.19 ns at slow_cold, 1089.4 / 1000.4 ns at slow_hot, 633.23 / 641.23 ns at fast_cold, 780.35 / 772.35 ns at fast_hot), and its first transient row equals the CI run's. With the fault on a copy, all five corners read 3000 ns.
+
+## Later
+
+- The other guesses were taken as initial values as well. The ramp no longer takes uic, and Y's guess is no longer zeroed (note "Start-up ramp did not start from the zero state").
