@@ -114,7 +114,7 @@ make datasheet         # doc/datasheet.md and its plots, from make test's figure
 
 `make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds and celtam_buffer.gds and their pictures in doc/ with layout/core.py, layout/inbias.py and layout/buffer.py, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first.
 
-`make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once. The model is
+`make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once, each with PD held low. The model covers the active mode alone. The model is
 
     out = h_o * [K x_g y_d (1 + k3 x_g^2)] + n
 
