@@ -380,8 +380,8 @@ def build(values_paths):
         "## Power-down",
         "",
         "PD high turns every current of the macro off: an inverter pair (celtam_power) hands PD and its inverse to "
-        "the bias blocks, which pull every NMOS gate, X and Y to VSS and every PMOS gate to VDD and hold the "
-        "reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest "
+        "the bias blocks, which pull the NMOS mirror gates, NB, X and Y to VSS and the PMOS mirror gates and PB to "
+        "VDD and hold the reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest "
         "at the loads' 0.6 V. The tag's IREF may stay on: its 100 uA then flows to VSS through the IREF mirror's "
         "pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of "
         "power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. "
@@ -402,7 +402,7 @@ def build(values_paths):
         "",
         f"Drawn and extracted in every bench: {DRAWN} (layout/core.py, layout/inbias.py, layout/buffer.py). "
         "celtam_core holds the quad, the followers, the bleed sinks and the cross-driven node sinks with their "
-        "coupling capacitors and gate resistors. The replica and the reference are schematics.",
+        "coupling capacitors and gate resistors. The replica, the reference and the power-down cell are schematics.",
         "",
     ]
     OUTPUT.write_text("\n".join(text))

@@ -127,14 +127,14 @@ xc24 compensation Y cap_cmim w=64u l=64u $ about 6 pF: twice the first stage's g
 xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm of xm22, so the zero sits in the left half-plane near the unity gain
 
 * POWER-DOWN SWITCHES
-* DOWN is high and ACTIVE low in power-down. Every NMOS gate of the block is pulled to VSS and every PMOS gate to VDD,
+* DOWN is high and ACTIVE low in power-down. The NMOS mirror gates of the block go to VSS and the PMOS ones to VDD,
 * and X and Y to VSS, so that every follower and sink of the macro is off and nothing is left floating.
 * With the tag's IREF still at 100 uA its whole current flows to VSS through xm50, which must hold the gate under
 * 0.1 V at fast_hot, or the mirrors copy it into the pulled-up gates.
-xm50 reference_gate DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; about 0.3 kohm, so about 30 mV with 100 uA
+xm50 reference_gate DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; 13 to 22 mV with 100 uA over the corners (pd bench)
 xm51 NB DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NB, the master of every sink and bleed; only its capacitance
 xm52 X DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ X, the quad and replica gates
-xm53 Y DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ Y, the followers; wider for the 6 pF Miller capacitor on a short pulse
+xm53 Y DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ Y, the followers; wider, since Y carries the 6 pF Miller capacitor
 xm54 PB ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PB, the buffer's current sources
 xm55 pmos_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the PMOS master's gate: the loop tail, NB and V_SREF units
 xm56 diode_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the diode current master's gate

@@ -39,7 +39,7 @@ The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It 
 
 - celtam_core: the quad devices are split in two, dummy M1 M2 M3 M4 | M4 M3 M2 M1 dummy, common-centroid about the centre. The followers and bleed sinks stand in four columns mirrored about the centre line, the two load sinks are interdigitated A B B A below the quad, and the cross-drive capacitors and gate resistors of the node sinks lie in a band under the devices. A substrate-tie ring surrounds it all.
 - celtam_inbias: one cell, used for x and for y. The N half is the mirror image of the P half about the centre line, the two cap_cmim have their bottom plates on the pins, and the 50 ohm terminations stand beside the pins.
-- celtam_buffer: the two followers interdigitated OUTP OUTN OUTN OUTP, each in its own n-well on its source, with their current sources beside them in the same order.
+- celtam_buffer: the two followers interdigitated OUTP OUTN OUTN OUTP, each in its own n-well on its source, with their current sources beside them in the same order. The two power-down pull-ups stand in a column of the current sources' well at the right end, where the A and B tracks run out to them with equal length.
 
 The replica and reference are schematics; the top level places the three drawn cells from their extractions.
 
@@ -57,33 +57,54 @@ The replica and reference are schematics; the top level places the three drawn c
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 69d3902 (1703 s on 8 cores), in which the spec check of every configuration passed and celtam.toml's faults failed on startup_injector_node (doc/notes/startup-started-state.md). The bench was mended after that run, without changing any figure, and `signoff run signoff/celtam.toml --only faults` then passed with both faults caught. The whole of CI was not run again. The table below gives every row of the specification and the margin rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica and reference from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 5e87e5b (1150 s on 8 cores), in which every configuration gave SIGNOFF PASS and celtam.toml's three faults were caught. The commit after it changes comments and generated documents only. The table below gives every row of the specification, the margin rows and the power-down rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica, reference and power-down cell from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
 | function_tt, function | quadrants correct | 4 | 4 | 4 | transistors (quadrant) | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.02 dBV^-1 | 12.54 (fast_hot) | at least 12 | transistors (sim) | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.02 dBV^-1 | 12.55 (fast_hot) | at least 12 | transistors (sim) | met |
 | core_gain, inbias_gain, buffer_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.58, 12.83, 12.84 (fast_hot) | at least 12 | transistors (sim) | met |
 | flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.103 dB | 0.123 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
 | linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.4 mV | 157.8 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt (mean 164.5 mV, sigma 3.2 mV) | 161.6 mV | | at least 150 | transistors (linear) | met |
+| linear_range_mismatch | lowest of ten samples at tt (mean 164.0 mV, sigma 1.7 mV) | 162.3 mV | | at least 150 | transistors (linear) | met |
 | noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 92.1 uVrms | 93.1 uVrms (slow) | at most 300 | transistors (noise) | met |
 | dynamic_range | rms difference tone at the model's range edge over the noise | 47.9 dB | 47.3 dB (slow_hot) | at least 32 | model | met |
 | model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.015 dB | 0.028 dB (fast_hot) | at most 1 | model against transistors | met |
 | loop_phase_margin | replica loop phase margin | 88.5 deg | 78.5 deg (fast_hot) | at least 55 | transistors (loop) | met |
 | reference_phase_margin | reference loop phase margin | 76.5 deg | 73.2 deg (slow_cold) | at least 55 | transistors (refloop) | met |
-| loop_startup | start-up to Y within 1 % of its started value | 811 ns | 1089 ns (slow_hot) | at most 2000 | transistors (startup) | met |
-| reference_startup | start-up of the reference within 1 % of its started value | 804 ns | 1000 ns (slow_hot) | at most 2000 | transistors (startup) | met |
-| reference_startup_mismatch | the same, longest of ten samples at tt | 815 ns | | at most 2000 | transistors (startup) | met |
+| loop_startup | start-up from the zero state to Y within 1 % of its started value | 953 ns | 1302 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup | start-up of the reference within 1 % of its started value | 1028 ns | 1328 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup_mismatch | the same, longest of ten samples at tt | 1033 ns | | at most 2000 | transistors (startup) | met |
 | supply_current | supply current, VDD and IREF | 3.81 mA | | at most 4.2 (tt) | transistors (supply) | met |
-| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 3.71 mV | | at most 20 | transistors (supply) | met |
-| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.95 % | 6.15 % (slow_hot), 6.08 % in ten samples | at most 15 | transistors (node) | met |
-| margin_gain_band | lowest gain over the five centres (stretch) | 12.89 dBV^-1 | 12.40 (fast_hot) | at least 12.3 | transistors (flat) | met |
+| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.13 mV | | at most 20 | transistors (supply) | met |
+| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.95 % | 6.15 % (slow_hot), 6.13 % in ten samples | at most 15 | transistors (node) | met |
+| margin_gain_band | lowest gain over the five centres (stretch) | 12.89 dBV^-1 | 12.41 (fast_hot) | at least 12.3 | transistors (flat) | met |
 | margin_range | linear range (stretch) | 164.4 mV | 157.8 mV (slow_hot) | at least 155 | transistors (linear) | met |
-| margin_range_mismatch | lowest of ten samples at tt (stretch) | 161.6 mV | | at least 153 | transistors (linear) | met |
-| margin_range_mismatch_hot | lowest of ten samples at slow_hot (stretch; mean 157.9 mV, sigma 2.8 mV) | | 155.6 mV | at least 153 | transistors (linear) | met |
+| margin_range_mismatch | lowest of ten samples at tt (stretch) | 162.3 mV | | at least 153 | transistors (linear) | met |
+| margin_range_mismatch_hot | lowest of ten samples at slow_hot (stretch; mean 157.4 mV, sigma 1.7 mV) | | 155.4 mV | at least 153 | transistors (linear) | met |
+| pd_current | VDD current with PD high and IREF off | 0.036 uA | | at most 1 (tt) | transistors (pd) | met |
+| pd_current_hot | the same at fast_hot (stretch) | | 1.65 uA (fast_hot) | at most 10 | transistors (pd) | met |
+| wake_ns | PD falling to Y and I_X within 1 % and OUTP - OUTN within 1 mV of the started operating point | 1000 ns | 1598 ns (slow_hot) | at most 2000 | transistors (wake) | met |
+| wake_ns_mismatch | the same, longest of ten samples at tt | 1046 ns | | at most 2000 | transistors (wake) | met |
+| mode_changes | slowest of a 50 ns PD pulse, PD high through the supply ramp and IREF 200 ns after PD falls | 1106 ns | 1540 ns (slow_hot) | at most 2000 | transistors (modes) | met |
 
-Over 100 samples (doc/sweeps/mismatch.csv) the range's mean less three sigma is 155.2 mV at tt and 149.7 mV at slow_hot, against the 150 mV aimed at (section Open).
+Over 100 samples (doc/sweeps/mismatch.csv) the range's mean less three sigma is 155.2 mV at tt and 149.7 mV at slow_hot, against the 150 mV aimed at (section Open). That record, and the linear, gain, model, noise and correlation records, were made before the power-down switches and not run again; the switches moved a by 0.03 % at most and the loop margins, noise and gain by under 0.01 in their units at tt and the hot corners (doc/notes/power-down.md). The ten-sample rows above draw somewhat other mismatch than before, since the added devices take their own draws.
+
+### Power-down
+
+PD high turns every current off (doc/notes/power-down.md). From `make sweeps-power` (doc/sweeps/power.csv), with the core, input networks and buffer extracted:
+
+| corner | VDD current, IREF off | with IREF at 100 uA | OUTP, OUTN | wake-up | 50 ns pulse | PD through the ramp | IREF 200 ns late |
+|---|---|---|---|---|---|---|---|
+| tt | 0.036 uA | 0.040 uA | 0.600 V | 1000 ns | 937 ns | 898 ns | 1106 ns |
+| slow_cold | 0.060 uA | 0.060 uA | 0.600 V | 1434 ns | 1169 ns | 1390 ns | 1417 ns |
+| slow_hot | 0.089 uA | 0.105 uA | 0.600 V | 1598 ns | 1294 ns | 1540 ns | 1501 ns |
+| fast_cold | 0.012 uA | 0.012 uA | 0.600 V | 665 ns | 680 ns | 672 ns | 849 ns |
+| fast_hot | 1.65 uA | 1.74 uA | 0.600 V | 783 ns | 732 ns | 779 ns | 760 ns |
+
+<img src="doc/datasheet/wake.png" alt="wake-up at slow_cold" width="400">
+
+The wake-up is slower than the start-up from the supply ramp at slow_hot (1598 against 1328 ns), since the core leaves power-down with its mirror gate at VDD and X charges the x input network through R_A; the note gives the phases and a second injector that was tried and not kept. PD floating is not supported. The supply-ramp start-up now starts from the zero state; before, a uic transient took the nodesets as initial values and read 50 to 330 ns short (doc/notes/startup-zero-state.md).
 
 At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.40 dBV^-1 and the range at least 154.7 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
 
@@ -100,7 +121,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 - At the ff_wcs_cold crossing the sim and linear benches stall inside their transient since the mismatch levers, so doc/crossings.md has no gain or range there (doc/notes/crossing-ff-wcs-cold-stall.md).
 - The replica, the reference and the power-down cell are not drawn.
 
-The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1703 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md).
+The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1150 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md has the cuts).
 
 ## Use
 

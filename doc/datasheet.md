@@ -14,6 +14,7 @@ Celtam is a four-quadrant multiplier macro in IHP SG13G2 for the impulse-radio U
 | YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip, ac-coupled |
 | OUTP, OUTN | output | about 0.6 V | baseband product, each into 0.5 pF and 10 kohm to 0.6 V |
 | IREF | input | about 0.6 V | 100 uA sourced into the pin |
+| PD | input | 0 V | power-down, high = down, VDD-level CMOS; floating is not supported |
 
 ## Rows
 
@@ -23,31 +24,36 @@ Every row of the specification at its worst corner (the five corners, or the sam
 |---|---|---|---|---|---|---|---|
 | function_tt | four-quadrant product sign and size, whole macro, typical corner | at least 4 quadrants | 4 | tt | 0 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | function | four-quadrant product sign and size, whole macro, every corner | at least 4 quadrants | 4 | tt | 0 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz | at least 12 dBV^-1 | 12.54 | fast_hot | 0.544 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz | at least 12 dBV^-1 | 12.55 | fast_hot | 0.546 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | flatness | gain deviation from the 4.0 GHz centre, centres 3.75 to 4.25 GHz, 100 MHz difference | at most 1 dB | 0.1229 | slow_hot | 0.877 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | flatness_stretch | flatness_stretch | at most 0.5 dB | 0.1229 | slow_hot | 0.377 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| linear_range | x amplitude within 10 % of the extrapolated line, 50 mV y tone | at least 150 mV | 157.8 | slow_hot | 7.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| linear_range_mismatch | linear_range_mismatch, 10 samples | at least 150 mV | 161.6 | tt sample 3 | 11.6 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| linear_range | x amplitude within 10 % of the extrapolated line, 50 mV y tone | at least 150 mV | 157.8 | slow_hot | 7.76 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| linear_range_mismatch | linear_range_mismatch, 10 samples | at least 150 mV | 162.3 | tt sample 6 | 12.3 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | linear_range_stretch | linear_range_stretch | at least 200 mV | 157.8 | slow_hot | -42.2 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | unmet (stretch) |
 | noise | integrated differential output noise, 1 to 250 MHz, estimate from .noise at the operating point | at most 300 uVrms | 93.05 | slow_cold temp=85 | 207 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic; estimate from .noise at the operating point | met |
 | dynamic_range | rms difference-frequency output at the linear-range edge over the integrated noise (model) | at least 32 dB | 47.31 | slow_hot | 15.3 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
-| model_agreement | model conversion gain against the transistors at the same corner | at most 1 dB | 0.02812 | fast_hot | 0.972 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
+| model_agreement | model conversion gain against the transistors at the same corner | at most 1 dB | 0.02814 | fast_hot | 0.972 | model, fitted to the transistors (extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic) at the same corner | met |
 | loop_phase_margin | loop_phase_margin | at least 55 deg | 78.47 | fast_hot | 23.5 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| loop_startup | supply ramp to Y within 1 % of its final value | at most 2000 ns | 1089 | slow_hot | 911 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| reference_startup | supply ramp to the overdrive reference within 1 % of its value in an operating point that has started | at most 2000 ns | 1000 | slow_hot | 1e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| reference_startup_mismatch | start-up of the overdrive reference in ten mismatch samples, where the amplifier's offset can hold the core in its dead zone, 10 samples | at most 2000 ns | 815.4 | tt sample 6 | 1.18e+03 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| loop_startup | supply ramp to Y within 1 % of its final value | at most 2000 ns | 1302 | slow_hot | 698 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| reference_startup | supply ramp to the overdrive reference within 1 % of its value in an operating point that has started | at most 2000 ns | 1328 | slow_hot | 672 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| reference_startup_mismatch | start-up of the overdrive reference in ten mismatch samples, where the amplifier's offset can hold the core in its dead zone, 10 samples | at most 2000 ns | 1033 | tt sample 9 | 967 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | reference_phase_margin | loop of the overdrive reference that equalises its two junction nodes | at least 55 deg | 73.19 | slow_cold | 18.2 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
 | supply_current | supply_current | at most 4.2 mA | 3.809 | tt | 0.391 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| offset | untrimmed differential DC output offset, reported only, 10 samples (3sigma) | at most 20 mV | 3.709 | tt, 3sigma of 10 samples | 16.3 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| offset | untrimmed differential DC output offset, reported only, 10 samples (3sigma) | at most 20 mV | 4.132 | tt, 3sigma of 10 samples | 15.9 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
 | budget_cross_drive | negative conductance of the cross-driven node sinks over the node conductance, at 100 MHz | at most 15 % | 6.151 | slow_hot | 8.85 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| budget_cross_drive_mismatch | the same in ten samples, 10 samples | at most 15 % | 6.084 | tt sample 2 | 8.92 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
-| margin_gain_band | lowest conversion gain over the five centres of the flatness definition | at least 12.3 dBV^-1 | 12.4 | fast_hot | 0.104 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| margin_range | margin_range | at least 155 mV | 157.8 | slow_hot | 2.75 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| margin_range_mismatch | lowest of ten samples, 10 samples | at least 153 mV | 161.6 | tt sample 3 | 8.57 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| margin_range_mismatch_hot | lowest of ten samples at slow_hot, 10 samples | at least 153 mV | 155.6 | slow_hot sample 1 | 2.58 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
-| core_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn core extracted | at least 12 dBV^-1 | 12.58 | fast_hot | 0.579 | transistors: extracted core alone in its configuration, schematic blocks around it | met |
-| inbias_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn input network extracted (used for x and for y) | at least 12 dBV^-1 | 12.83 | fast_hot | 0.825 | transistors: extracted input network alone in its configuration, schematic blocks around it | met |
-| buffer_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn output buffer extracted | at least 12 dBV^-1 | 12.84 | fast_hot | 0.843 | transistors: extracted buffer alone in its configuration, schematic blocks around it | met |
+| budget_cross_drive_mismatch | the same in ten samples, 10 samples | at most 15 % | 6.133 | tt sample 8 | 8.87 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| margin_gain_band | lowest conversion gain over the five centres of the flatness definition | at least 12.3 dBV^-1 | 12.41 | fast_hot | 0.105 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range | margin_range | at least 155 mV | 157.8 | slow_hot | 2.76 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range_mismatch | lowest of ten samples, 10 samples | at least 153 mV | 162.3 | tt sample 6 | 9.33 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| margin_range_mismatch_hot | lowest of ten samples at slow_hot, 10 samples | at least 153 mV | 155.4 | slow_hot sample 8 | 2.41 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| pd_current | VDD current with PD high and IREF off | at most 1 uA | 0.036 | tt | 0.964 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| pd_current_hot | VDD current with PD high and IREF off, at fast_hot | at most 10 uA | 1.649 | fast_hot | 8.35 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met (stretch) |
+| wake_ns | PD falling to Y and I_X within 1 % and the differential output within 1 mV of the started operating point | at most 2000 ns | 1598 | slow_hot | 402 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| wake_ns_mismatch | the same in ten samples, 10 samples | at most 2000 ns | 1046 | tt sample 7 | 954 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| mode_changes | slowest of three cases to the started operating point: a 50 ns PD pulse, PD high through the supply ramp, IREF 200 ns after PD falls | at most 2000 ns | 1540 | slow_hot | 460 | transistors: extracted celtam_inbias, celtam_core, celtam_buffer, other blocks schematic | met |
+| core_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn core extracted | at least 12 dBV^-1 | 12.58 | fast_hot | 0.581 | transistors: extracted core alone in its configuration, schematic blocks around it | met |
+| inbias_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn input network extracted (used for x and for y) | at least 12 dBV^-1 | 12.83 | fast_hot | 0.827 | transistors: extracted input network alone in its configuration, schematic blocks around it | met |
+| buffer_gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV, output at 100 MHz, with the drawn output buffer extracted | at least 12 dBV^-1 | 12.84 | fast_hot | 0.845 | transistors: extracted buffer alone in its configuration, schematic blocks around it | met |
 
 ## Gain against centre frequency
 
@@ -125,6 +131,22 @@ Transistor run from `signoff sim signoff/celtam.toml correlation --corner tt --o
 
 ![start-up](datasheet/startup.png)
 
+## Power-down
+
+PD high turns every current of the macro off: an inverter pair (celtam_power) hands PD and its inverse to the bias blocks, which pull the NMOS mirror gates, NB, X and Y to VSS and the PMOS mirror gates and PB to VDD and hold the reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest at the loads' 0.6 V. The tag's IREF may stay on: its 100 uA then flows to VSS through the IREF mirror's pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD falls, each counted from its last event. The model covers the active mode alone (PD low).
+
+| corner | VDD, IREF off (uA) | VDD, IREF at 100 uA (uA) | from the loads' 0.6 V (uA) | OUTP (V) | OUTN (V) | IREF mirror gate, IREF on (V) | wake (ns) | 50 ns pulse (ns) | PD through the ramp (ns) | IREF 200 ns late (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.036 | 0.0398 | -0.0011 | 0.6 | 0.6 | 0.0159 | 999.8 | 937.2 | 897.6 | 1106 |
+| slow_cold | 0.0598 | 0.0599 | -2.1e-05 | 0.6 | 0.6 | 0.0187 | 1434 | 1169 | 1390 | 1417 |
+| slow_hot | 0.0895 | 0.105 | -0.004 | 0.6 | 0.6 | 0.0223 | 1598 | 1294 | 1540 | 1501 |
+| fast_cold | 0.0117 | 0.0121 | -0.00054 | 0.6 | 0.6 | 0.0128 | 664.9 | 680.4 | 671.5 | 848.8 |
+| fast_hot | 1.65 | 1.74 | -0.07 | 0.6004 | 0.6004 | 0.0162 | 783.2 | 731.6 | 778.7 | 760.4 |
+
+From `signoff sim signoff/celtam.toml pd wake modes --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/sweeps/power -j 5 --samples 0`; source: extracted celtam_inbias, celtam_core, celtam_buffer (Magic, wiring capacitance), other blocks as schematics.
+
+![wake-up](datasheet/wake.png)
+
 ## Layout
 
 ![celtam_core layout](core_layout.png)
@@ -133,4 +155,4 @@ Transistor run from `signoff sim signoff/celtam.toml correlation --corner tt --o
 
 ![celtam_buffer layout](buffer_layout.png)
 
-Drawn and extracted in every bench: celtam_inbias, celtam_core, celtam_buffer (layout/core.py, layout/inbias.py, layout/buffer.py). celtam_core holds the quad, the followers, the bleed sinks and the cross-driven node sinks with their coupling capacitors and gate resistors. The replica and the reference are schematics.
+Drawn and extracted in every bench: celtam_inbias, celtam_core, celtam_buffer (layout/core.py, layout/inbias.py, layout/buffer.py). celtam_core holds the quad, the followers, the bleed sinks and the cross-driven node sinks with their coupling capacitors and gate resistors. The replica, the reference and the power-down cell are schematics.
