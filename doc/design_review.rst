@@ -185,7 +185,7 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
      - serious
      - A minimum PMOS (0.15u/0.13u) on A and one on B in celtam_buffer, gate on ACTIVE, pull both to VDD in power-down; the buffer drawn, extracted and signed again (``doc/notes/power-down.md``).
      - pd bench at the five corners (``make sweeps-power``, doc/sweeps/power.csv); ``signoff run signoff/celtam_buffer.toml``; buffer bench at slow_hot
-     - In power-down OUTP and OUTN rest at 0.6000 to 0.6004 V, and the loads' 0.6 V takes in 70 nA at most (fast_hot) rather than giving 20 uA. Buffer signed again: zero DRC errors, LVS match, buffer_gain 12.8427 dBV^-1 at fast_hot (12.8432 before); A and B gain 2.1 and 2.3 fF of wiring; -3 dB point at slow_hot 0.9536 GHz (0.9538 before).
+     - In power-down OUTP and OUTN rest at 0.6000 to 0.6004 V, and the loads' 0.6 V takes in 70 nA at most (fast_hot) rather than giving 20 uA. Buffer signed again: zero DRC errors, LVS match, buffer_gain 12.8427 dBV^-1 at fast_hot (12.8432 before), 12.8446 in the CI run of 5e87e5b with the bias switches as well; A and B gain 2.1 and 2.3 fF of wiring; -3 dB point at slow_hot 0.9536 GHz (0.9538 before).
    * - 28
      - A slow MOS with a fast HBT fails the rows at 85 C: a moved by -2.2 %, range near 149 mV at slow_hot, gain near 12.0 dBV^-1 at fast_hot.
      - serious

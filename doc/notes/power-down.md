@@ -36,7 +36,7 @@ Before: the clean-clone CI run of 69d3902 (whose design 05c3418 keeps). After: `
 | noise at 85 C (uVrms) | 92.066 / 92.064 | 93.054 / 93.051 | 90.081 / 90.088 |
 | gain (dBV^-1) | 13.017 / 13.016 | 12.812 / 12.811 | 12.544 / 12.546 |
 
-The largest move is a at fast_hot, by 0.03 % (0.05 mV), from the off switches' leakage. The spread of a in the samples is about 1.5 % (sigma of X - V_S 2.40 mV at slow_hot, replica mismatch note), so every move lies far inside it. The buffer's pull-ups add 2.1 and 2.3 fF of wiring to A and B; its -3 dB point at slow_hot went from 0.9538 to 0.9536 GHz, and buffer_gain at fast_hot from 12.8432 to 12.8427 dBV^-1.
+The largest move is a at fast_hot, by 0.03 % (0.05 mV), from the off switches' leakage. The spread of a in the samples is about 1.5 % (sigma of X - V_S 2.40 mV at slow_hot, replica mismatch note), so every move lies far inside it. The buffer's pull-ups add 2.1 and 2.3 fF of wiring to A and B; its -3 dB point at slow_hot went from 0.9538 to 0.9536 GHz, and buffer_gain at fast_hot from 12.8432 to 12.8427 dBV^-1 (`signoff run signoff/celtam_buffer.toml`, before the bias switches). With the switches as well, the clean-clone CI run of 5e87e5b gave 12.8446 dBV^-1.
 
 ## Wake-up is slower than the supply ramp
 
