@@ -15,7 +15,6 @@ Celtam mode changes: a 50 ns PD pulse, PD high through the supply ramp, and IREF
 .include ../spice/celtam.spice
 .option num_threads=1 method=gear reltol=1e-4
 
-
 * MODE CASES
 * Each source's pwl is set from parameters for each case, whose last event (PD falling, or IREF arriving) the post
 * counts from: 150 ns, 300 ns and 400 ns. The dc values serve the started operating point.

@@ -371,7 +371,7 @@ xm18 VDD kick single_node VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ injector, its gate
 
 * POWER-DOWN SWITCHES
 * The tails hang on BIAS, which the replica pulls to VSS. The core leaves power-down in its zero state with the supply
-* present, so on release the weak pull-up starts it as the supply ramp does.
+* present, so on release the weak pull-up and the injector must start it; the wake bench checks that.
 xm27 GATE ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ mirror gate; the core, output and threshold mirrors off
 xm28 kick DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ injector held off
 

@@ -132,7 +132,7 @@ xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm 
 * With the tag's IREF still at 100 uA its whole current flows to VSS through xm50, which must hold the gate under
 * 0.1 V at fast_hot, or the mirrors copy it into the pulled-up gates.
 xm50 reference_gate DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; 13 to 22 mV with 100 uA over the corners (pd bench)
-xm51 NB DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NB, the master of every sink and bleed; only its capacitance
+xm51 NB DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NB, the master of every sink and bleed; small, since NB's driver is off too
 xm52 X DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ X, the quad and replica gates
 xm53 Y DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ Y, the followers; wider, since Y carries the 6 pF Miller capacitor
 xm54 PB ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PB, the buffer's current sources

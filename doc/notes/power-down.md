@@ -1,6 +1,6 @@
 # Power-down
 
-PD high (VDD-level CMOS) turns every current of the macro off. PD enters celtam_power (spice/power.spice), an inverter pair that hands DOWN (PD buffered) and ACTIVE (its inverse) to the bias blocks and the buffer. PD floating is not supported.
+PD high (VDD-level CMOS) turns every current of the macro off. PD enters celtam_power (spice/power.spice), an inverter pair that hands DOWN (PD buffered) and ACTIVE (its inverse) to the bias blocks and the buffer. At slow_cold, after a PD edge of 1 ps with the macro as its load, ACTIVE rises 33 ps after PD and DOWN falls 145 ps after it (a one-off run of the wake deck). PD floating is not supported.
 
 ## Switches
 
@@ -19,8 +19,8 @@ PD high (VDD-level CMOS) turns every current of the macro off. PD enters celtam_
 | A, B | XMPA, XMPB, PMOS 0.15u/0.13u (buffer) | VDD | ACTIVE | the PMOS followers, so OUTP and OUTN rest at the loads' 0.6 V (finding 27) |
 
 - No bleed master of its own exists: every sink copies NB, so one switch holds them all.
-- The threshold cell, the I_X copies and the amplifiers' mirrors have no source of current once their gates are pulled, and are left as they are.
-- With IREF still at 100 uA, its current flows through xr4 and xm50 to VSS. xm50 holds the mirror gate at 16 mV at fast_hot, against the 0.1 V at which the mirrors would start to copy.
+- The threshold cell, the I_X copies and the amplifiers' mirrors have no source of current once their gates are pulled, and are left as they are. The VDD current in power-down (table below) shows no path left on; we did not split it by device.
+- With IREF still at 100 uA, its current flows through xr4 and xm50 to VSS. xm50 holds the mirror gate at 16 mV at fast_hot, against the plan's 0.1 V.
 - The weak pull-up of the start-up is cut by its own gate rather than by a series switch, so the active mode sees the same device.
 
 ## Active mode before and after
@@ -36,13 +36,13 @@ Before: the clean-clone CI run of 69d3902 (whose design 05c3418 keeps). After: `
 | noise at 85 C (uVrms) | 92.066 / 92.064 | 93.054 / 93.051 | 90.081 / 90.088 |
 | gain (dBV^-1) | 13.017 / 13.016 | 12.812 / 12.811 | 12.544 / 12.546 |
 
-The largest move is a at fast_hot, by 0.03 % (0.05 mV), from the off switches' leakage. The spread of a in the samples is about 1.5 % (sigma of X - V_S 2.40 mV at slow_hot, replica mismatch note), so every move lies far inside it. The buffer's pull-ups add 2.1 and 2.3 fF of wiring to A and B; its -3 dB point at slow_hot went from 0.9538 to 0.9536 GHz, and buffer_gain at fast_hot from 12.8432 to 12.8427 dBV^-1 (`signoff run signoff/celtam_buffer.toml`, before the bias switches). With the switches as well, the clean-clone CI run of 5e87e5b gave 12.8446 dBV^-1.
+The largest move is a at fast_hot, by 0.03 % (0.05 mV); we take it for the off switches' leakage, but did not split it by device. The spread of a in the samples is about 1.5 % (sigma of X - V_S 2.40 mV at slow_hot, replica mismatch note), so every move lies far inside it. The buffer's pull-ups add 2.1 and 2.3 fF of wiring to A and B; its -3 dB point at slow_hot went from 0.9538 to 0.9536 GHz, and buffer_gain at fast_hot from 12.8432 to 12.8427 dBV^-1 (`signoff run signoff/celtam_buffer.toml`, before the bias switches). With the switches as well, the clean-clone CI run of 5e87e5b gave 12.8446 dBV^-1.
 
 ## Wake-up is slower than the supply ramp
 
 At slow_hot the wake-up takes 1598 ns, against 1328 ns for the reference's start-up from the supply ramp. The wake trace at slow_hot (wake bench, schematic probes of the inner nodes) shows three phases after PD falls:
 
-- The weak pull-up raises the injector's gate within 200 ns, and the injector charges node 1 (2 pF and the junctions) at about 1 mV/ns. The amplifier's pair has no headroom until node 1 passes about 0.25 V, so the mirror gate leaves VDD only 300 ns after release.
+- The injector's gate rises within 200 ns, and the injector charges node 1 (2 pF and the junctions) at about 1 mV/ns. The amplifier's pair has no headroom until node 1 passes about 0.25 V, so the mirror gate leaves VDD only 300 ns after release.
 - The amplifier's 12.5 uA tail slews the mirror gate (about 12 pF) down to 0.59 V by 800 ns, and the core starts. The reference's own nodes are within 0.3 mV of their end 1500 ns after release.
 - X then creeps up, and with it the drop across R_A, which enters its 1 % band at 1598 ns: X charges the x input network (two 8.2 pF capacitors through 5.3 kohm) through R_A, the diodes and R_9, about 10 kohm, a time constant near 250 ns.
 
@@ -75,7 +75,7 @@ From `make sweeps-power` (doc/sweeps/power.csv): the pd, wake and modes benches 
 - The loads' 0.6 V source takes current in rather than giving it (a negative figure), 70 nA at fast_hot, under the 0.1 uA of the plan. The outputs rest within 0.4 mV of 0.6 V.
 - The wake-up and every mode change end in the started operating point, 1598 ns at the slowest (slow_hot), against 2000 ns.
 
-The mode changes are counted from each case's last event: PD falling after a 50 ns pulse from the started state, PD falling 200 ns after the supply and IREF ramp with PD high throughout, and IREF arriving 200 ns after PD falls. Each ends in the started operating point.
+The mode changes are counted from each case's last event: PD falling after a 50 ns pulse from the started state, PD falling 200 ns after the supply and IREF ramp with PD high throughout, and IREF arriving 200 ns after PD falls. Each ends in the started operating point. In the slow_hot records (read as plots) the 50 ns pulse does not reach the power-down state: Y falls only to about 0.12 V before PD falls again. During each wake-up OUTP - OUTN swings by up to about 210 mV for some 100 ns before it settles, which the integrator sees unless it is held until the wake-up has ended.
 
 ## Fault
 
