@@ -386,7 +386,7 @@ def build(values_paths):
         "pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of "
         "power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. "
         "The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD "
-        "falls, each counted from its last event. OUTP - OUTN swings by up to about 0.2 V during a wake-up, so "
+        "falls, each counted from its last event. OUTP - OUTN swings by up to about 0.3 V during a wake-up, so "
         "the integrator is held until it has ended. The model covers the active mode alone (PD low).",
         "",
         *power_section(power_rows, power_comments),

@@ -75,7 +75,7 @@ From `make sweeps-power` (doc/sweeps/power.csv): the pd, wake and modes benches 
 - The loads' 0.6 V source takes current in rather than giving it (a negative figure), 70 nA at fast_hot, under the 0.1 uA of the plan. The outputs rest within 0.4 mV of 0.6 V.
 - The wake-up and every mode change end in the started operating point, 1598 ns at the slowest (slow_hot), against 2000 ns.
 
-The mode changes are counted from each case's last event: PD falling after a 50 ns pulse from the started state, PD falling 200 ns after the supply and IREF ramp with PD high throughout, and IREF arriving 200 ns after PD falls. Each ends in the started operating point. In the slow_hot records (read as plots) the 50 ns pulse does not reach the power-down state: Y falls only to about 0.12 V before PD falls again. During each wake-up OUTP - OUTN swings by up to about 210 mV for some 100 ns before it settles, which the integrator sees unless it is held until the wake-up has ended.
+The mode changes are counted from each case's last event: PD falling after a 50 ns pulse from the started state, PD falling 200 ns after the supply and IREF ramp with PD high throughout, and IREF arriving 200 ns after PD falls. Each ends in the started operating point. In the slow_hot records (read as plots) the 50 ns pulse does not reach the power-down state: Y falls only to about 0.12 V before PD falls again. During a wake-up OUTP - OUTN swings by some hundred millivolts for about 100 ns before it settles (310 mV in the wake record at slow_cold, 210 mV in the ramp case at slow_hot), which the integrator sees unless it is held until the wake-up has ended.
 
 ## Fault
 
