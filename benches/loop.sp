@@ -48,7 +48,8 @@ xbuffer a b outp outn pb active vdd 0 celtam_buffer
 * follower well estimate, as in celtam
 cwellp outp 0 53f
 cwelln outn 0 53f
-xreplica iref x drive sense reference_control reference_control nb pb down active vdd 0 celtam_replica
+xreplica iref x generator drive sense reference_control bias nb pb down active vdd 0 celtam_replica
+xreference x generator reference_control reference_control bias down active vdd 0 celtam_reference
 
 * TIAN PROBE
 vprobe drive sense dc 0 ac {1-current}

@@ -46,18 +46,18 @@ xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 * STARTED STATE
 * Guesses in the started state, as in the startup bench, so that .op finds the started operating point.
 .nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)=0.65
-.nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65
-.nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.1
+.nodeset v(xdut.xreference.single_node)=0.65 v(xdut.xreference.ratio_node)=0.65
+.nodeset v(xdut.xreference.ratio_emitter)=0.6 v(xdut.xreference.kick)=0.1
 
 .control
-save v(xdut.y) v(xdut.x) v(xdut.xreplica.generator_gate) v(outp) v(outn)
+save v(xdut.y) v(xdut.x) v(xdut.generator) v(outp) v(outn)
 op
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata started.txt v(xdut.y) drop output
 * PD PULSE
 tran 0.1n 2.65u 0 1n
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata modes_pulse.txt v(xdut.y) drop output
 * SUPPLY RAMP WITH PD HIGH
@@ -78,9 +78,9 @@ alterparam ti1=100n
 alterparam ti2=101n
 reset
 * reset drops the saved vectors, so they are named again
-save v(xdut.y) v(xdut.x) v(xdut.xreplica.generator_gate) v(outp) v(outn)
+save v(xdut.y) v(xdut.x) v(xdut.generator) v(outp) v(outn)
 tran 0.1n 2.8u 0 1n
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata modes_ramp.txt v(xdut.y) drop output
 * IREF LATE
@@ -94,9 +94,9 @@ alterparam i1=0
 alterparam ti1=400n
 alterparam ti2=401n
 reset
-save v(xdut.y) v(xdut.x) v(xdut.xreplica.generator_gate) v(outp) v(outn)
+save v(xdut.y) v(xdut.x) v(xdut.generator) v(outp) v(outn)
 tran 0.1n 2.9u 0 1n
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata modes_iref.txt v(xdut.y) drop output
 .endc

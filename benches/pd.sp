@@ -44,15 +44,15 @@ xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 .control
 * VDD current, the loads' 0.6 V current, both outputs, the IREF pin and the IREF mirror gate
-save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.bias)
 * An idle transient, since a failed .op would silently become a transient one.
 tran 1n 200n 0 1n
-wrdata pd_off.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+wrdata pd_off.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.bias)
 alterparam iref_level=100u
 reset
 * reset drops the saved vectors, so they are named again
-save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+save i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.bias)
 tran 1n 200n 0 1n
-wrdata pd_on.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.xreplica.reference_gate)
+wrdata pd_on.txt i(vdd) i(vcm) v(outp) v(outn) v(iref) v(xdut.bias)
 .endc
 .end

@@ -49,7 +49,8 @@ xbuffer a b outp outn pb active vdd 0 celtam_buffer
 * follower well estimate, as in celtam
 cwellp outp 0 53f
 cwelln outn 0 53f
-xreplica iref x y y drive sense nb pb down active vdd 0 celtam_replica
+xreplica iref x generator y y sense bias nb pb down active vdd 0 celtam_replica
+xreference x generator drive sense bias down active vdd 0 celtam_reference
 
 * TIAN PROBE
 vprobe drive sense dc 0 ac {1-current}

@@ -37,31 +37,49 @@ coutn outn 0 0.5p
 routp outp cm 10k
 routn outn cm 10k
 
-xdut xp xn yp yn outp outn iref pd vdd 0 celtam
+* MACRO FROM ITS BLOCKS
+* The blocks are wired as in celtam, but the reference takes VDD from its own source and hands I_X, below R_A, to
+* the generator through a 0 V source, so that its supply current is read from sources: the drawn blocks are
+* simulated from their extractions, whose devices are renumbered.
+xinputx xp xn gxp gxn x 0 celtam_inbias
+xinputy yp yn gyp gyn y 0 celtam_inbias
+xcore gxp gxn gyp gyn a b nb outp outn vdd 0 celtam_core
+xpower pd down active vdd 0 celtam_power
+xbuffer a b outp outn pb active vdd 0 celtam_buffer
+* follower well estimate, as in celtam
+cwellp outp 0 53f
+cwelln outn 0 53f
+xreplica iref x generator y y reference_control bias nb pb down active vdd 0 celtam_replica
+xreference x reference_generator reference_control reference_control bias down active reference_vdd 0 celtam_reference
+vreference reference_vdd 0 {vdd}
+vix reference_generator generator 0
 
-* THRESHOLD PROBE
-* The core is simulated from its extracted layout, whose devices are renumbered, so V_T is read from a copy of M1
-* outside the macro. Unity-gain sources hold its terminals at drain1, GXP and node A, and it loads none of them.
-eprobedrain probe_drain 0 xdut.xcore.xquad_drain1 0 1
-eprobegate probe_gate 0 xdut.gxp 0 1
-eprobesource probe_source 0 xdut.a 0 1
+* PROBES
+* Copies outside the macro, which load none of its nets: M1 of the quad for V_T, held by unity-gain sources at
+* drain1, GXP and node A, and one of the reference's two output devices for its saturation voltage, at the mirror
+* gate, VDD and X.
+eprobedrain probe_drain 0 xcore.xquad_drain1 0 1
+eprobegate probe_gate 0 gxp 0 1
+eprobesource probe_source 0 a 0 1
 xprobe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=10u l=0.25u ng=4
+eoutputgate output_gate 0 reference_control 0 1
+eoutputdrain output_drain 0 x 0 1
+xoutput output_drain output_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 
 * TEMPERATURE
 btemperature temperature 0 v=temper
 
 .control
 * A failed operating point would fall back to a transient, so the settled end of a transient is read instead.
-save v(xdut.x) v(xdut.y) v(xdut.a) v(xdut.xcore.xquad_drain1) v(xdut.xreplica.replica_node) v(xdut.xreplica.sref) v(vdd) v(temperature)
-save v(xdut.xreplica.xreference.single_node) v(xdut.xreplica.xreference.ratio_node)
-save @n.xprobe.nsg13_lv_nmos[vth] @n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[vdss]
-save @n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm19.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm22.nsg13_lv_pmos[ids] @n.xdut.xreplica.xreference.xm23.nsg13_lv_pmos[ids]
+save v(x) v(y) v(a) v(xcore.xquad_drain1) v(xreplica.replica_node) v(xreplica.sref) v(vdd) v(temperature)
+save v(xreference.single_node) v(xreference.ratio_node) i(vreference) i(vix)
+save @n.xprobe.nsg13_lv_nmos[vth] @n.xoutput.nsg13_lv_pmos[vdss]
 tran 1n 2u 0 10n
 let final = length(time) - 1
-let x_v = v(xdut.x)[final]
-let y_v = v(xdut.y)[final]
-let source_v = v(xdut.a)[final]
-let drain_v = v(xdut.xcore.xquad_drain1)[final]
+let x_v = v(x)[final]
+let y_v = v(y)[final]
+let source_v = v(a)[final]
+let drain_v = v(xcore.xquad_drain1)[final]
 let threshold_v = @n.xprobe.nsg13_lv_nmos[vth][final]
 let a_v = x_v - source_v - threshold_v
 let u_v = drain_v - source_v
@@ -71,11 +89,11 @@ let a_target_v = 0.1615 - 1.737e-4 * heat + 7.94e-7 * heat * heat
 let a_error_pct = 100 * (a_v - a_target_v) / a_target_v
 let x_headroom_v = v(vdd)[final] - x_v
 let y_headroom_v = v(vdd)[final] - y_v
-let generator_margin_v = x_headroom_v - abs(@n.xdut.xreplica.xreference.xm3.nsg13_lv_pmos[vdss][final])
-let replica_error_mv = 1e3 * (v(xdut.xreplica.replica_node)[final] - v(xdut.xreplica.sref)[final])
-* reference supply current, less its two I_X copies, threshold cell included
-let reference_current_ua = 1e6 * (abs(@n.xdut.xreplica.xreference.xm1.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm2.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm10.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm11.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm15.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm16.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm17.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm19.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm22.nsg13_lv_pmos[ids][final]) + abs(@n.xdut.xreplica.xreference.xm23.nsg13_lv_pmos[ids][final]))
-let reference_offset_mv = 1e3 * (v(xdut.xreplica.xreference.single_node)[final] - v(xdut.xreplica.xreference.ratio_node)[final])
+let generator_margin_v = x_headroom_v - abs(@n.xoutput.nsg13_lv_pmos[vdss][final])
+let replica_error_mv = 1e3 * (v(xreplica.replica_node)[final] - v(xreplica.sref)[final])
+* reference supply current less I_X, the threshold cell included
+let reference_current_ua = 1e6 * (-i(vreference)[final] - i(vix)[final])
+let reference_offset_mv = 1e3 * (v(xreference.single_node)[final] - v(xreference.ratio_node)[final])
 print x_v y_v source_v drain_v threshold_v a_target_v
 echo "a_v = $&a_v"
 echo "u_v = $&u_v"

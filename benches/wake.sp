@@ -44,19 +44,19 @@ xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 * STARTED STATE
 * Guesses in the started state, as in the startup bench, so that .op finds the started operating point.
 .nodeset v(xdut.reference_control)={vdd-0.5} v(xdut.y)=0.65
-.nodeset v(xdut.xreplica.xreference.single_node)=0.65 v(xdut.xreplica.xreference.ratio_node)=0.65
-.nodeset v(xdut.xreplica.xreference.ratio_emitter)=0.6 v(xdut.xreplica.xreference.kick)=0.1
+.nodeset v(xdut.xreference.single_node)=0.65 v(xdut.xreference.ratio_node)=0.65
+.nodeset v(xdut.xreference.ratio_emitter)=0.6 v(xdut.xreference.kick)=0.1
 
 .control
 * Y, the drop across R_A (I_X, the reference's output current) and both outputs
-save v(xdut.y) v(xdut.x) v(xdut.xreplica.generator_gate) v(outp) v(outn)
+save v(xdut.y) v(xdut.x) v(xdut.generator) v(outp) v(outn)
 op
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata started.txt v(xdut.y) drop output
 * 2.5 us after release, past the 2 us limit and the post's 100 ns final window
 tran 0.1n 3.5u 0 1n
-let drop = v(xdut.x) - v(xdut.xreplica.generator_gate)
+let drop = v(xdut.x) - v(xdut.generator)
 let output = v(outp) - v(outn)
 wrdata wake.txt v(xdut.y) drop output
 .endc

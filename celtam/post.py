@@ -123,7 +123,7 @@ def settle_time(time, value, target, name, tolerance, since=0.0, final_window=10
 
 
 def startup(folder):
-    # Y, half of I_X and the R_1 drop
+    # Y, I_X and the R_1 drop
     started = started_row(folder / "started.txt", ("y", "output", "ptat"))
     # The drop across R_1 exists only when the junctions conduct: under 30 mV the operating point has not started.
     if started["ptat"] < 0.03:

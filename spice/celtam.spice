@@ -22,6 +22,8 @@ xpower PD DOWN ACTIVE VDD VSS celtam_power
 * BIAS
 * The replica's follower gates (YREPLICA) join Y here, and the reference's amplifier output joins its mirror gate
 * at reference_control, so that the loop and refloop benches can open each loop at these nets.
-xreplica IREF X Y Y reference_control reference_control NB PB DOWN ACTIVE VDD VSS celtam_replica
+* The replica hands the reference its IREF mirror gate (BIAS); the reference drives X through R_A into GENERATOR.
+xreplica IREF X GENERATOR Y Y reference_control BIAS NB PB DOWN ACTIVE VDD VSS celtam_replica
+xreference X GENERATOR reference_control reference_control BIAS DOWN ACTIVE VDD VSS celtam_reference
 
 .ends celtam

@@ -1,4 +1,4 @@
-.subckt celtam_reference IX DRIVE GATE BIAS DOWN ACTIVE VDD VSS
+.subckt celtam_reference X GENERATOR DRIVE GATE BIAS DOWN ACTIVE VDD VSS
 
 * BANDGAP CORE
 * I = dV_BE / R_1 + V_BE / R_2 + I_T in each branch, about 14 uA at tt, of which dV_BE / R_1 is 0.43 (54.6 mV across
@@ -303,12 +303,324 @@ xq285 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq286 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq287 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 xq288 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
-* R_1, R_2 and the X generator's R_A are rppd of one width, so a = R_A I_X is a ratio times junction voltages.
-* R_1 sets the PTAT share and the slope of a(T), R_3 below the share that follows the MOS process.
-* At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back (42.3u at 8 against 64).
-xr1 ratio_node ratio_emitter VSS rppd w=1u l=35.1u $ R_1, about 9.1 kohm; sets the slope of a(T), tilted for 1.2 % more a at 85 C
-xr2 single_node VSS VSS rppd w=1u l=340u $ R_2, about 88 kohm; sets the V_BE share, 0.56 at tt
-xr3 ratio_node VSS VSS rppd w=1u l=340u $ R_2, as xr2
+* RATIO RESISTORS
+* a = R_A I_X is a ratio of resistors times junction voltages, so R_1, both R_2, R_3 and the X generator's R_A are
+* whole numbers of one rppd segment, drawn as one interleaved array.
+* R_1 sets the PTAT share and the slope of a(T), R_2 the V_BE share, R_3 below the share that follows the MOS process.
+* At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back.
+* R_A, 8 segments
+xra1 X ra1 VSS rppd w=1u l=3.24u
+xra2 ra1 ra2 VSS rppd w=1u l=3.24u
+xra3 ra2 ra3 VSS rppd w=1u l=3.24u
+xra4 ra3 ra4 VSS rppd w=1u l=3.24u
+xra5 ra4 ra5 VSS rppd w=1u l=3.24u
+xra6 ra5 ra6 VSS rppd w=1u l=3.24u
+xra7 ra6 ra7 VSS rppd w=1u l=3.24u
+xra8 ra7 GENERATOR VSS rppd w=1u l=3.24u
+* R_1, 10 segments
+xr1_1 ratio_node r1_1 VSS rppd w=1u l=3.24u
+xr1_2 r1_1 r1_2 VSS rppd w=1u l=3.24u
+xr1_3 r1_2 r1_3 VSS rppd w=1u l=3.24u
+xr1_4 r1_3 r1_4 VSS rppd w=1u l=3.24u
+xr1_5 r1_4 r1_5 VSS rppd w=1u l=3.24u
+xr1_6 r1_5 r1_6 VSS rppd w=1u l=3.24u
+xr1_7 r1_6 r1_7 VSS rppd w=1u l=3.24u
+xr1_8 r1_7 r1_8 VSS rppd w=1u l=3.24u
+xr1_9 r1_8 r1_9 VSS rppd w=1u l=3.24u
+xr1_10 r1_9 ratio_emitter VSS rppd w=1u l=3.24u
+* R_2, 97 segments
+xr2_1 single_node r2_1 VSS rppd w=1u l=3.24u
+xr2_2 r2_1 r2_2 VSS rppd w=1u l=3.24u
+xr2_3 r2_2 r2_3 VSS rppd w=1u l=3.24u
+xr2_4 r2_3 r2_4 VSS rppd w=1u l=3.24u
+xr2_5 r2_4 r2_5 VSS rppd w=1u l=3.24u
+xr2_6 r2_5 r2_6 VSS rppd w=1u l=3.24u
+xr2_7 r2_6 r2_7 VSS rppd w=1u l=3.24u
+xr2_8 r2_7 r2_8 VSS rppd w=1u l=3.24u
+xr2_9 r2_8 r2_9 VSS rppd w=1u l=3.24u
+xr2_10 r2_9 r2_10 VSS rppd w=1u l=3.24u
+xr2_11 r2_10 r2_11 VSS rppd w=1u l=3.24u
+xr2_12 r2_11 r2_12 VSS rppd w=1u l=3.24u
+xr2_13 r2_12 r2_13 VSS rppd w=1u l=3.24u
+xr2_14 r2_13 r2_14 VSS rppd w=1u l=3.24u
+xr2_15 r2_14 r2_15 VSS rppd w=1u l=3.24u
+xr2_16 r2_15 r2_16 VSS rppd w=1u l=3.24u
+xr2_17 r2_16 r2_17 VSS rppd w=1u l=3.24u
+xr2_18 r2_17 r2_18 VSS rppd w=1u l=3.24u
+xr2_19 r2_18 r2_19 VSS rppd w=1u l=3.24u
+xr2_20 r2_19 r2_20 VSS rppd w=1u l=3.24u
+xr2_21 r2_20 r2_21 VSS rppd w=1u l=3.24u
+xr2_22 r2_21 r2_22 VSS rppd w=1u l=3.24u
+xr2_23 r2_22 r2_23 VSS rppd w=1u l=3.24u
+xr2_24 r2_23 r2_24 VSS rppd w=1u l=3.24u
+xr2_25 r2_24 r2_25 VSS rppd w=1u l=3.24u
+xr2_26 r2_25 r2_26 VSS rppd w=1u l=3.24u
+xr2_27 r2_26 r2_27 VSS rppd w=1u l=3.24u
+xr2_28 r2_27 r2_28 VSS rppd w=1u l=3.24u
+xr2_29 r2_28 r2_29 VSS rppd w=1u l=3.24u
+xr2_30 r2_29 r2_30 VSS rppd w=1u l=3.24u
+xr2_31 r2_30 r2_31 VSS rppd w=1u l=3.24u
+xr2_32 r2_31 r2_32 VSS rppd w=1u l=3.24u
+xr2_33 r2_32 r2_33 VSS rppd w=1u l=3.24u
+xr2_34 r2_33 r2_34 VSS rppd w=1u l=3.24u
+xr2_35 r2_34 r2_35 VSS rppd w=1u l=3.24u
+xr2_36 r2_35 r2_36 VSS rppd w=1u l=3.24u
+xr2_37 r2_36 r2_37 VSS rppd w=1u l=3.24u
+xr2_38 r2_37 r2_38 VSS rppd w=1u l=3.24u
+xr2_39 r2_38 r2_39 VSS rppd w=1u l=3.24u
+xr2_40 r2_39 r2_40 VSS rppd w=1u l=3.24u
+xr2_41 r2_40 r2_41 VSS rppd w=1u l=3.24u
+xr2_42 r2_41 r2_42 VSS rppd w=1u l=3.24u
+xr2_43 r2_42 r2_43 VSS rppd w=1u l=3.24u
+xr2_44 r2_43 r2_44 VSS rppd w=1u l=3.24u
+xr2_45 r2_44 r2_45 VSS rppd w=1u l=3.24u
+xr2_46 r2_45 r2_46 VSS rppd w=1u l=3.24u
+xr2_47 r2_46 r2_47 VSS rppd w=1u l=3.24u
+xr2_48 r2_47 r2_48 VSS rppd w=1u l=3.24u
+xr2_49 r2_48 r2_49 VSS rppd w=1u l=3.24u
+xr2_50 r2_49 r2_50 VSS rppd w=1u l=3.24u
+xr2_51 r2_50 r2_51 VSS rppd w=1u l=3.24u
+xr2_52 r2_51 r2_52 VSS rppd w=1u l=3.24u
+xr2_53 r2_52 r2_53 VSS rppd w=1u l=3.24u
+xr2_54 r2_53 r2_54 VSS rppd w=1u l=3.24u
+xr2_55 r2_54 r2_55 VSS rppd w=1u l=3.24u
+xr2_56 r2_55 r2_56 VSS rppd w=1u l=3.24u
+xr2_57 r2_56 r2_57 VSS rppd w=1u l=3.24u
+xr2_58 r2_57 r2_58 VSS rppd w=1u l=3.24u
+xr2_59 r2_58 r2_59 VSS rppd w=1u l=3.24u
+xr2_60 r2_59 r2_60 VSS rppd w=1u l=3.24u
+xr2_61 r2_60 r2_61 VSS rppd w=1u l=3.24u
+xr2_62 r2_61 r2_62 VSS rppd w=1u l=3.24u
+xr2_63 r2_62 r2_63 VSS rppd w=1u l=3.24u
+xr2_64 r2_63 r2_64 VSS rppd w=1u l=3.24u
+xr2_65 r2_64 r2_65 VSS rppd w=1u l=3.24u
+xr2_66 r2_65 r2_66 VSS rppd w=1u l=3.24u
+xr2_67 r2_66 r2_67 VSS rppd w=1u l=3.24u
+xr2_68 r2_67 r2_68 VSS rppd w=1u l=3.24u
+xr2_69 r2_68 r2_69 VSS rppd w=1u l=3.24u
+xr2_70 r2_69 r2_70 VSS rppd w=1u l=3.24u
+xr2_71 r2_70 r2_71 VSS rppd w=1u l=3.24u
+xr2_72 r2_71 r2_72 VSS rppd w=1u l=3.24u
+xr2_73 r2_72 r2_73 VSS rppd w=1u l=3.24u
+xr2_74 r2_73 r2_74 VSS rppd w=1u l=3.24u
+xr2_75 r2_74 r2_75 VSS rppd w=1u l=3.24u
+xr2_76 r2_75 r2_76 VSS rppd w=1u l=3.24u
+xr2_77 r2_76 r2_77 VSS rppd w=1u l=3.24u
+xr2_78 r2_77 r2_78 VSS rppd w=1u l=3.24u
+xr2_79 r2_78 r2_79 VSS rppd w=1u l=3.24u
+xr2_80 r2_79 r2_80 VSS rppd w=1u l=3.24u
+xr2_81 r2_80 r2_81 VSS rppd w=1u l=3.24u
+xr2_82 r2_81 r2_82 VSS rppd w=1u l=3.24u
+xr2_83 r2_82 r2_83 VSS rppd w=1u l=3.24u
+xr2_84 r2_83 r2_84 VSS rppd w=1u l=3.24u
+xr2_85 r2_84 r2_85 VSS rppd w=1u l=3.24u
+xr2_86 r2_85 r2_86 VSS rppd w=1u l=3.24u
+xr2_87 r2_86 r2_87 VSS rppd w=1u l=3.24u
+xr2_88 r2_87 r2_88 VSS rppd w=1u l=3.24u
+xr2_89 r2_88 r2_89 VSS rppd w=1u l=3.24u
+xr2_90 r2_89 r2_90 VSS rppd w=1u l=3.24u
+xr2_91 r2_90 r2_91 VSS rppd w=1u l=3.24u
+xr2_92 r2_91 r2_92 VSS rppd w=1u l=3.24u
+xr2_93 r2_92 r2_93 VSS rppd w=1u l=3.24u
+xr2_94 r2_93 r2_94 VSS rppd w=1u l=3.24u
+xr2_95 r2_94 r2_95 VSS rppd w=1u l=3.24u
+xr2_96 r2_95 r2_96 VSS rppd w=1u l=3.24u
+xr2_97 r2_96 VSS VSS rppd w=1u l=3.24u
+* R_2, 97 segments
+xr3_1 ratio_node r3_1 VSS rppd w=1u l=3.24u
+xr3_2 r3_1 r3_2 VSS rppd w=1u l=3.24u
+xr3_3 r3_2 r3_3 VSS rppd w=1u l=3.24u
+xr3_4 r3_3 r3_4 VSS rppd w=1u l=3.24u
+xr3_5 r3_4 r3_5 VSS rppd w=1u l=3.24u
+xr3_6 r3_5 r3_6 VSS rppd w=1u l=3.24u
+xr3_7 r3_6 r3_7 VSS rppd w=1u l=3.24u
+xr3_8 r3_7 r3_8 VSS rppd w=1u l=3.24u
+xr3_9 r3_8 r3_9 VSS rppd w=1u l=3.24u
+xr3_10 r3_9 r3_10 VSS rppd w=1u l=3.24u
+xr3_11 r3_10 r3_11 VSS rppd w=1u l=3.24u
+xr3_12 r3_11 r3_12 VSS rppd w=1u l=3.24u
+xr3_13 r3_12 r3_13 VSS rppd w=1u l=3.24u
+xr3_14 r3_13 r3_14 VSS rppd w=1u l=3.24u
+xr3_15 r3_14 r3_15 VSS rppd w=1u l=3.24u
+xr3_16 r3_15 r3_16 VSS rppd w=1u l=3.24u
+xr3_17 r3_16 r3_17 VSS rppd w=1u l=3.24u
+xr3_18 r3_17 r3_18 VSS rppd w=1u l=3.24u
+xr3_19 r3_18 r3_19 VSS rppd w=1u l=3.24u
+xr3_20 r3_19 r3_20 VSS rppd w=1u l=3.24u
+xr3_21 r3_20 r3_21 VSS rppd w=1u l=3.24u
+xr3_22 r3_21 r3_22 VSS rppd w=1u l=3.24u
+xr3_23 r3_22 r3_23 VSS rppd w=1u l=3.24u
+xr3_24 r3_23 r3_24 VSS rppd w=1u l=3.24u
+xr3_25 r3_24 r3_25 VSS rppd w=1u l=3.24u
+xr3_26 r3_25 r3_26 VSS rppd w=1u l=3.24u
+xr3_27 r3_26 r3_27 VSS rppd w=1u l=3.24u
+xr3_28 r3_27 r3_28 VSS rppd w=1u l=3.24u
+xr3_29 r3_28 r3_29 VSS rppd w=1u l=3.24u
+xr3_30 r3_29 r3_30 VSS rppd w=1u l=3.24u
+xr3_31 r3_30 r3_31 VSS rppd w=1u l=3.24u
+xr3_32 r3_31 r3_32 VSS rppd w=1u l=3.24u
+xr3_33 r3_32 r3_33 VSS rppd w=1u l=3.24u
+xr3_34 r3_33 r3_34 VSS rppd w=1u l=3.24u
+xr3_35 r3_34 r3_35 VSS rppd w=1u l=3.24u
+xr3_36 r3_35 r3_36 VSS rppd w=1u l=3.24u
+xr3_37 r3_36 r3_37 VSS rppd w=1u l=3.24u
+xr3_38 r3_37 r3_38 VSS rppd w=1u l=3.24u
+xr3_39 r3_38 r3_39 VSS rppd w=1u l=3.24u
+xr3_40 r3_39 r3_40 VSS rppd w=1u l=3.24u
+xr3_41 r3_40 r3_41 VSS rppd w=1u l=3.24u
+xr3_42 r3_41 r3_42 VSS rppd w=1u l=3.24u
+xr3_43 r3_42 r3_43 VSS rppd w=1u l=3.24u
+xr3_44 r3_43 r3_44 VSS rppd w=1u l=3.24u
+xr3_45 r3_44 r3_45 VSS rppd w=1u l=3.24u
+xr3_46 r3_45 r3_46 VSS rppd w=1u l=3.24u
+xr3_47 r3_46 r3_47 VSS rppd w=1u l=3.24u
+xr3_48 r3_47 r3_48 VSS rppd w=1u l=3.24u
+xr3_49 r3_48 r3_49 VSS rppd w=1u l=3.24u
+xr3_50 r3_49 r3_50 VSS rppd w=1u l=3.24u
+xr3_51 r3_50 r3_51 VSS rppd w=1u l=3.24u
+xr3_52 r3_51 r3_52 VSS rppd w=1u l=3.24u
+xr3_53 r3_52 r3_53 VSS rppd w=1u l=3.24u
+xr3_54 r3_53 r3_54 VSS rppd w=1u l=3.24u
+xr3_55 r3_54 r3_55 VSS rppd w=1u l=3.24u
+xr3_56 r3_55 r3_56 VSS rppd w=1u l=3.24u
+xr3_57 r3_56 r3_57 VSS rppd w=1u l=3.24u
+xr3_58 r3_57 r3_58 VSS rppd w=1u l=3.24u
+xr3_59 r3_58 r3_59 VSS rppd w=1u l=3.24u
+xr3_60 r3_59 r3_60 VSS rppd w=1u l=3.24u
+xr3_61 r3_60 r3_61 VSS rppd w=1u l=3.24u
+xr3_62 r3_61 r3_62 VSS rppd w=1u l=3.24u
+xr3_63 r3_62 r3_63 VSS rppd w=1u l=3.24u
+xr3_64 r3_63 r3_64 VSS rppd w=1u l=3.24u
+xr3_65 r3_64 r3_65 VSS rppd w=1u l=3.24u
+xr3_66 r3_65 r3_66 VSS rppd w=1u l=3.24u
+xr3_67 r3_66 r3_67 VSS rppd w=1u l=3.24u
+xr3_68 r3_67 r3_68 VSS rppd w=1u l=3.24u
+xr3_69 r3_68 r3_69 VSS rppd w=1u l=3.24u
+xr3_70 r3_69 r3_70 VSS rppd w=1u l=3.24u
+xr3_71 r3_70 r3_71 VSS rppd w=1u l=3.24u
+xr3_72 r3_71 r3_72 VSS rppd w=1u l=3.24u
+xr3_73 r3_72 r3_73 VSS rppd w=1u l=3.24u
+xr3_74 r3_73 r3_74 VSS rppd w=1u l=3.24u
+xr3_75 r3_74 r3_75 VSS rppd w=1u l=3.24u
+xr3_76 r3_75 r3_76 VSS rppd w=1u l=3.24u
+xr3_77 r3_76 r3_77 VSS rppd w=1u l=3.24u
+xr3_78 r3_77 r3_78 VSS rppd w=1u l=3.24u
+xr3_79 r3_78 r3_79 VSS rppd w=1u l=3.24u
+xr3_80 r3_79 r3_80 VSS rppd w=1u l=3.24u
+xr3_81 r3_80 r3_81 VSS rppd w=1u l=3.24u
+xr3_82 r3_81 r3_82 VSS rppd w=1u l=3.24u
+xr3_83 r3_82 r3_83 VSS rppd w=1u l=3.24u
+xr3_84 r3_83 r3_84 VSS rppd w=1u l=3.24u
+xr3_85 r3_84 r3_85 VSS rppd w=1u l=3.24u
+xr3_86 r3_85 r3_86 VSS rppd w=1u l=3.24u
+xr3_87 r3_86 r3_87 VSS rppd w=1u l=3.24u
+xr3_88 r3_87 r3_88 VSS rppd w=1u l=3.24u
+xr3_89 r3_88 r3_89 VSS rppd w=1u l=3.24u
+xr3_90 r3_89 r3_90 VSS rppd w=1u l=3.24u
+xr3_91 r3_90 r3_91 VSS rppd w=1u l=3.24u
+xr3_92 r3_91 r3_92 VSS rppd w=1u l=3.24u
+xr3_93 r3_92 r3_93 VSS rppd w=1u l=3.24u
+xr3_94 r3_93 r3_94 VSS rppd w=1u l=3.24u
+xr3_95 r3_94 r3_95 VSS rppd w=1u l=3.24u
+xr3_96 r3_95 r3_96 VSS rppd w=1u l=3.24u
+xr3_97 r3_96 VSS VSS rppd w=1u l=3.24u
+* R_3, 96 segments
+xr4_1 threshold_node r4_1 VSS rppd w=1u l=3.24u
+xr4_2 r4_1 r4_2 VSS rppd w=1u l=3.24u
+xr4_3 r4_2 r4_3 VSS rppd w=1u l=3.24u
+xr4_4 r4_3 r4_4 VSS rppd w=1u l=3.24u
+xr4_5 r4_4 r4_5 VSS rppd w=1u l=3.24u
+xr4_6 r4_5 r4_6 VSS rppd w=1u l=3.24u
+xr4_7 r4_6 r4_7 VSS rppd w=1u l=3.24u
+xr4_8 r4_7 r4_8 VSS rppd w=1u l=3.24u
+xr4_9 r4_8 r4_9 VSS rppd w=1u l=3.24u
+xr4_10 r4_9 r4_10 VSS rppd w=1u l=3.24u
+xr4_11 r4_10 r4_11 VSS rppd w=1u l=3.24u
+xr4_12 r4_11 r4_12 VSS rppd w=1u l=3.24u
+xr4_13 r4_12 r4_13 VSS rppd w=1u l=3.24u
+xr4_14 r4_13 r4_14 VSS rppd w=1u l=3.24u
+xr4_15 r4_14 r4_15 VSS rppd w=1u l=3.24u
+xr4_16 r4_15 r4_16 VSS rppd w=1u l=3.24u
+xr4_17 r4_16 r4_17 VSS rppd w=1u l=3.24u
+xr4_18 r4_17 r4_18 VSS rppd w=1u l=3.24u
+xr4_19 r4_18 r4_19 VSS rppd w=1u l=3.24u
+xr4_20 r4_19 r4_20 VSS rppd w=1u l=3.24u
+xr4_21 r4_20 r4_21 VSS rppd w=1u l=3.24u
+xr4_22 r4_21 r4_22 VSS rppd w=1u l=3.24u
+xr4_23 r4_22 r4_23 VSS rppd w=1u l=3.24u
+xr4_24 r4_23 r4_24 VSS rppd w=1u l=3.24u
+xr4_25 r4_24 r4_25 VSS rppd w=1u l=3.24u
+xr4_26 r4_25 r4_26 VSS rppd w=1u l=3.24u
+xr4_27 r4_26 r4_27 VSS rppd w=1u l=3.24u
+xr4_28 r4_27 r4_28 VSS rppd w=1u l=3.24u
+xr4_29 r4_28 r4_29 VSS rppd w=1u l=3.24u
+xr4_30 r4_29 r4_30 VSS rppd w=1u l=3.24u
+xr4_31 r4_30 r4_31 VSS rppd w=1u l=3.24u
+xr4_32 r4_31 r4_32 VSS rppd w=1u l=3.24u
+xr4_33 r4_32 r4_33 VSS rppd w=1u l=3.24u
+xr4_34 r4_33 r4_34 VSS rppd w=1u l=3.24u
+xr4_35 r4_34 r4_35 VSS rppd w=1u l=3.24u
+xr4_36 r4_35 r4_36 VSS rppd w=1u l=3.24u
+xr4_37 r4_36 r4_37 VSS rppd w=1u l=3.24u
+xr4_38 r4_37 r4_38 VSS rppd w=1u l=3.24u
+xr4_39 r4_38 r4_39 VSS rppd w=1u l=3.24u
+xr4_40 r4_39 r4_40 VSS rppd w=1u l=3.24u
+xr4_41 r4_40 r4_41 VSS rppd w=1u l=3.24u
+xr4_42 r4_41 r4_42 VSS rppd w=1u l=3.24u
+xr4_43 r4_42 r4_43 VSS rppd w=1u l=3.24u
+xr4_44 r4_43 r4_44 VSS rppd w=1u l=3.24u
+xr4_45 r4_44 r4_45 VSS rppd w=1u l=3.24u
+xr4_46 r4_45 r4_46 VSS rppd w=1u l=3.24u
+xr4_47 r4_46 r4_47 VSS rppd w=1u l=3.24u
+xr4_48 r4_47 r4_48 VSS rppd w=1u l=3.24u
+xr4_49 r4_48 r4_49 VSS rppd w=1u l=3.24u
+xr4_50 r4_49 r4_50 VSS rppd w=1u l=3.24u
+xr4_51 r4_50 r4_51 VSS rppd w=1u l=3.24u
+xr4_52 r4_51 r4_52 VSS rppd w=1u l=3.24u
+xr4_53 r4_52 r4_53 VSS rppd w=1u l=3.24u
+xr4_54 r4_53 r4_54 VSS rppd w=1u l=3.24u
+xr4_55 r4_54 r4_55 VSS rppd w=1u l=3.24u
+xr4_56 r4_55 r4_56 VSS rppd w=1u l=3.24u
+xr4_57 r4_56 r4_57 VSS rppd w=1u l=3.24u
+xr4_58 r4_57 r4_58 VSS rppd w=1u l=3.24u
+xr4_59 r4_58 r4_59 VSS rppd w=1u l=3.24u
+xr4_60 r4_59 r4_60 VSS rppd w=1u l=3.24u
+xr4_61 r4_60 r4_61 VSS rppd w=1u l=3.24u
+xr4_62 r4_61 r4_62 VSS rppd w=1u l=3.24u
+xr4_63 r4_62 r4_63 VSS rppd w=1u l=3.24u
+xr4_64 r4_63 r4_64 VSS rppd w=1u l=3.24u
+xr4_65 r4_64 r4_65 VSS rppd w=1u l=3.24u
+xr4_66 r4_65 r4_66 VSS rppd w=1u l=3.24u
+xr4_67 r4_66 r4_67 VSS rppd w=1u l=3.24u
+xr4_68 r4_67 r4_68 VSS rppd w=1u l=3.24u
+xr4_69 r4_68 r4_69 VSS rppd w=1u l=3.24u
+xr4_70 r4_69 r4_70 VSS rppd w=1u l=3.24u
+xr4_71 r4_70 r4_71 VSS rppd w=1u l=3.24u
+xr4_72 r4_71 r4_72 VSS rppd w=1u l=3.24u
+xr4_73 r4_72 r4_73 VSS rppd w=1u l=3.24u
+xr4_74 r4_73 r4_74 VSS rppd w=1u l=3.24u
+xr4_75 r4_74 r4_75 VSS rppd w=1u l=3.24u
+xr4_76 r4_75 r4_76 VSS rppd w=1u l=3.24u
+xr4_77 r4_76 r4_77 VSS rppd w=1u l=3.24u
+xr4_78 r4_77 r4_78 VSS rppd w=1u l=3.24u
+xr4_79 r4_78 r4_79 VSS rppd w=1u l=3.24u
+xr4_80 r4_79 r4_80 VSS rppd w=1u l=3.24u
+xr4_81 r4_80 r4_81 VSS rppd w=1u l=3.24u
+xr4_82 r4_81 r4_82 VSS rppd w=1u l=3.24u
+xr4_83 r4_82 r4_83 VSS rppd w=1u l=3.24u
+xr4_84 r4_83 r4_84 VSS rppd w=1u l=3.24u
+xr4_85 r4_84 r4_85 VSS rppd w=1u l=3.24u
+xr4_86 r4_85 r4_86 VSS rppd w=1u l=3.24u
+xr4_87 r4_86 r4_87 VSS rppd w=1u l=3.24u
+xr4_88 r4_87 r4_88 VSS rppd w=1u l=3.24u
+xr4_89 r4_88 r4_89 VSS rppd w=1u l=3.24u
+xr4_90 r4_89 r4_90 VSS rppd w=1u l=3.24u
+xr4_91 r4_90 r4_91 VSS rppd w=1u l=3.24u
+xr4_92 r4_91 r4_92 VSS rppd w=1u l=3.24u
+xr4_93 r4_92 r4_93 VSS rppd w=1u l=3.24u
+xr4_94 r4_93 r4_94 VSS rppd w=1u l=3.24u
+xr4_95 r4_94 r4_95 VSS rppd w=1u l=3.24u
+xr4_96 r4_95 VSS VSS rppd w=1u l=3.24u
 * With 288 junctions the operating point took over 5 minutes of gmin stepping at slow_cold (under 1 s with 72),
 * so the nodes get guesses in the started state, and it takes about 2 s. The start-up bench's ramp starts from zero.
 .nodeset v(single_node)=0.65 v(ratio_node)=0.65 v(ratio_emitter)=0.6
@@ -323,7 +635,7 @@ xc1 single_node VSS cap_cmim w=36u l=36u $ about 1.95 pF; 3 pF slowed the start-
 xm19 threshold_drain GATE VDD VDD sg13_lv_pmos w=8u l=4u ng=1 $ an eighth of a core unit, so the cell is off while the core is
 xm20 threshold_drain threshold_node VSS VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ a quad device; V_GS 0.15 to 0.36 V in weak inversion
 xm21 threshold_mirror threshold_drain threshold_node VSS sg13_lv_nmos w=4u l=2u ng=1 $ holds xm20's V_GS across R_3
-xr4 threshold_node VSS VSS rppd w=1u l=338u $ R_3, about 87 kohm; about 2.9 uA at tt, a quarter of it sunk at each node
+* R_3, about 2.9 uA at tt, a quarter of it sunk at each node, is a chain of the ratio array.
 xm22 threshold_mirror threshold_mirror VDD VDD sg13_lv_pmos w=16u l=4u ng=2 $ two units
 xm23 threshold_sink_gate threshold_mirror VDD VDD sg13_lv_pmos w=8u l=4u ng=1 $ one unit
 * Each node has its own mirror output. Two followers on one R_3 steered its whole current to the higher node during
@@ -335,8 +647,8 @@ xm26 ratio_node threshold_sink_gate VSS VSS sg13_lv_nmos w=2u l=16u ng=1 $ as xm
 * OUTPUT MIRROR
 * two core units, about 26 uA at tt. Its drain (X) moves with VDD as the core's drains do, so no cascode is needed
 * (0.27 V at slow_cold leaves no room for one). At 2u long the copy error moved a by about 1.3 mV between ss and ff.
-xm3 IX GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8
-xm4 IX GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8
+xm3 X GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8
+xm4 X GATE VDD VDD sg13_lv_pmos w=64u l=4u ng=8
 
 * AMPLIFIER
 * NMOS input pair, since both inputs sit at 0.55 to 0.8 V. More current raises node 2 above node 1,

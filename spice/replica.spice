@@ -1,14 +1,15 @@
-.subckt celtam_replica IREF X Y YREPLICA REFERENCE_AMPLIFIER REFERENCE_MIRROR NB PB DOWN ACTIVE VDD VSS
+.subckt celtam_replica IREF X GENERATOR Y YREPLICA MIRROR BIAS NB PB DOWN ACTIVE VDD VSS
 
 * REFERENCE MIRROR
+* Its gate leaves the block as BIAS, for the reference's amplifier and start-up tails.
 * The outputs sit about 0.3 V above the diode, so the devices are long to keep the copies within 4 % at typical.
-xm1 reference_gate reference_gate reference_source VSS sg13_lv_nmos w=16u l=2u ng=4 $ four 25 uA units
+xm1 BIAS BIAS reference_source VSS sg13_lv_nmos w=16u l=2u ng=4 $ four 25 uA units
 xr1 reference_source VSS VSS rppd w=4u l=3.5u
-xm2 PB reference_gate pb_sink VSS sg13_lv_nmos w=8u l=2u ng=2 $ two units, 50 uA for the PB master
+xm2 PB BIAS pb_sink VSS sg13_lv_nmos w=8u l=2u ng=2 $ two units, 50 uA for the PB master
 xr2 pb_sink VSS VSS rppd w=2u l=3.5u
-xm3 pmos_gate reference_gate pmos_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA for the PMOS master
+xm3 pmos_gate BIAS pmos_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA for the PMOS master
 xr3 pmos_sink VSS VSS rppd w=1u l=3.5u
-xr4 IREF reference_gate VSS rppd w=2u l=6u $ series drop to bring the pin near 0.6 V
+xr4 IREF BIAS VSS rppd w=2u l=6u $ series drop to bring the pin near 0.6 V
 
 * PMOS MASTERS
 xm4 PB PB VDD VDD sg13_lv_pmos w=30u l=0.75u ng=4 $ the buffer's current source scaled to 50 uA
@@ -20,47 +21,41 @@ xm6 NB pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA
 xm7 NB NB nb_source VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ the sink unit that every sink on NB copies
 xr7 nb_source VSS VSS rppd w=1u l=3.5u
 
-* OVERDRIVE REFERENCE
-* The amplifier output and the mirror gate leave the block as REFERENCE_AMPLIFIER and REFERENCE_MIRROR and join in
-* celtam, so that the refloop bench can open that loop with every load in place.
-* The reference's amplifier and start-up take their tails from the IREF mirror.
-xreference X REFERENCE_AMPLIFIER REFERENCE_MIRROR reference_gate DOWN ACTIVE VDD VSS celtam_reference
-
 * X GENERATOR
-* X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference's own mirror.
+* X = V_SREF + V_GS of the diode + I_X R_A, with I_X (about 26 uA at tt) from the reference, whose ratio array
+* holds R_A between X and GENERATOR, the diode node.
 * I_X follows 1/R_sheet while R_A I_X does not, so I_X leaves below R_A through a sink that copies it, and the
 * diode carries only an IREF copy. With I_X in the diode its V_GS moved 4.4 mV between the hot corners' sheets.
-xr8 X generator_gate VSS rppd w=1u l=27.84u $ R_A, about 7.2 kohm; the one resistor that sets the level of a
-xm8 generator_gate diode_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, about 46 uA for eight diodes
+xm8 GENERATOR diode_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16 $ two PMOS units, about 46 uA for eight diodes
 * Eight quad devices at about 6 uA each, in weak inversion, where V_GS - V_T moves least between ss and ff.
 * Four carried 1.1 mV of sigma(X - V_S) at slow_hot; eight at the same density halve each one's share.
-xm9 generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9b generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9c generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9d generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9e generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9f generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9g generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
-xm9h generator_gate generator_gate SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9 GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9b GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9c GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9d GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9e GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9f GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9g GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
+xm9h GENERATOR GENERATOR SREF VSS sg13_lv_nmos w=10u l=0.25u ng=4
 xr9 SREF VSS VSS rppd w=1u l=9.89u $ about 2.6 kohm, V_SREF near 0.18 V with 71 uA
 * A further IREF copy into V_SREF lowers the resistor that X charges the x bias network through:
 * with the diode's 23 uA alone (8.4 kohm), Y took 1.7 us to settle at slow_cold.
 xm33 SREF pmos_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit, 25 uA; the diode's two units bring 46 uA
 
 * I_X SINK
-* A second copy of I_X from the reference's gate, turned round by an NMOS mirror at generator_gate.
+* A second copy of I_X from the reference's gate, turned round by an NMOS mirror at GENERATOR.
 * Its error reaches a only through the diode: 1 % of I_X moves a by about 0.4 mV.
-xm40 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ two reference units, as the I_X copy
-xm41 bypass_gate REFERENCE_MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8
-xm42 bypass_gate bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4 $ long, 128 um^2 for 0.15 mV of a, its drain near the sink's at generator_gate
-xm43 generator_gate bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4
+xm40 bypass_gate MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ two reference units, as the I_X copy
+xm41 bypass_gate MIRROR VDD VDD sg13_lv_pmos w=64u l=4u ng=8
+xm42 bypass_gate bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4 $ long, 128 um^2 for 0.15 mV of a, its drain near the sink's at GENERATOR
+xm43 GENERATOR bypass_gate VSS VSS sg13_lv_nmos w=16u l=8u ng=4
 
 * DIODE CURRENT MASTER
 * Its own master with a cascoded NMOS copy, gate on the IREF pin, so the copy's drain does not follow VDD.
 * Taken from pmos_gate, the copy rose 4.4 % from 1.08 to 1.32 V and moved a by 1.5 mV.
 xm30 diode_gate diode_gate VDD VDD sg13_lv_pmos w=80u l=2u ng=8 $ one PMOS unit
 xm31 diode_gate IREF diode_cascode VSS sg13_lv_nmos w=4u l=0.5u ng=1
-xm32 diode_cascode reference_gate diode_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA
+xm32 diode_cascode BIAS diode_sink VSS sg13_lv_nmos w=4u l=2u ng=1 $ one unit, 25 uA
 xr32 diode_sink VSS VSS rppd w=1u l=3.5u
 
 * REPLICA NODE
@@ -131,7 +126,7 @@ xr24 first_output compensation VSS rppd w=1u l=20u $ about 5.3 kohm, above 1/gm 
 * and X and Y to VSS, so that every follower and sink of the macro is off and nothing is left floating.
 * With the tag's IREF still at 100 uA its whole current flows to VSS through xm50, which must hold the gate under
 * 0.1 V at fast_hot, or the mirrors copy it into the pulled-up gates.
-xm50 reference_gate DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; 13 to 22 mV with 100 uA over the corners (pd bench)
+xm50 BIAS DOWN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ IREF mirror gate; 13 to 22 mV with 100 uA over the corners (pd bench)
 xm51 NB DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NB, the master of every sink and bleed; small, since NB's driver is off too
 xm52 X DOWN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ X, the quad and replica gates
 xm53 Y DOWN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ Y, the followers; wider, since Y carries the 6 pF Miller capacitor
