@@ -308,7 +308,8 @@ xq288 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 * whole numbers of one rppd segment, drawn as one interleaved array.
 * R_1 sets the PTAT share and the slope of a(T), R_2 the V_BE share, R_3 below the share that follows the MOS process.
 * At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back.
-* R_A, 8 segments
+* One segment, w=1u l=3.24u, about 0.9 kohm with its two heads: 8 of them make the single R_A's 7.2 kohm.
+* R_A, 8 segments, about 7.2 kohm; with R_1 at 10 the ratio is 1.25, where the single resistors had 1.258
 xra1 X ra1 VSS rppd w=1u l=3.24u
 xra2 ra1 ra2 VSS rppd w=1u l=3.24u
 xra3 ra2 ra3 VSS rppd w=1u l=3.24u
@@ -317,7 +318,7 @@ xra5 ra4 ra5 VSS rppd w=1u l=3.24u
 xra6 ra5 ra6 VSS rppd w=1u l=3.24u
 xra7 ra6 ra7 VSS rppd w=1u l=3.24u
 xra8 ra7 GENERATOR VSS rppd w=1u l=3.24u
-* R_1, 10 segments
+* R_1, 10 segments, about 9.0 kohm; sets the slope of a(T)
 xr1_1 ratio_node r1_1 VSS rppd w=1u l=3.24u
 xr1_2 r1_1 r1_2 VSS rppd w=1u l=3.24u
 xr1_3 r1_2 r1_3 VSS rppd w=1u l=3.24u
@@ -328,7 +329,7 @@ xr1_7 r1_6 r1_7 VSS rppd w=1u l=3.24u
 xr1_8 r1_7 r1_8 VSS rppd w=1u l=3.24u
 xr1_9 r1_8 r1_9 VSS rppd w=1u l=3.24u
 xr1_10 r1_9 ratio_emitter VSS rppd w=1u l=3.24u
-* R_2, 97 segments
+* R_2, 98 segments, about 88 kohm; sets the V_BE share
 xr2_1 single_node r2_1 VSS rppd w=1u l=3.24u
 xr2_2 r2_1 r2_2 VSS rppd w=1u l=3.24u
 xr2_3 r2_2 r2_3 VSS rppd w=1u l=3.24u
@@ -425,8 +426,9 @@ xr2_93 r2_92 r2_93 VSS rppd w=1u l=3.24u
 xr2_94 r2_93 r2_94 VSS rppd w=1u l=3.24u
 xr2_95 r2_94 r2_95 VSS rppd w=1u l=3.24u
 xr2_96 r2_95 r2_96 VSS rppd w=1u l=3.24u
-xr2_97 r2_96 VSS VSS rppd w=1u l=3.24u
-* R_2, 97 segments
+xr2_97 r2_96 r2_97 VSS rppd w=1u l=3.24u
+xr2_98 r2_97 VSS VSS rppd w=1u l=3.24u
+* R_2, as the first
 xr3_1 ratio_node r3_1 VSS rppd w=1u l=3.24u
 xr3_2 r3_1 r3_2 VSS rppd w=1u l=3.24u
 xr3_3 r3_2 r3_3 VSS rppd w=1u l=3.24u
@@ -523,8 +525,9 @@ xr3_93 r3_92 r3_93 VSS rppd w=1u l=3.24u
 xr3_94 r3_93 r3_94 VSS rppd w=1u l=3.24u
 xr3_95 r3_94 r3_95 VSS rppd w=1u l=3.24u
 xr3_96 r3_95 r3_96 VSS rppd w=1u l=3.24u
-xr3_97 r3_96 VSS VSS rppd w=1u l=3.24u
-* R_3, 96 segments
+xr3_97 r3_96 r3_97 VSS rppd w=1u l=3.24u
+xr3_98 r3_97 VSS VSS rppd w=1u l=3.24u
+* R_3, 91 segments, about 82 kohm; five fewer than its length gave, to centre a at tt and the hot skews
 xr4_1 threshold_node r4_1 VSS rppd w=1u l=3.24u
 xr4_2 r4_1 r4_2 VSS rppd w=1u l=3.24u
 xr4_3 r4_2 r4_3 VSS rppd w=1u l=3.24u
@@ -615,12 +618,7 @@ xr4_87 r4_86 r4_87 VSS rppd w=1u l=3.24u
 xr4_88 r4_87 r4_88 VSS rppd w=1u l=3.24u
 xr4_89 r4_88 r4_89 VSS rppd w=1u l=3.24u
 xr4_90 r4_89 r4_90 VSS rppd w=1u l=3.24u
-xr4_91 r4_90 r4_91 VSS rppd w=1u l=3.24u
-xr4_92 r4_91 r4_92 VSS rppd w=1u l=3.24u
-xr4_93 r4_92 r4_93 VSS rppd w=1u l=3.24u
-xr4_94 r4_93 r4_94 VSS rppd w=1u l=3.24u
-xr4_95 r4_94 r4_95 VSS rppd w=1u l=3.24u
-xr4_96 r4_95 VSS VSS rppd w=1u l=3.24u
+xr4_91 r4_90 VSS VSS rppd w=1u l=3.24u
 * With 288 junctions the operating point took over 5 minutes of gmin stepping at slow_cold (under 1 s with 72),
 * so the nodes get guesses in the started state, and it takes about 2 s. The start-up bench's ramp starts from zero.
 .nodeset v(single_node)=0.65 v(ratio_node)=0.65 v(ratio_emitter)=0.6
@@ -635,7 +633,7 @@ xc1 single_node VSS cap_cmim w=36u l=36u $ about 1.95 pF; 3 pF slowed the start-
 xm19 threshold_drain GATE VDD VDD sg13_lv_pmos w=8u l=4u ng=1 $ an eighth of a core unit, so the cell is off while the core is
 xm20 threshold_drain threshold_node VSS VSS sg13_lv_nmos w=10u l=0.25u ng=4 $ a quad device; V_GS 0.15 to 0.36 V in weak inversion
 xm21 threshold_mirror threshold_drain threshold_node VSS sg13_lv_nmos w=4u l=2u ng=1 $ holds xm20's V_GS across R_3
-* R_3, about 2.9 uA at tt, a quarter of it sunk at each node, is a chain of the ratio array.
+* R_3, about 3 uA at tt, a quarter of it sunk at each node, is a chain of the ratio array.
 xm22 threshold_mirror threshold_mirror VDD VDD sg13_lv_pmos w=16u l=4u ng=2 $ two units
 xm23 threshold_sink_gate threshold_mirror VDD VDD sg13_lv_pmos w=8u l=4u ng=1 $ one unit
 * Each node has its own mirror output. Two followers on one R_3 steered its whole current to the higher node during
