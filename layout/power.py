@@ -27,7 +27,8 @@ CONT = 0.08
 GATE_POLY = 0.15  # poly around the gate contact, 0.07 over it
 METAL_SPACE = 0.21  # M2.b, and 0.03 over M1.b
 STRIP = 0.08  # half the PCell's Metal1 strips
-GATE_REACH = 0.05
+BAR_CLEAR = 0.195  # M1.b between the bars in the gap and the strips' ends
+GATE_REACH = 0.05  # a PAD square alone is 0.084 um2, under M1.d
 SELECT = (0.18, 0.3)  # the PMOS PCell's pSD beyond its active, across and along the fingers
 
 
@@ -60,7 +61,7 @@ def read_sizes(path=SCHEMATIC):
             kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(model)
             if kind is None:
                 raise LayoutError("%s: %s is no thin-oxide MOS" % (path, words[0]))
-            devices[(gate, kind)] = {"name": words[0], "drain": drain, "source": source, "body": body,
+            devices[(gate, kind)] = {"drain": drain, "source": source, "body": body,
                                      "w": length(values["w"]), "l": length(values["l"]),
                                      "ng": int(values.get("ng", "1")), "parts": 1}
     for inverter in INVERTERS:
@@ -126,7 +127,6 @@ class Power(Drawing):
         right = x + max(g[1] for g in gates_n + gates_p)
         self.box("GatPoly", gate_x - GATE_POLY, bar - GATE_POLY, right, bar + GATE_POLY)
         self.square("Cont", gate_x, bar, CONT)
-        # A lone PAD square falls short of M1.d, so the input's pad reaches further left.
         self.box("Metal1", gate_x - PAD / 2 - GATE_REACH, bar - PAD / 2, gate_x + PAD / 2, bar + PAD / 2)
         return {"gate": gate_x, "drains": drain_bar, "bar": bar,
                 "right": x + max(device_width(nmos), device_width(pmos))}
@@ -139,12 +139,12 @@ def build():
 
     # FLOOR PLAN
     # Bottom up: the substrate tie under VSS, the NMOS row, the gate and drain bars, the PMOS row in one well on
-    # VDD, and the well tie under VDD. The gap holds the bars 0.195 um clear of the strips above and below.
+    # VDD, and the well tie under VDD.
     finger_n = max(n["w"] / n["ng"] for n, _ in pairs)
     finger_p = max(p["w"] / p["ng"] for _, p in pairs)
     vss_top = TIE_HEIGHT
     nmos_y = vss_top + TIE_GAP
-    pmos_y = on_grid(nmos_y + finger_n + max(2 * 0.195 + PAD, 2 * WELL_ACTIVE))
+    pmos_y = on_grid(nmos_y + finger_n + max(2 * BAR_CLEAR + PAD, 2 * WELL_ACTIVE))
     bar = on_grid((nmos_y + finger_n + pmos_y) / 2)
     vdd_bottom = pmos_y + finger_p + TIE_GAP
     vdd_top = vdd_bottom + TIE_HEIGHT
@@ -163,8 +163,8 @@ def build():
         raise LayoutError("gate contact of the input inverter off the cell")
 
     # WELL AND TIES
-    # One pSD over both PMOS rows, since the PCells' own leave a notch between them (pSD.b).
     cell.box("NWell", 0.0, pmos_y - WELL_ACTIVE, width, well_top)
+    # One pSD over both PMOS, since the PCells' own leave a 0.04 um notch between them (pSD.b).
     cell.box("pSD", WELL_ACTIVE - SELECT[0], pmos_y - SELECT[1], second["right"] + SELECT[0], pmos_y + finger_p + SELECT[1])
     cell.well_tie(WELL_TIE, width - WELL_TIE, vdd_bottom, vdd_top)
     cell.pcell("ptap1", {"w": micron(width - 0.06), "l": micron(TIE_HEIGHT - 0.06)}, 0.03, 0.03)
