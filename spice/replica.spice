@@ -134,12 +134,4 @@ xm54 PB ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PB, the buffer's curre
 xm55 pmos_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the PMOS master's gate: the loop tail, NB and V_SREF units
 xm56 diode_gate ACTIVE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the diode current master's gate
 
-* WIRE ESTIMATES
-cw1 X VSS 10f
-cw2 SREF VSS 5f
-cw3 replica_node VSS 5f
-cw4 Y VSS 10f
-cw5 YREPLICA VSS 5f
-cw6 NB VSS 10f
-
 .ends celtam_replica
