@@ -199,10 +199,11 @@ class Replica(Drawing):
         self.pcell("rppd", {"w": micron(w), "l": micron(l)}, x, y)
         return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
 
-    def ptap(self, x1, x2, top):
-        """A substrate tie strip; the PCell's Metal1 is only 0.26 um high at this height, so it is widened."""
+    def ptap(self, x1, x2, top, to_ring=False):
+        """A substrate tie strip; the PCell's Metal1 is only 0.26 um high at this height, so it is widened. Its
+        active stays 0.4 um off the ring, whose contacts it would crowd, and its Metal1 runs on to the ring."""
         self.pcell("ptap1", {"w": micron(x2 - x1), "l": micron(PTAP_HEIGHT)}, x1, top - PTAP_HEIGHT)
-        self.box("Metal1", x1 + 0.07, top - PTAP_HEIGHT + 0.03, x2 - 0.07, top - 0.03)
+        self.box("Metal1", RING_WIDTH / 2 if to_ring else x1 + 0.07, top - PTAP_HEIGHT + 0.03, x2 - 0.07, top - 0.03)
 
     def ntap(self, x1, x2, top):
         """An n-well tie strip, its Metal1 on top."""
@@ -282,7 +283,7 @@ class Replica(Drawing):
                 cursor = self.resistor_item(name, cursor, y) + ITEM_GAP
             else:
                 cursor = self.nmos_item(name, cursor, y) + ITEM_GAP
-        self.ptap(0.0, cursor, y - PTAP_GAP)
+        self.ptap(RING_WIDTH + 0.4, cursor, y - PTAP_GAP, True)
         return cursor - ITEM_GAP
 
     def pmos_row(self, x, y):
@@ -417,7 +418,7 @@ class Replica(Drawing):
         self.column(cursor + half, y, COLUMNS[1])
         right = cursor + 2 * half
         # the tie strip runs out to the ring's left side, as the NMOS row's does
-        self.ptap(0.0, right + 0.5, y - PTAP_GAP)
+        self.ptap(RING_WIDTH + 0.4, right + 0.5, y - PTAP_GAP, True)
         return right
 
     # WIRING
@@ -464,7 +465,7 @@ class Replica(Drawing):
                 if net in self.ports and net not in labelled:
                     self.label(net, "Metal3", at, ty)
                     labelled.add(net)
-                elif net not in self.ports and net not in text_done:
+                elif net in INNER_LABELS and net not in text_done:
                     self.top.shapes(self.text_index).insert(pya.DText(net, pya.DTrans(at, ty)))
                     text_done.add(net)
         # SPINES
