@@ -17,16 +17,19 @@ VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 INNER_LABELS = ["replica_node", "SREF"]
 
 # PLACEMENT
-# Bottom up: the NMOS row with the resistors, the PMOS row with the loop pair's own well, the PMOS unit row, and
+# Bottom up: the PMOS unit row, the NMOS row with the resistors, the PMOS row with the loop pair's own well, and
 # the half-quad block on the top edge, which faces the core in the macro. Each row's pins rise on Metal4 to Metal3
-# tracks in the channel above it; nets that leave a channel run on Metal5 spines in a column right of the rows, and
-# the Miller capacitor stands right of the spines.
+# tracks in the channel above it; nets that leave a channel run on Metal5 spines in a column right of the upper
+# rows, and the Miller capacitor stands right of the spines, above the unit row, which is the longest.
 NMOS_ROW = ["xr4", "xm50", "xm1", "xr1", "xm2", "xr2", "xm3", "xr3", "xm7", "xr7", "xm51", "xm31", "xm32", "xr32",
-            "xm42", "xm43", "xr9", "xm52", "xm20", "xm21", "xm53", "xr24", "xm22"]
+            "xr9", "xm52", "xm20", "xm21", "xm53", "xr24", "xm22"]
+# the I_X sink fills the top row left of the half-quad block
+TOP_ROW = ["xm42", "xm43"]
 PMOS_ROW = ["xm4", "xm54", "xm40", "xm41", "xm55", "xm56"]
 # Loop pair parts A B B A between dummies, in the well on tail.
 PAIR = ["xm18", "xm19"]
 PAIR_SLOTS = [None, 0, 1, 1, 0, None]
+PAIR_DUMMY_FINGERS = 2
 # PMOS units, interdigitated about the centre unit: every device's units share one centroid.
 UNIT_MASTER = "xm5"
 UNIT_SLOTS = [None, "xm23", "xm17", "xm8", "xm5", "xm6", "xm23", "xm30", "xm33", "xm8", "xm17", "xm23", None]
@@ -293,7 +296,9 @@ class Replica(Drawing):
         pair = [self.parts(name, 2) for name in PAIR]
         if pair[0] != pair[1]:
             raise LayoutError("loop pair parts differ: %s" % (pair,))
-        parts = [(None if slot is None else PAIR[slot],) + pair[0] for slot in PAIR_SLOTS]
+        w, l, ng = pair[0]
+        dummy = (w / ng * PAIR_DUMMY_FINGERS, l, PAIR_DUMMY_FINGERS)
+        parts = [(PAIR[slot],) + pair[0] if slot is not None else (None,) + dummy for slot in PAIR_SLOTS]
         start = right + WELL_SPACE + WELL_TIE + TIE_REACH
         return self.pmos_group(parts, start, y, "tail")
 
@@ -367,10 +372,20 @@ class Replica(Drawing):
         self.reach(f["top"])
         return bleed_y, follower_y
 
+    def top_row(self, x, y, right):
+        """The top row's NMOS from x, then the half-quad block ending at right."""
+        self.start_row()
+        cursor = x
+        for name in TOP_ROW:
+            cursor = self.nmos_item(name, cursor, y) + ITEM_GAP
+        start = right - self.half_quad_width()
+        if start < cursor + COLUMN_GAP:
+            raise LayoutError("top row NMOS run into the half-quad block")
+        self.half_quad(start, y)
+
     def half_quad(self, x, y):
         """The replica node at the core's sizes: a column each side, the node sink and its resistor inside them,
         and the row of quad-type parts (the replica's two devices among the diodes) between dummies."""
-        self.start_row()
         half = self.column_half()
         bleed_y, follower_y = self.column(x + half, y, COLUMNS[0])
         cursor = x + 2 * half + COLUMN_GAP
@@ -504,53 +519,66 @@ def channel_height(row):
     return TRACK_PITCH * (len({pin[0] for pin in row["pins"]}) - 1)
 
 
+def spine_column(row, start, width):
+    """The first place from start for a column of spines width wide that no riser of the row crosses."""
+    x0 = start
+    for x in sorted(pin[1] for pin in row["pins"]):
+        if x0 - 0.6 < x < x0 + width + 0.6:
+            x0 = x + 0.6
+    return x0
+
+
 def build():
     cell = Replica()
     left = RING_WIDTH + MARGIN
+    well_left = left + TIE_REACH + WELL_TIE
 
     # FLOOR PLAN
     # Each row is drawn, then its channel sized by its nets, and the next row placed above.
     bases = []
-    y = RING_WIDTH + MARGIN + PTAP_GAP + PTAP_HEIGHT
-    first_y = y
+    y = RING_WIDTH + MARGIN + TIE_GAP + TIE_HEIGHT + WELL_TIE
+    unit_right = cell.unit_row(well_left, y)
+    bases.append(cell.rows[-1]["top"] + CHANNEL_GAP)
+    y = bases[-1] + channel_height(cell.rows[-1]) + ROW_GAP + PTAP_GAP + PTAP_HEIGHT
     rights = [cell.nmos_row(left, y)]
     bases.append(cell.rows[-1]["top"] + CHANNEL_GAP)
     y = bases[-1] + channel_height(cell.rows[-1]) + ROW_GAP + TIE_GAP + TIE_HEIGHT + WELL_TIE
-    rights.append(cell.pmos_row(left + TIE_REACH + WELL_TIE, y))
-    bases.append(cell.rows[-1]["top"] + CHANNEL_GAP)
-    y = bases[-1] + channel_height(cell.rows[-1]) + ROW_GAP + TIE_GAP + TIE_HEIGHT + WELL_TIE
-    rights.append(cell.unit_row(left + TIE_REACH + WELL_TIE, y))
+    rights.append(cell.pmos_row(well_left, y))
     bases.append(cell.rows[-1]["top"] + CHANNEL_GAP)
     y = bases[-1] + channel_height(cell.rows[-1]) + ROW_GAP + PTAP_GAP + PTAP_HEIGHT
-    # the half-quad block ends where the rows below end, so its tracks to the spines stay short
+    # the half-quad block ends where the rows below it end, so its tracks to the spines stay short
     right = max(rights)
-    cell.half_quad(right - cell.half_quad_width(), y)
+    cell.top_row(left, y, right)
     bases.append(cell.rows[-1]["top"] + CHANNEL_GAP)
     tables = cell.channels(bases)
 
     # SPINES
-    # Nets in more than one channel, then the capacitor's two, Y outermost beside the plate.
+    # Nets in more than one channel, then the capacitor's two, Y outermost beside the plate; the column stands
+    # between two risers of the unit row, whose channel it reaches.
     capacitor_nets = cell.nets("xc24")[:2]
     shared = []
     for table in tables:
         for net in table:
             if net != "VSS" and net not in shared and net not in capacitor_nets and sum(net in t for t in tables) > 1:
                 shared.append(net)
-    spines = {net: right + 2.0 + SPINE_PITCH * k for k, net in enumerate(shared)}
-    edge = right + 2.0 + SPINE_PITCH * (len(shared) - 1)
+    span = SPINE_PITCH * (len(shared) - 1) + CAP_SPINE_PITCH * len(capacitor_nets) + TOP_PAD / 2
+    start = spine_column(cell.rows[0], right + 2.0, span)
+    spines = {net: start + SPINE_PITCH * k for k, net in enumerate(shared)}
+    edge = start + SPINE_PITCH * (len(shared) - 1)
     for net in capacitor_nets:
         edge += CAP_SPINE_PITCH
         spines[net] = edge
     cap_x = edge + WIRE / 2 + CAP_GAP + 0.6
-    cap_points = cell.capacitor(cap_x, first_y, spines)
+    cap_y = max(tables[0].values()) + ROW_GAP + 0.6
+    cap_points = cell.capacitor(cap_x, cap_y, spines)
     cell.mark("xc24")
     cell.check_drawn()
     cell.wire(tables, spines, cap_points)
 
     # RING
-    width = cap_x + cell.devices["xc24"]["params"]["w"] + 0.6 + MARGIN + RING_WIDTH
+    width = max(cap_x + cell.devices["xc24"]["params"]["w"] + 0.6, unit_right) + MARGIN + RING_WIDTH
     height = max(tables[-1].values()) + MARGIN + RING_WIDTH
-    if first_y + cell.devices["xc24"]["params"]["l"] + 0.6 > height - RING_WIDTH - MARGIN:
+    if cap_y + cell.devices["xc24"]["params"]["l"] + 0.6 > height - RING_WIDTH - MARGIN:
         raise LayoutError("capacitor above the ring")
     cell.ring(width, height)
     cell.label("VSS", "Metal1", width / 2, RING_WIDTH / 2)
