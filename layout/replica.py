@@ -14,7 +14,8 @@ PICTURE = "doc/replica_layout.png"
 TEXT = (30, 25)
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-INNER_LABELS = ["replica_node", "SREF"]
+# probed by the benches; the two drain nodes are alike to LVS and take their names from these labels
+INNER_LABELS = ["replica_node", "SREF", "replica_drain1", "replica_drain2"]
 
 # PLACEMENT
 # Bottom up: the PMOS unit row, the NMOS row with the resistors, the PMOS row with the loop pair's own well, and
