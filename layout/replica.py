@@ -50,6 +50,7 @@ GATE_REACH = 0.9
 SOURCE_REACH = 0.6
 ITEM_GAP = 1.0
 RESISTOR_MARGIN = 0.4  # pSD of the rppd 0.18 beyond its body
+LYING = 8.0  # resistors longer than the row's devices are tall lie along it
 PTAP_GAP = 1.0
 PTAP_HEIGHT = 0.6
 TIE_GAP = 0.5
@@ -244,6 +245,8 @@ class Replica(Drawing):
         self.mark(name)
         w, l = params["w"], params["l"]
         tied = lower_net == "VSS"
+        if l > LYING:
+            return self.lying_resistor(x, y, w, l, upper_net, lower_net)
         x0 = x + RESISTOR_MARGIN if tied else x + 0.8
         lower, upper = self.rppd(x0, y, w, l)
         if tied:
@@ -254,6 +257,24 @@ class Replica(Drawing):
         self.pin(upper_net, *upper, "Metal1")
         self.reach(upper[1] + 0.3)
         return x0 + w + RESISTOR_MARGIN
+
+    def lying_resistor(self, x, y, w, l, left_net, right_net):
+        """An rppd turned to lie along x from x, its body from y up to y + w: first net on its left contact, second
+        on its right one, which goes down to the tie strip when it is VSS."""
+        end = l + 0.61
+        cell = self.layout.create_cell("rppd", "SG13_dev", {"w": micron(w), "l": micron(l)})
+        if cell is None:
+            raise LayoutError("PCell rppd not found")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 90, False, x + end, y)))
+        middle = y + w / 2
+        self.pin(left_net, x + 0.61 - 0.28, middle, "Metal1")
+        right = x + end + 0.28
+        if right_net == "VSS":
+            self.box("Metal1", right - 0.15, y - PTAP_GAP - 0.1, right + 0.15, y + 0.02)
+        else:
+            self.pin(right_net, right, middle, "Metal1")
+        self.reach(y + w + 0.2)
+        return x + end + 0.61
 
     def pmos_group(self, parts, x, y, tie_net):
         """PMOS parts side by side in one well on tie_net, their sources down to its tie strip; parts are
