@@ -223,7 +223,9 @@ class Replica(Drawing):
     # ROW ITEMS
     def nmos_item(self, name, x, y):
         """A schematic NMOS at x, y; its source on the row's tie strip when it is VSS. Returns its right end."""
-        drain, gate, source, _ = self.nets(name)
+        drain, gate, source, body = self.nets(name)
+        if body != "VSS":
+            raise LayoutError("%s: an NMOS body other than VSS needs an isolated well" % name)
         w, l, ng = self.size(name)
         self.mark(name)
         tied = source == "VSS"
