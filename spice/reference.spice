@@ -329,7 +329,7 @@ xr1_7 r1_6 r1_7 VSS rppd w=1u l=3.24u
 xr1_8 r1_7 r1_8 VSS rppd w=1u l=3.24u
 xr1_9 r1_8 r1_9 VSS rppd w=1u l=3.24u
 xr1_10 r1_9 ratio_emitter VSS rppd w=1u l=3.24u
-* R_2, 98 segments, about 88 kohm; sets the V_BE share
+* R_2, 99 segments, about 89 kohm; sets the V_BE share
 xr2_1 single_node r2_1 VSS rppd w=1u l=3.24u
 xr2_2 r2_1 r2_2 VSS rppd w=1u l=3.24u
 xr2_3 r2_2 r2_3 VSS rppd w=1u l=3.24u
@@ -427,7 +427,8 @@ xr2_94 r2_93 r2_94 VSS rppd w=1u l=3.24u
 xr2_95 r2_94 r2_95 VSS rppd w=1u l=3.24u
 xr2_96 r2_95 r2_96 VSS rppd w=1u l=3.24u
 xr2_97 r2_96 r2_97 VSS rppd w=1u l=3.24u
-xr2_98 r2_97 VSS VSS rppd w=1u l=3.24u
+xr2_98 r2_97 r2_98 VSS rppd w=1u l=3.24u
+xr2_99 r2_98 VSS VSS rppd w=1u l=3.24u
 * R_2, as the first
 xr3_1 ratio_node r3_1 VSS rppd w=1u l=3.24u
 xr3_2 r3_1 r3_2 VSS rppd w=1u l=3.24u
@@ -526,8 +527,9 @@ xr3_94 r3_93 r3_94 VSS rppd w=1u l=3.24u
 xr3_95 r3_94 r3_95 VSS rppd w=1u l=3.24u
 xr3_96 r3_95 r3_96 VSS rppd w=1u l=3.24u
 xr3_97 r3_96 r3_97 VSS rppd w=1u l=3.24u
-xr3_98 r3_97 VSS VSS rppd w=1u l=3.24u
-* R_3, 91 segments, about 82 kohm; five fewer than its length gave, to centre a at tt and the hot skews
+xr3_98 r3_97 r3_98 VSS rppd w=1u l=3.24u
+xr3_99 r3_98 VSS VSS rppd w=1u l=3.24u
+* R_3, 91 segments, about 82 kohm; with R_2 it centres a between fast_cold and the hot skews
 xr4_1 threshold_node r4_1 VSS rppd w=1u l=3.24u
 xr4_2 r4_1 r4_2 VSS rppd w=1u l=3.24u
 xr4_3 r4_2 r4_3 VSS rppd w=1u l=3.24u
