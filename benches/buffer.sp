@@ -39,6 +39,12 @@ routn outn cm 10k
 
 xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
+* STARTED STATE
+* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
+* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
+.nodeset v(xdut.xreference.single_node)=0.65 v(xdut.xreference.ratio_node)=0.65
+.nodeset v(xdut.xreference.ratio_emitter)=0.6 v(xdut.xreference.kick)=0.1
+
 * CURRENT INTO NODES A AND B
 iinjecta 0 xdut.a dc 0 ac 1u
 iinjectb xdut.b 0 dc 0 ac 1u

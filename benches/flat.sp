@@ -40,6 +40,12 @@ routn outn cm 10k
 
 xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
+* STARTED STATE
+* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
+* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
+.nodeset v(xdut.xreference.single_node)=0.65 v(xdut.xreference.ratio_node)=0.65
+.nodeset v(xdut.xreference.ratio_emitter)=0.6 v(xdut.xreference.kick)=0.1
+
 .control
 save v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
 let centre = 0

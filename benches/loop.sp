@@ -51,6 +51,12 @@ cwelln outn 0 53f
 xreplica iref x generator drive sense reference_control bias nb pb down active vdd 0 celtam_replica
 xreference x generator reference_control reference_control bias down active vdd 0 celtam_reference
 
+* STARTED STATE
+* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
+* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
+.nodeset v(xreference.single_node)=0.65 v(xreference.ratio_node)=0.65
+.nodeset v(xreference.ratio_emitter)=0.6 v(xreference.kick)=0.1
+
 * TIAN PROBE
 vprobe drive sense dc 0 ac {1-current}
 iprobe 0 drive dc 0 ac {current}
