@@ -49,7 +49,7 @@ signoff: layout
 
 # LAYOUT
 # The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).
-DRAWN = core inbias buffer
+DRAWN = core inbias buffer reference
 layout:
 	for block in $(DRAWN); do \
 	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \

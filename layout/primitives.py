@@ -92,3 +92,46 @@ class Drawing:
         view.save_image(picture, *pixels)
         box = self.top.dbbox()
         print("%s: %.1f x %.1f um, %s, %s" % (self.top.name, box.width(), box.height(), gds, picture))
+
+
+# SCHEMATIC
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def microns(text):
+    """A SPICE length (64u, 0.5u, 3.24e-6) in um."""
+    text = text.strip().lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text) * 1e6
+
+
+def read_subckt(path, name):
+    """The instance lines of one subcircuit: name, nets, model and parameters, in file order."""
+    lines = []
+    with open(path) as source:
+        for raw in source:
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    devices, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            return devices
+        if words[0].startswith("."):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        devices.append({"name": plain[0], "nets": plain[1:-1], "model": plain[-1],
+                        "params": {key.lower(): value for key, value in params.items()}})
+    raise LayoutError("no .subckt %s in %s" % (name, path))
