@@ -46,12 +46,13 @@ CHAINS = [("R_A", "xra"), ("R_1", "xr1_"), ("R_2", "xr2_"), ("R_2'", "xr3_"), ("
 CENTRE = ["R_A", "R_1"]
 RESISTOR_ROWS = 3
 RESISTOR_PITCH = 2.0
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 
 # MOS ROWS
-# PMOS unit row: groups of equal units, each interleaved symmetrically with a dummy at each end.
+# PMOS row left to right: the start-up's and the power-down switch, then groups of equal units, each interleaved
+# symmetrically with a dummy at each end; the amplifier's mirror last, above the amplifier.
 UNIT_GROUPS = [["xm1", "xm2", "xm3", "xm4", "xm19", "xm22", "xm23"], ["xm10", "xm11"]]
-PMOS_SINGLES = ["xm27", "xm15", "xm16", "xm17"]
+PMOS_SINGLES = ["xm17", "xm16", "xm15", "xm27"]
 # NMOS row left to right: start-up, threshold cell, amplifier. The amplifier pair in halves A B B A,
 # and its degeneration in two segments each, A B B A.
 NMOS_ROW = ["xm28", "xm18", "xm13", "xm14", "xm12", "xr12", "xm20", "xm21", "xm24", "xm25", "xm26", "xm7", "xr7",
@@ -67,6 +68,7 @@ WIRE = 0.3
 PAD = 0.38
 SPINE_PITCH = 0.9
 JUMPERS = 16
+JUMPER_PITCH = 0.8
 RISER_SPACE = 0.75
 
 
@@ -205,8 +207,12 @@ def junction_plan(devices):
     rows = JUNCTION_ROWS
     columns = int(math.ceil((inner + outer) / rows))
     cx, cy = (columns - 1) / 2, (rows - 1) / 2
-    places = sorted(((i, j) for i in range(columns) for j in range(rows)),
-                    key=lambda p: (round((p[0] - cx) ** 2 + (p[1] - cy) ** 2, 6), math.atan2(p[1] - cy, p[0] - cx)))
+    # Nearest first, in pairs about the centre, so that any even count of single_node units is point symmetric.
+    def order(place):
+        dx, dy = place[0] - cx, place[1] - cy
+        return (round(dx * dx + dy * dy, 6), abs(dx), abs(dy), dx * dy < 0, (dx, dy) < (0, 0))
+
+    places = sorted(((i, j) for i in range(columns) for j in range(rows)), key=order)
     grid = [[None] * (rows + 2) for _ in range(columns + 2)]
     for k, (i, j) in enumerate(places):
         if k < inner:
@@ -374,7 +380,7 @@ def build():
     ring_x = 0.0
     spines = {net: ring_x + RING_WIDTH + 1.5 + k * SPINE_PITCH for k, net in enumerate(spine_nets)}
     detour_left = max(spines.values()) + 1.5
-    array_x = detour_left + JUMPERS * TRACK_PITCH + 2.5
+    array_x = detour_left + JUMPERS * JUMPER_PITCH + 2.5
 
     # JUNCTIONS
     y = RING_WIDTH + GAP
@@ -578,7 +584,7 @@ def build():
     if missing:
         raise LayoutError("no track to label %s" % ", ".join(missing))
     jumpers = sorted(above & below)
-    jumper_x = {net: detour_left + 1.0 + k * TRACK_PITCH for k, net in enumerate(jumpers)}
+    jumper_x = {net: detour_left + 1.0 + k * JUMPER_PITCH for k, net in enumerate(jumpers)}
     if jumpers and max(jumper_x.values()) > array_x - 1.5:
         raise LayoutError("%d jumpers do not fit in the left margin" % len(jumpers))
 
@@ -596,6 +602,11 @@ def build():
     cell.reach = 0.0
     x = array_x
     pmos_left = x
+    # start-up first, above the NMOS start-up
+    for name in PMOS_SINGLES:
+        w, l, ng = size(name)
+        _, extent = cell.mos("pmos", w, l, ng, x, pbase, nets(name), mirrored=True, rail="VDD")
+        x += extent + DEVICE_GAP
     for group in UNIT_GROUPS:
         unit = None
         counts = {}
@@ -616,10 +627,6 @@ def build():
                                  dummy=name is None, inner=name is not None)
             x += extent + UNIT_GAP
         x += DEVICE_GAP
-    for name in PMOS_SINGLES:
-        w, l, ng = size(name)
-        _, extent = cell.mos("pmos", w, l, ng, x, pbase, nets(name), mirrored=True, rail="VDD")
-        x += extent + DEVICE_GAP
     pmos_right = x
     # VDD rail and well tie
     vdd_y = pbase + 1.2
