@@ -33,7 +33,7 @@ STARTUP_NETS = {
 
 # JUNCTION ARRAY
 # Unit junctions in rows, single_node nearest the centre, a ring of shorted dummies around them.
-JUNCTION_ROWS = 10
+JUNCTION_ROWS = 7
 JUNCTION_PITCH = (6.7, 7.11)
 # npn13G2 PCell, about its origin: base and collector bars on Metal1, emitter on Metal2
 NPN_HALF = (3.35, 3.33, 3.78)
@@ -530,6 +530,18 @@ def build():
             cell.square("Via3", spines[net], ty, 0.095)
             spine_low[net] = min(spine_low.get(net, 1e9), ty)
 
+    # CAPACITOR
+    # Right of the resistors, its bottom plate on a tab down to the emitter bar of the junctions' top row.
+    cap_w, cap_l = microns(table["xc1"]["params"]["w"]), microns(table["xc1"]["params"]["l"])
+    cap_x = array_right + 1.0 + max(1, len(columns["right"])) * TRACK_PITCH + GAP
+    cap_y = junction_box[3] + GAP + 0.6
+    cell.pcell("cmim", {"w": micron(cap_w), "l": micron(cap_l)}, cap_x, cap_y)
+    bar = sum(max(cell.emitter_bars)) / 2
+    cell.box("Metal5", cap_x, bar - 0.5, cap_x + 4.0, cap_y)
+    for k in range(3):
+        cell.stack(cap_x + 0.8 + 1.2 * k, bar, "Metal2", "Metal5")
+    resistor_top = max(resistor_top, cap_y + cap_l + 0.6)
+
     # NMOS ROW
     # Above its VSS rail and tie strip; every pin but the rail sources rises to the bus.
     rail_y = resistor_top + GAP
@@ -637,17 +649,15 @@ def build():
     # VDD down to its bus track beside the row
     cell.riser("VDD", pmos_left - 0.6, vdd_y + 0.5, "Metal1", "above")
 
-    # CAPACITOR
-    # Right of the junctions: top plate to single_node through an island and a spine up to the bus.
-    w, l = microns(table["xc1"]["params"]["w"]), microns(table["xc1"]["params"]["l"])
-    right_columns = max(1, len(columns["right"]))
-    spine_right = max(junction_box[2] + GAP + w + 6.0, array_right + 1.0 + right_columns * TRACK_PITCH + 2.0, nmos_right + 1.0)
-    cap_x = spine_right - 4.0 - w
-    cap_y = junction_box[1] + 0.6
-    cell.pcell("cmim", {"w": micron(w), "l": micron(l)}, cap_x, cap_y)
-    island = spine_right
-    iy = cap_y + l / 2
-    cell.box("TopMetal1", cap_x + w - 1.0, iy - 1.0, island + 1.0, iy + 1.0)
+    # CAPACITOR TOP PLATE
+    # TopMetal1 out to an island clear of the NMOS row's risers, which rises to single_node.
+    iy = cap_y + cap_l / 2
+    below = [x for _, x, _, side in cell.risers if side == "below"]
+    island = cap_x + cap_w + 3.0
+    while any(abs(island - 0.5 - x) < RISER_SPACE for x in below):
+        island += 0.1
+    island = on_grid(island)
+    cell.box("TopMetal1", cap_x + cap_w - 1.0, iy - 1.0, island + 1.0, iy + 1.0)
     cell.box("Metal5", island - 1.0, iy - 1.0, island + 1.0, iy + 1.0)
     cell.square("TopVia1", island + 0.3, iy, 0.21)
     cell.square("Via4", island - 0.5, iy, 0.095)
@@ -655,13 +665,9 @@ def build():
     cell.risers.append(("single_node", island - 0.5, iy, "below"))
 
     # RING
-    right = max(spine_right + 3.0, pmos_right + 2.0)
+    right = max(island + 3.0, pmos_right + 2.0, junction_box[2] + GAP)
     top = vdd_y + 1.0 + GAP
     cell.ring(ring_x, 0.0, right, top)
-    # bottom plate down to the ring on a tab below the capacitor
-    cell.box("Metal5", cap_x, 0.2, cap_x + 4.0, cap_y)
-    for k in range(3):
-        cell.stack(cap_x + 0.8 + 1.2 * k, RING_WIDTH / 2, "Metal1", "Metal5")
     # emitter bars onto the ring at both ends
     for y1, y2 in cell.emitter_bars:
         cell.box("Metal2", ring_x + 0.1, y1, right - 0.1, y2)
