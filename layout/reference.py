@@ -38,7 +38,9 @@ JUNCTION_PITCH = (6.7, 7.11)
 # npn13G2 PCell, about its origin: base and collector bars on Metal1, emitter on Metal2
 NPN_HALF = (3.35, 3.33, 3.78)
 JOIN = (-0.925, -0.6)
-TRACK_ROWS = {"ratio_emitter": 2.0, "single_node": 3.0}
+# Each net leaves its cells on its own side, from the collector bar up or the base bar down, so that the two
+# nodes' tracks lie over 5 um apart.
+TRACK_ROWS = {"ratio_emitter": -2.3, "single_node": 3.0}
 
 # RATIO RESISTORS
 # Chains by instance prefix. R_A and R_1 share the centre of the middle row; the others alternate around them.
@@ -340,10 +342,12 @@ def draw_junctions(cell, grid, x0, y0):
             if net is None:
                 cell.square("Via1", ox + on_grid(sum(JOIN) / 2), oy, 0.095)
                 continue
-            cell.box("Metal1", ox + 0.3, oy + 1.01, ox + 0.9, oy + 2.0)
-            cell.square("Via1", ox + 0.6, oy + 1.75, 0.095)
             ty = oy + TRACK_ROWS[net]
-            cell.box("Metal2", ox + 0.6 - PAD / 2, oy + 1.75 - PAD / 2, ox + 0.6 + PAD / 2, ty + PAD / 2)
+            side = 1.0 if ty > oy else -1.0
+            cell.box("Metal1", ox + 0.3, oy + side * 1.01, ox + 0.9, oy + side * 2.0)
+            cell.square("Via1", ox + 0.6, oy + side * 1.75, 0.095)
+            pad = oy + side * 1.75
+            cell.box("Metal2", ox + 0.6 - PAD / 2, min(pad, ty) - PAD / 2, ox + 0.6 + PAD / 2, max(pad, ty) + PAD / 2)
             cell.square("Via2", ox + 0.6, ty, 0.095)
             tracks.setdefault((net, ty), []).append(ox + 0.6)
         # EMITTERS
@@ -375,8 +379,9 @@ def build():
     places, row_columns = resistor_plan(chains)
 
     # LEFT MARGIN
-    # One Metal4 spine per net from the arrays up to the bus, outside the resistor detour columns.
-    spine_nets = ["single_node", "ratio_emitter", "X", "GENERATOR", "ratio_node", "threshold_node"]
+    # One Metal4 spine per net from the arrays up to the bus, outside the resistor detour columns; no two
+    # junction nodes side by side.
+    spine_nets = ["single_node", "X", "ratio_emitter", "GENERATOR", "threshold_node", "ratio_node"]
     ring_x = 0.0
     spines = {net: ring_x + RING_WIDTH + 1.5 + k * SPINE_PITCH for k, net in enumerate(spine_nets)}
     detour_left = max(spines.values()) + 1.5
@@ -587,8 +592,10 @@ def build():
         above.update(nets(name).values())
     above.discard("VSS")
     below = {net for net, _, _, _ in cell.risers} | set(spine_low) | {"single_node"}
-    lower = sorted(below)
-    upper = sorted(above)
+    # The two junction nodes at opposite ends of each half, so that no track couples them.
+    ends = ["single_node", "ratio_node"]
+    lower = [ends[0]] + sorted(below - set(ends)) + [ends[1]]
+    upper = [ends[1]] + sorted(above - set(ends)) + [ends[0]]
     rows_low = {net: nmos_top + 1.5 + k * TRACK_PITCH for k, net in enumerate(lower)}
     rows_high = {net: nmos_top + 1.5 + (len(lower) + 1 + k) * TRACK_PITCH for k, net in enumerate(upper)}
     bus_top = max(rows_high.values())
