@@ -32,7 +32,8 @@ STARTUP_NETS = {
 }
 
 # JUNCTION ARRAY
-# Unit junctions in rows, single_node nearest the centre, a ring of shorted dummies around them.
+# Unit junctions in rows, single_node nearest the centre, a ring of shorted dummies around them. Seven rows make
+# the array about as wide as the PMOS row.
 JUNCTION_ROWS = 7
 JUNCTION_PITCH = (6.7, 7.11)
 # npn13G2 PCell, about its origin: base and collector bars on Metal1, emitter on Metal2
@@ -47,7 +48,7 @@ TRACK_ROWS = {"ratio_emitter": -2.3, "single_node": 3.0}
 CHAINS = [("R_A", "xra"), ("R_1", "xr1_"), ("R_2", "xr2_"), ("R_2'", "xr3_"), ("R_3", "xr4_")]
 CENTRE = ["R_A", "R_1"]
 RESISTOR_ROWS = 3
-RESISTOR_PITCH = 2.0
+RESISTOR_SPACE = 1.0
 TRACK_PITCH = 0.6
 
 # MOS ROWS
@@ -79,10 +80,9 @@ def on_grid(value):
 
 
 class Reference(Drawing):
-    def __init__(self, devices):
+    def __init__(self):
         super().__init__("celtam_reference")
         self.text_index = self.layout.layer(*TEXT)
-        self.devices = devices
         self.risers = []
         self.reach = 0.0
         self.emitter_bars = []
@@ -358,7 +358,7 @@ def draw_junctions(cell, grid, x0, y0):
 def build():
     devices = read_subckt(SPICE, "celtam_reference")
     table = {d["name"]: d for d in devices}
-    cell = Reference(devices)
+    cell = Reference()
 
     def size(name):
         p = table[name]["params"]
@@ -399,7 +399,7 @@ def build():
 
     # RATIO RESISTORS
     # Each chain's ends: a strap in the channel the two ends share, or out to an edge column and across.
-    pitch = RESISTOR_PITCH
+    pitch = seg_w + RESISTOR_SPACE
     res_x = array_x + 1.0
 
     def place_x(r, k):
