@@ -74,7 +74,7 @@ sweeps-%: layout
 
 # DATASHEET
 # From the last sign-off run's figures and the sweep records; make test leaves the figures.
-SIGNED = celtam celtam_core celtam_inbias celtam_buffer
+SIGNED = celtam celtam_core celtam_inbias celtam_buffer celtam_replica celtam_reference celtam_power
 VALUES = $(foreach config,$(SIGNED),build/signoff/$(config)/spec/values.csv)
 
 datasheet:

@@ -13,7 +13,7 @@ Celtam output buffer gain into the pin load, A and B driven by a differential cu
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -14,7 +14,7 @@ Celtam pulse correlation against template delay, sliding 4.0 GHz pulses, one tra
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param period=8n slide=20p start=-0.6n pulses=61 sigma=0.966n carrier=4.0e9 template=0.1 pulse=0.05
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

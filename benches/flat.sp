@@ -14,7 +14,7 @@ Celtam gain flatness, five centres at a 100 MHz difference
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param ax=0.05 ay=0.05 fx=4.05e9 fy=3.95e9
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

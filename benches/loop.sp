@@ -14,7 +14,7 @@ Celtam replica loop gain by a Tian probe at the amplifier output
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param current=0
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

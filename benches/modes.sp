@@ -13,7 +13,7 @@ Celtam mode changes: a 50 ns PD pulse, PD high through the supply ramp, and IREF
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * MODE CASES
 * Each source's pwl is set from parameters for each case, whose last event (PD falling, or IREF arriving) the post

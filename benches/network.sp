@@ -14,7 +14,7 @@ Celtam input networks: loss from each pin pair to its gates, and the high-pass c
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param drivex=1
-.option num_threads=1
+.option num_threads=1 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -13,7 +13,7 @@ Celtam output node conductance, with the real sinks and with the load block alon
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -13,7 +13,7 @@ Celtam x, y and output paths by .ac at the operating point, for the model
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

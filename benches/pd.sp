@@ -13,7 +13,7 @@ Celtam power-down current, PD high, with IREF off and then at 100 uA
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 .param iref_level=0
 
 * SUPPLY AND REFERENCE

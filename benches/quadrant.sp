@@ -14,7 +14,7 @@ Celtam quadrant test, 4.0 GHz tones of 50 mV in the four sign pairs
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
 .param ax=0.05 ay=0.05 f=4.0e9 signx=0 signy=0
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

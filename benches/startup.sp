@@ -13,7 +13,7 @@ Celtam start-up, VDD and IREF ramped from zero in 100 ns
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE RAMPS
 * The dc values serve the started operating point, the ramps the transient.

@@ -13,7 +13,7 @@ Celtam idle supply current and untrimmed output offset
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 * IREF is fed from the VDD source, so the current of vdd holds the reference too.

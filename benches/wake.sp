@@ -13,7 +13,7 @@ Celtam wake-up, PD high for 1 us with the supply present, then falling in 1 ns
 .include ../spice/reference.spice
 .include ../spice/replica.spice
 .include ../spice/celtam.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 klu method=gear reltol=1e-4
 
 * SUPPLY, REFERENCE AND PD
 * The dc value of PD serves the started operating point, its pwl the transient, whose own operating point is the

@@ -11,7 +11,7 @@ from celtam import model, plots, post
 from celtam.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("celtam", "celtam_core", "celtam_inbias", "celtam_buffer")
+CONFIGS = ("celtam", "celtam_core", "celtam_inbias", "celtam_buffer", "celtam_replica", "celtam_reference", "celtam_power")
 # the project's own rows that the datasheet gives beside the specification's
 OWN_ROWS = ("margin_gain_band", "margin_range", "margin_range_mismatch", "margin_range_mismatch_hot",
             "budget_cross_drive", "budget_cross_drive_mismatch", "pd_current", "pd_current_hot", "wake_ns",
@@ -37,6 +37,9 @@ SOURCES = {
     "core_gain": "transistors: extracted core alone in its configuration, schematic blocks around it",
     "inbias_gain": "transistors: extracted input network alone in its configuration, schematic blocks around it",
     "buffer_gain": "transistors: extracted buffer alone in its configuration, schematic blocks around it",
+    "replica_loop_margin": "transistors: extracted replica alone in its configuration, schematic blocks around it",
+    "reference_loop_margin": "transistors: extracted reference alone in its configuration, schematic blocks around it",
+    "power_gain": "transistors: extracted power-down cell alone in its configuration, schematic blocks around it",
 }
 
 
