@@ -99,10 +99,17 @@ def model_sections(crossing):
 def cell_files(config=CONFIG, root=ROOT, extracted="build/extracted"):
     """The netlist of every [[cell]] in the configuration, by absolute path, as signoff gives them to a deck.
 
-    A drawn cell (one with a layout) comes from its extraction, which `signoff extract` writes, as in the corner runs."""
+    A drawn cell (one with a layout) comes from its extraction, which `signoff extract` writes, or from the project's
+    own extraction where the cell names one, as in the corner runs."""
     files = []
     for cell in read_toml(Path(root) / config).get("cell", []):
         name = cell.get("name")
+        if cell.get("extracted"):
+            path = (Path(root) / cell["extracted"]).resolve()
+            if not path.is_file():
+                raise CrossingError(f"no extraction of {name!r} at {path}; make layout writes it")
+            files.append(path)
+            continue
         if cell.get("layout"):
             path = (Path(root) / extracted / f"{name}.spice").resolve()
             if not path.is_file():
