@@ -678,7 +678,9 @@ xm15 startup_mirror startup_mirror VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 xm16 kick startup_mirror VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 * With every node at 0 V the pair is off, so a weak pull-up holds the injector on.
 * Its gate is on DOWN, so that it is cut in power-down rather than fighting the injector's pull-down there.
-xm17 kick DOWN VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 $ near 0.1 uA, well under the pair's pull-down when started
+* At 40u long its current charged the drawn kick net's 36 fF of wiring so slowly that the wake-up took 1917 ns at
+* slow_cold (1407 ns at 20u); the started state's I_X and a did not move.
+xm17 kick DOWN VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 $ weak, well under the pair's 3 uA tail when started
 xm18 VDD kick single_node VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ injector, its gate 0.14 to 0.36 V under its source when started
 
 * POWER-DOWN SWITCHES
