@@ -29,10 +29,10 @@ def drawn_cells():
 
 DRAWN = ", ".join(drawn_cells())
 # the source line that celtam/sweeps.py writes into a record of the design as it stands
-SWEEP_SOURCE = f"extracted {DRAWN} (Magic, wiring capacitance), other blocks as schematics"
-TRANSISTORS = f"transistors: extracted {DRAWN}, other blocks schematic"
+SWEEP_SOURCE = f"extracted {DRAWN} (Magic, wiring capacitance), the top level as a schematic"
+TRANSISTORS = f"transistors: extracted {DRAWN}, top level schematic"
 SOURCES = {
-    "model": f"model, fitted to the transistors (extracted {DRAWN}, other blocks schematic) at the same corner",
+    "model": f"model, fitted to the transistors (extracted {DRAWN}, top level schematic) at the same corner",
     "noise": TRANSISTORS + "; estimate from .noise at the operating point",
     "core_gain": "transistors: extracted core alone in its configuration, schematic blocks around it",
     "inbias_gain": "transistors: extracted input network alone in its configuration, schematic blocks around it",
@@ -404,9 +404,17 @@ def build(values_paths):
         "",
         "![celtam_buffer layout](buffer_layout.png)",
         "",
-        f"Drawn and extracted in every bench: {DRAWN} (layout/core.py, layout/inbias.py, layout/buffer.py). "
-        "celtam_core holds the quad, the followers, the bleed sinks and the cross-driven node sinks with their "
-        "coupling capacitors and gate resistors. The replica, the reference and the power-down cell are schematics.",
+        "![celtam_replica layout](replica_layout.png)",
+        "",
+        "![celtam_reference layout](reference_layout.png)",
+        "",
+        "![celtam_power layout](power_layout.png)",
+        "",
+        f"Drawn and extracted in every bench: {DRAWN} (layout/core.py, inbias.py, buffer.py, replica.py, "
+        "reference.py and power.py). celtam_core holds the quad, the followers, the bleed sinks and the cross-driven "
+        "node sinks with their coupling capacitors and gate resistors. The reference is simulated from Magic's "
+        "extraction with the schematic's selft=0 given back to its junctions (layout/extraction.py). The top level "
+        "is not drawn: it places the six cells and holds the two follower well estimates.",
         "",
     ]
     OUTPUT.write_text("\n".join(text))

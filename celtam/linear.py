@@ -236,7 +236,7 @@ def main():
         return 1
     with open(Path(folder) / "linear_curve.csv", "w") as curve:
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        curve.write(f"# written by celtam/linear.py (make linear), drawn blocks extracted, other blocks as schematics, corner {corner}\n")
+        curve.write(f"# written by celtam/linear.py (make linear), drawn blocks extracted, the top level as a schematic, corner {corner}\n")
         curve.write("ax_mv,deviation_pct\n")
         for ax, value in zip(amplitudes, signed):
             curve.write(f"{ax * 1e3:.2f},{value * 100:.3f}\n")

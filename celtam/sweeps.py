@@ -37,7 +37,7 @@ def drawn_cells():
         return [cell["name"] for cell in tomllib.load(source).get("cell", []) if cell.get("layout")]
 
 
-SOURCE = f"extracted {', '.join(drawn_cells())} (Magic, wiring capacitance), other blocks as schematics"
+SOURCE = f"extracted {', '.join(drawn_cells())} (Magic, wiring capacitance), the top level as a schematic"
 # --record-only writes the records again from the runs already in build/sweeps, without simulating
 RECORD_ONLY = False
 

@@ -9,9 +9,11 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
                                          +-> [core: quad, load] --A,B--> [buffer] --> OUTP,OUTN
  YP,YN (50 ohm) -> [inbias y] --GYP,GYN--+        |                                  0.5 pF, 10 kohm to 0.6 V
                       ^ X, Y                      NB
- IREF 100 uA -> [replica: reference, X, Y, NB, PB] ------------------- PB -> [buffer]
-                      ^ DOWN, ACTIVE                                         ^ ACTIVE
- PD -----------> [power: inverter pair] ---------------------------------------+
+ IREF 100 uA -> [replica: X, Y, NB, PB] ------------------------------- PB -> [buffer]
+                      | BIAS down, I_X up through R_A                        ^ ACTIVE
+                 [reference: junctions, ratio resistors]                     |
+                      ^ DOWN, ACTIVE (both bias blocks)                      |
+ PD -----------> [power: inverter pair] -------------------------------------+
 ```
 
 ## Blocks
@@ -19,14 +21,14 @@ The core is the triode-transconductor multiplier of "A CMOS low-power four-quadr
 | cell | file | contents |
 |---|---|---|
 | celtam | spice/celtam.spice | top level; its only devices are the estimates of the buffer's well junctions, 53 fF on each output, which Magic does not extract (doc/notes/buffer-well-junction.md) |
-| celtam_power | spice/power.spice | the power-down input: an inverter pair that hands DOWN (PD buffered) and ACTIVE (its inverse) to the bias blocks and the buffer |
+| celtam_power | spice/power.spice | drawn by layout/power.py: the power-down input, an inverter pair that hands DOWN (PD buffered) and ACTIVE (its inverse) to the bias blocks and the buffer |
 | celtam_inbias | spice/inbias.spice | drawn by layout/inbias.py, one cell used for x and for y: per pin a 50 ohm rppd termination, an 8.2 pF cap_cmim to the gate and a 5.3 kohm rppd to the bias |
 | celtam_core | spice/core.spice | the drawn core: celtam_quad and celtam_load, laid out by layout/core.py |
 | celtam_quad | spice/quad.spice | quad devices 10u/0.25u, followers 80u/0.13u on the substrate, bleed sinks of 0.42 mA at tt |
 | celtam_load | spice/load.spice | one rppd-degenerated NMOS sink unit at A and at B, about 23 uA at tt, each gate cross-driven from the opposite output through a 1 pF cap_cmim and biased from NB through 50 kohm |
 | celtam_buffer | spice/buffer.spice | drawn by layout/buffer.py: PMOS followers 420u/0.2u interdigitated, each in its own well on its source, 0.35 mA PMOS sources, and a minimum PMOS on A and on B that pulls them to VDD in power-down |
-| celtam_replica | spice/replica.spice | IREF mirror, X generator (R_A, eight quad-device diodes, V_SREF), replica of one quad node at the core's sizes, Miller amplifier driving Y, NB and PB masters, and the power-down switches on the mirror gates, NB, PB, X and Y |
-| celtam_reference | spice/reference.spice | bandgap core of 32 against 256 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror; in power-down its mirror gate is pulled to VDD and its start-up held off |
+| celtam_replica | spice/replica.spice | drawn by layout/replica.py: IREF mirror, X generator (eight quad-device diodes below R_A, V_SREF), replica of one quad node at the core's sizes, Miller amplifier driving Y, NB and PB masters, and the power-down switches on the mirror gates, NB, PB, X and Y |
+| celtam_reference | spice/reference.spice | drawn by layout/reference.py: bandgap core of 32 against 256 npn13G2 junctions with a threshold current from a quad-type device, degenerated NMOS-input amplifier, start-up, I_X mirror, and the ratio resistors R_A, R_1, both R_2 and R_3 as 8, 10, 99, 99 and 91 segments of one rppd; in power-down its mirror gate is pulled to VDD and its start-up held off |
 
 The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It was set from the gain and range at the five corners with the drawn blocks extracted, after the cross-driven node sinks (doc/notes/gain-and-range.md), then tilted about 27 C for range under mismatch at slow_hot, as far as the gain band at fast_hot allows (doc/notes/replica-mismatch.md). The replica bench prints a against it.
 
