@@ -15,6 +15,9 @@ PICTURE = "doc/reference_layout.png"
 TEXT = (30, 25)
 PORTS = ["X", "GENERATOR", "DRIVE", "GATE", "BIAS", "DOWN", "ACTIVE", "VDD", "VSS"]
 PROBED = ["single_node", "ratio_node", "ratio_emitter", "kick"]
+# Wired beside its devices and off the bus, since the start-up's 0.1 uA pull-up charges it: the bus tracks beside it
+# gave it 36 fF.
+LOCAL = "kick"
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
@@ -57,8 +60,9 @@ TRACK_PITCH = 0.6
 UNIT_GROUPS = [["xm1", "xm2", "xm3", "xm4", "xm19", "xm22", "xm23"], ["xm10", "xm11"]]
 PMOS_SINGLES = ["xm17", "xm16", "xm15", "xm27"]
 # NMOS row left to right: start-up, threshold cell, amplifier. The amplifier pair in halves A B B A,
-# and its degeneration in two segments each, A B B A.
-NMOS_ROW = ["xm28", "xm18", "xm13", "xm14", "xm12", "xr12", "xm20", "xm21", "xm24", "xm25", "xm26", "xm7", "xr7",
+# and its degeneration in two segments each, A B B A. The start-up is shifted right so that the kick devices lie
+# under the pull-ups' drains, which sit at the far end of the 40 um long xm17.
+NMOS_ROW = ["xm12", "xr12", "xm14", "xm13", "xm18", "xm28", "xm20", "xm21", "xm24", "xm25", "xm26", "xm7", "xr7",
             ("xr8", 0), ("xr9", 0), ("xr9", 1), ("xr8", 1), ("xm8", 0), ("xm9", 0), ("xm9", 1), ("xm8", 1)]
 PAIR_PARTS = 2
 
@@ -79,6 +83,25 @@ def on_grid(value):
     return round(value / 0.005) * 0.005
 
 
+def measure(kind, w, l, ng):
+    """Active width and Metal1 strip centres of a MOS PCell, drawn in a scratch layout."""
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    cell = layout.create_cell(kind, "SG13_dev", {"w": micron(w), "l": micron(l), "ng": ng})
+    if cell is None:
+        raise LayoutError("PCell %s not found: is KLAYOUT_PATH the kit's libs.tech/klayout?" % kind)
+    active = pya.Region(cell.begin_shapes_rec(layout.layer(1, 0))).bbox()
+    metal1 = pya.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
+    strips = sorted((p.bbox().left + p.bbox().right) / 2 * layout.dbu for p in metal1.each())
+    return active.right * layout.dbu, strips
+
+
+def middle_drain(strips):
+    drains = strips[1::2]
+    return drains[len(drains) // 2]
+
+
 class Reference(Drawing):
     def __init__(self):
         super().__init__("celtam_reference")
@@ -86,6 +109,7 @@ class Reference(Drawing):
         self.risers = []
         self.reach = 0.0
         self.emitter_bars = []
+        self.local_pins = []
 
     # DRAWING
     def stack(self, x, y, bottom, top):
@@ -96,7 +120,14 @@ class Reference(Drawing):
             self.square(STACK[level + 1], x, y, PAD / 2)
 
     def riser(self, net, x, y, layer, side):
-        """A pin stacked up to Metal4, which runs to its net's bus track; side is 'below' or 'above' the bus."""
+        """A pin stacked up to Metal4, which runs to its net's bus track; side is 'below' or 'above' the bus.
+        A pin of the local net only gets a Metal2 pad, for its own wiring."""
+        if net == LOCAL:
+            if layer == "Metal1":
+                self.square("Via1", x, y, 0.095)
+                self.square("Metal2", x, y, PAD / 2)
+            self.local_pins.append((x, y, side))
+            return
         if layer != "Metal4":
             self.stack(x, y, layer, "Metal4")
         self.risers.append((net, x, y, side))
@@ -552,8 +583,31 @@ def build():
     rail_y = resistor_top + GAP
     base = rail_y + 2.2
     cell.reach = 0.0
-    x = array_x
-    nmos_left = x
+    # START-UP SHIFT
+    # The tallest NMOS device on the local net carries its vertical; it goes under the middle of the PMOS drains.
+    x, drains = array_x, []
+    for name in PMOS_SINGLES:
+        w, l, ng = size(name)
+        width, strips = measure("pmos", w, l, ng)
+        if nets(name)["drain"] == LOCAL:
+            drains.append(x + middle_drain(strips))
+        x += width + GATE_REACH + DEVICE_GAP
+    local = [name for name in NMOS_ROW if isinstance(name, str) and name in STARTUP_NETS
+             and table[name]["model"].endswith("nmos") and nets(name)["drain"] == LOCAL]
+    shift = 0.0
+    if drains and local:
+        aim = max(local, key=lambda name: size(name)[0] / size(name)[2])
+        x = array_x
+        for name in NMOS_ROW[:NMOS_ROW.index(aim)]:
+            if table[name]["model"] == "rppd":
+                x += microns(table[name]["params"]["w"]) + DEVICE_GAP
+            else:
+                width, _ = measure("nmos", *size(name))
+                x += width + GATE_REACH + DEVICE_GAP
+        w, l, ng = size(aim)
+        shift = max(0.0, on_grid(sum(drains) / len(drains) - x - middle_drain(measure("nmos", w, l, ng)[1])))
+    x = array_x + shift
+    nmos_left = array_x
     parts = {}
     for entry in NMOS_ROW:
         name, part = entry if isinstance(entry, tuple) else (entry, None)
@@ -591,6 +645,7 @@ def build():
     for name in pmos_names:
         above.update(nets(name).values())
     above.discard("VSS")
+    above.discard(LOCAL)
     below = {net for net, _, _, _ in cell.risers} | set(spine_low) | {"single_node"}
     # The two junction nodes at opposite ends of each half, so that no track couples them.
     ends = ["single_node", "ratio_node"]
@@ -599,7 +654,7 @@ def build():
     rows_low = {net: nmos_top + 1.5 + k * TRACK_PITCH for k, net in enumerate(lower)}
     rows_high = {net: nmos_top + 1.5 + (len(lower) + 1 + k) * TRACK_PITCH for k, net in enumerate(upper)}
     bus_top = max(rows_high.values())
-    missing = [net for net in PROBED if net not in rows_low and net not in rows_high]
+    missing = [net for net in PROBED if net not in rows_low and net not in rows_high and net != LOCAL]
     if missing:
         raise LayoutError("no track to label %s" % ", ".join(missing))
     jumpers = sorted(above & below)
@@ -695,7 +750,38 @@ def build():
         high.append((net, jumper_x[net], rows_low[net], "above"))
     cell.bus(low, rows_low)
     cell.bus(high, rows_high)
+    draw_local(cell, rows_low, rows_high)
     return cell
+
+
+def draw_local(cell, rows_low, rows_high):
+    """The local net: a Metal2 track just above its NMOS pins, from it one Metal5 vertical across the bus, which
+    it crosses at right angles, and a Metal5 track just below its PMOS pins, which rise to it on Metal2."""
+    nmos = [(x, y) for x, y, side in cell.local_pins if side == "below"]
+    pmos = [(x, y) for x, y, side in cell.local_pins if side == "above"]
+    if not nmos or not pmos:
+        raise LayoutError("%s has no pins in both rows" % LOCAL)
+    low = max(y for _, y in nmos) + 1.0
+    high = min(y for _, y in pmos) - 1.0
+    column = max(nmos, key=lambda p: (p[1], p[0]))[0]
+    # no bus riser beside the vertical
+    for net, x, y, side in cell.risers:
+        ty = rows_low[net] if side == "below" else rows_high[net]
+        if abs(x - column) < 1.2 and min(y, ty) < high and max(y, ty) > low:
+            raise LayoutError("riser of %s at %.2f beside the %s vertical at %.2f" % (net, x, LOCAL, column))
+    for pins, track in ((nmos, low), (pmos, high)):
+        for x, y in pins:
+            cell.box("Metal2", x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
+    xs = [x for x, _ in nmos] + [column]
+    cell.box("Metal2", min(xs) - WIRE / 2, low - WIRE / 2, max(xs) + WIRE / 2, low + WIRE / 2)
+    xs = [x for x, _ in pmos] + [column]
+    cell.box("Metal5", min(xs) - WIRE / 2, high - WIRE / 2, max(xs) + WIRE / 2, high + WIRE / 2)
+    for x, _ in pmos:
+        cell.stack(x, high, "Metal2", "Metal5")
+    cell.stack(column, low, "Metal2", "Metal5")
+    cell.box("Metal5", column - WIRE / 2, low - WIRE / 2, column + WIRE / 2, high + WIRE / 2)
+    # label on the stack's Metal3 pad, as the bus nets are labelled on Metal3
+    cell.text(LOCAL, "Metal3", column, low)
 
 
 def bus(self, risers, rows):
