@@ -1,10 +1,9 @@
 import os
-import re
 import sys
 
 # The drawing primitives lie beside this script, which klayout runs from anywhere.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import Drawing, LayoutError, micron  # noqa: E402
+from primitives import Drawing, LayoutError, micron, microns, read_subckt  # noqa: E402
 
 SCHEMATIC = "spice/power.spice"
 GDS = "build/gds/celtam_power.gds"
@@ -38,32 +37,18 @@ def on_grid(value):
 
 
 # SCHEMATIC SIZES
-def length(text):
-    """A SPICE length in um."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([unm]?)", text.strip().lower())
-    if not match:
-        raise LayoutError("unreadable length %r in %s" % (text, SCHEMATIC))
-    value = float(match.group(1))
-    return value * {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}[match.group(2)]
-
-
 def read_sizes(path=SCHEMATIC):
     """Each inverter's nmos and pmos sizes from the schematic, keyed by the inverter's input net."""
     devices = {}
-    with open(path) as schematic:
-        for line in schematic:
-            line = line.split("$")[0].strip()
-            if not line.lower().startswith("xm"):
-                continue
-            words = line.split()
-            drain, gate, source, body, model = words[1:6]
-            values = dict(word.split("=", 1) for word in words[6:])
-            kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(model)
-            if kind is None:
-                raise LayoutError("%s: %s is no thin-oxide MOS" % (path, words[0]))
-            devices[(gate, kind)] = {"drain": drain, "source": source, "body": body,
-                                     "w": length(values["w"]), "l": length(values["l"]),
-                                     "ng": int(values.get("ng", "1")), "parts": 1}
+    for device in read_subckt(path, "celtam_power"):
+        drain, gate, source, body = device["nets"]
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(device["model"])
+        if kind is None:
+            raise LayoutError("%s: %s is no thin-oxide MOS" % (path, device["name"]))
+        params = device["params"]
+        devices[(gate, kind)] = {"drain": drain, "source": source, "body": body,
+                                 "w": microns(params["w"]), "l": microns(params["l"]),
+                                 "ng": int(params.get("ng", "1")), "parts": 1}
     for inverter in INVERTERS:
         for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
             device = devices.get((inverter["input"], kind))

@@ -94,48 +94,8 @@ class Drawing:
         print("%s: %.1f x %.1f um, %s, %s" % (self.top.name, box.width(), box.height(), gds, picture))
 
 
-# SCHEMATIC SIZES
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def number(text):
-    """A SPICE value in its own unit, with u read as microns: '10u' is 10.0, '0.13u' is 0.13."""
-    text = text.lower()
-    if text.endswith("u"):
-        return float(text[:-1])
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
-
-
-def read_subcircuit(path, name):
-    """The instance lines of one subcircuit: instance name to its nets, model and numeric parameters, in order."""
-    lines, inside = [], False
-    with open(path) as spice:
-        for raw in spice:
-            line = raw.split("$")[0].rstrip()
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt" and words[1] == name:
-                inside = True
-            elif words[0].lower() == ".ends" and inside:
-                break
-            elif inside and words[0].startswith("+"):
-                lines[-1].extend(line[1:].split())
-            elif inside:
-                lines.append(words)
-    if not inside:
-        raise LayoutError("no .subckt %s in %s" % (name, path))
-    devices = {}
-    for words in lines:
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        devices[plain[0].lower()] = {"nets": plain[1:-1], "model": plain[-1],
-                                     "params": {key: number(value) for key, value in params.items()}}
-    return devices
-
-
+# SCHEMATIC
+# Sizes are read from the block's schematic, so that a slip planted there lands in the drawing too.
 LENGTH_SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
 
 
@@ -176,3 +136,12 @@ def read_subckt(path, name):
         devices.append({"name": plain[0], "nets": plain[1:-1], "model": plain[-1],
                         "params": {key.lower(): value for key, value in params.items()}})
     raise LayoutError("no .subckt %s in %s" % (name, path))
+
+
+def read_subcircuit(path, name):
+    """The same by lowercase instance name, lengths in um and plain numbers as numbers: '10u' is 10.0, 'ng=4' 4.0."""
+    def number(text):
+        return microns(text) if text.strip().lower()[-1] in LENGTH_SCALE else float(text)
+
+    return {device["name"].lower(): dict(device, params={key: number(value) for key, value in device["params"].items()})
+            for device in read_subckt(path, name)}
