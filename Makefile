@@ -49,19 +49,22 @@ signoff: layout
 
 # LAYOUT
 # The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).
-# The reference is simulated from the project's own extraction: Magic's, with the junctions' selft=0 given back.
-# signoff extract refuses a configuration whose own extraction is not there yet, so Magic's is asked for through a
-# copy of the reference's configuration without it.
+# The bias blocks are simulated from the project's own extractions (layout/extraction.py): Magic's, with the
+# junctions' selft=0 given back and the parallel fingers merged. signoff extract refuses a configuration whose own
+# extraction is not there yet, so Magic's is asked for through a copy of the block's configuration without it.
 DRAWN = core inbias buffer power replica reference
+OWN = replica reference
 layout:
 	for block in $(DRAWN); do \
 	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \
 	  $(PYTHON) layout/rules.py build/gds/celtam_$$block.gds || exit 1; \
 	done
-	grep -v '^extracted = ' signoff/celtam_reference.toml > build/celtam_reference_magic.toml
-	signoff extract build/celtam_reference_magic.toml celtam_reference
-	$(PYTHON) layout/extraction.py celtam_reference spice/reference.spice build/extracted/celtam_reference.spice \
-	  build/own/celtam_reference.spice
+	for block in $(OWN); do \
+	  grep -v '^extracted = ' signoff/celtam_$$block.toml > build/celtam_$${block}_magic.toml || exit 1; \
+	  signoff extract build/celtam_$${block}_magic.toml celtam_$$block || exit 1; \
+	  $(PYTHON) layout/extraction.py celtam_$$block spice/$$block.spice build/extracted/celtam_$$block.spice \
+	    build/own/celtam_$$block.spice || exit 1; \
+	done
 
 # MODEL
 # Fits the model to the transistors at one corner and prints its agreement and dynamic range.

@@ -15,7 +15,7 @@ PICTURE = "doc/reference_layout.png"
 TEXT = (30, 25)
 PORTS = ["X", "GENERATOR", "DRIVE", "GATE", "BIAS", "DOWN", "ACTIVE", "VDD", "VSS"]
 PROBED = ["single_node", "ratio_node", "ratio_emitter", "kick"]
-# Wired beside its devices and off the bus, since the start-up's 0.1 uA pull-up charges it: the bus tracks beside it
+# Wired beside its devices and off the bus, since the start-up's weak pull-up charges it: the bus tracks beside it
 # gave it 36 fF.
 LOCAL = "kick"
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -61,7 +61,7 @@ UNIT_GROUPS = [["xm1", "xm2", "xm3", "xm4", "xm19", "xm22", "xm23"], ["xm10", "x
 PMOS_SINGLES = ["xm17", "xm16", "xm15", "xm27"]
 # NMOS row left to right: start-up, threshold cell, amplifier. The amplifier pair in halves A B B A,
 # and its degeneration in two segments each, A B B A. The start-up is shifted right so that the kick devices lie
-# under the pull-ups' drains, which sit at the far end of the 40 um long xm17.
+# under the pull-ups' drains, which sit at the far end of the long xm17.
 NMOS_ROW = ["xm12", "xr12", "xm14", "xm13", "xm18", "xm28", "xm20", "xm21", "xm24", "xm25", "xm26", "xm7", "xr7",
             ("xr8", 0), ("xr9", 0), ("xr9", 1), ("xr8", 1), ("xm8", 0), ("xm9", 0), ("xm9", 1), ("xm8", 1)]
 PAIR_PARTS = 2

@@ -39,11 +39,19 @@ The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It 
 | <img src="doc/core_layout.png" alt="celtam_core layout" width="300"> | <img src="doc/inbias_layout.png" alt="celtam_inbias layout" width="300"> | <img src="doc/buffer_layout.png" alt="celtam_buffer layout" width="300"> |
 | 117.7 by 62.8 um, layout/core.py | 162.5 by 102.1 um, layout/inbias.py | 70.8 by 28.1 um, layout/buffer.py |
 
+| celtam_replica | celtam_reference | celtam_power |
+|---|---|---|
+| <img src="doc/replica_layout.png" alt="celtam_replica layout" width="300"> | <img src="doc/reference_layout.png" alt="celtam_reference layout" width="300"> | <img src="doc/power_layout.png" alt="celtam_power layout" width="40"> |
+| 284.9 by 104.2 um, layout/replica.py | 327.8 by 168.0 um, layout/reference.py | 2.6 by 6.1 um, layout/power.py |
+
 - celtam_core: the quad devices are split in two, dummy M1 M2 M3 M4 | M4 M3 M2 M1 dummy, common-centroid about the centre. The followers and bleed sinks stand in four columns mirrored about the centre line, the two load sinks are interdigitated A B B A below the quad, and the cross-drive capacitors and gate resistors of the node sinks lie in a band under the devices. A substrate-tie ring surrounds it all.
 - celtam_inbias: one cell, used for x and for y. The N half is the mirror image of the P half about the centre line, the two cap_cmim have their bottom plates on the pins, and the 50 ohm terminations stand beside the pins.
 - celtam_buffer: the two followers interdigitated OUTP OUTN OUTN OUTP, each in its own n-well on its source, with their current sources beside them in the same order. The two power-down pull-ups stand in a column of the current sources' well at the right end, where the A and B tracks run out to them with equal length.
+- celtam_replica: the half-quad and the X generator's eight diodes in one row of quad-type parts on the top edge, mirrored about the centre so that they share one centroid, with dummies at both ends; the loop pair A B B A in its own well; the PMOS units interdigitated in one row; the Miller capacitor beside the second stage.
+- celtam_reference: the 288 unit junctions in one array, the 32 of single_node at its centre, in a ring of dummies; the ratio resistors in one array of equal segments, R_A and R_1 alternating at its centre; the core, output and threshold-current mirrors in one row of equal PMOS units; the amplifier pair and its degeneration A B B A.
+- celtam_power: both inverters in one row between their ties.
 
-The replica and reference are schematics; the top level places the three drawn cells from their extractions.
+Every leaf block is simulated from its extraction; the top level, with the follower well estimates, is a schematic. The reference is simulated from Magic's extraction with the schematic's selft=0 given back to its junctions (layout/extraction.py), since Magic's netlist loses it and self-heating junctions stall the power-down operating point (doc/notes/extracted-junctions.md). doc/notes/bias-layout.md gives the bias blocks' matched groups, wiring and figures before and after extraction.
 
 ## Ports
 
@@ -110,7 +118,7 @@ The wake-up is slower than the start-up from the supply ramp at slow_hot (1598 a
 
 At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.40 dBV^-1 and the range at least 154.7 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
 
-Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, celtam_buffer.toml) holds it to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates the sim bench with that block extracted. `make layout` counts zero LU.b and zero wide-metal spacing violations in each (layout/rules.py). The quad drains carry 25 to 28 fF of wiring, most of it inside the followers and bleed sinks (doc/notes/core-wiring-capacitance.md).
+Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, celtam_buffer.toml, celtam_replica.toml, celtam_reference.toml, celtam_power.toml) holds it to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates its own row with that block extracted: the sim bench's gain for the core, input network, buffer and power-down cell, the replica loop's margin for the replica, and the reference loop's margin for the reference. `make layout` counts zero LU.b and zero wide-metal spacing violations in each (layout/rules.py). The quad drains carry 25 to 28 fF of wiring, most of it inside the followers and bleed sinks (doc/notes/core-wiring-capacitance.md).
 
 ### Open
 
@@ -121,7 +129,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 - The buffer's -3 dB point is 0.954 GHz at slow_hot, under the plan's 1 GHz budget (stretch row budget_buffer_bandwidth).
 - The linear range stretch of 200 mV is unmet (157.8 mV at slow_hot).
 - At the ff_wcs_cold crossing the sim and linear benches stall inside their transient since the mismatch levers, so doc/crossings.md has no gain or range there (doc/notes/crossing-ff-wcs-cold-stall.md).
-- The replica, the reference and the power-down cell are not drawn.
+- The top level is not drawn: the macro's layout, its LVS across the blocks and its abstract are the next step of the plan.
 
 The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1150 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md has the cuts).
 
@@ -135,7 +143,7 @@ make -j3 sweeps        # the long runs into doc/sweeps, failures included (the m
 make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 
-`make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds and celtam_buffer.gds and their pictures in doc/ with layout/core.py, layout/inbias.py and layout/buffer.py, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. The runs that use signoff build it first.
+`make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds, celtam_buffer.gds, celtam_power.gds, celtam_replica.gds and celtam_reference.gds and their pictures in doc/ with the script of each in layout/, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. It then writes the reference's own extraction, build/own/celtam_reference.spice: `signoff extract` gives Magic's netlist, and layout/extraction.py gives its junctions the schematic's selft=0. The runs that use signoff build it first.
 
 `make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once, each with PD held low. The model covers the active mode alone. The model is
 
@@ -145,7 +153,7 @@ with x_g and y_d the pin signals through a single pole or a single zero and a de
 
 `make sweeps` runs celtam/sweeps.py for each record of doc/sweeps, each a generated CSV that names its command: the signed linear curve from 25 to 250 mV at the five corners (linear.csv), gain at the five centres at the five corners (gain.csv), the linear range in 100 mismatch samples at tt and at slow_hot (mismatch.csv), the model at the five corners and its noise spectra (model.csv, noise.csv), one sliding-pulse transistor run at tt for the pulse correlation (correlation.csv, benches/correlation.sp), the two loop gains at tt (loops.csv), the start-up at tt and slow_cold (startup.csv), and the power-down figures, wake-up and mode changes at the five corners with the wake-up waveform at slow_cold (power.csv, wake.csv). A run that fails is recorded with its reason. `make sweeps-NAME` runs one of them. `make linear` writes the signed curve at tt, slow_cold and fast_cold to build/linear. `make crossings` runs each block's shortest bench at the six crossings of process, passives, supply and temperature that the corners do not pair, and the sim and linear benches at those and at the four MOS against HBT skews, and writes doc/crossings.md.
 
-`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from the values.csv that make test leaves in build/signoff/ for each of the four configurations (celtam, celtam_core, celtam_inbias, celtam_buffer) (it runs make signoff when they are missing), and from doc/sweeps.
+`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ (celtam/datasheet.py, celtam/plots.py) from the values.csv that make test leaves in build/signoff/ for each of the seven configurations (celtam, celtam_core, celtam_inbias, celtam_buffer, celtam_replica, celtam_reference, celtam_power) (it runs make signoff when they are missing), and from doc/sweeps.
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`. It also needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen for the drawn blocks, and Python with the packages in requirements.txt (numpy, matplotlib, pytest, klayout), which .ci/run installs into build/venv. No measurement uses scipy, so it is not installed.
 
