@@ -412,9 +412,10 @@ def build(values_paths):
         "",
         f"Drawn and extracted in every bench: {DRAWN} (layout/core.py, inbias.py, buffer.py, replica.py, "
         "reference.py and power.py). celtam_core holds the quad, the followers, the bleed sinks and the cross-driven "
-        "node sinks with their coupling capacitors and gate resistors. The reference is simulated from Magic's "
-        "extraction with the schematic's selft=0 given back to its junctions (layout/extraction.py). The top level "
-        "is not drawn: it places the six cells and holds the two follower well estimates.",
+        "node sinks with their coupling capacitors and gate resistors. The replica and the reference are simulated "
+        "from Magic's extractions with the schematic's selft=0 given back to the junctions, parallel fingers merged "
+        "and shorted dummies dropped (layout/extraction.py). The top level is not drawn: it places the six cells and "
+        "holds the two follower well estimates.",
         "",
     ]
     OUTPUT.write_text("\n".join(text))

@@ -65,6 +65,9 @@ def restore(extracted, schematic, cell):
 # Magic writes every MOS finger as a device of its own: the replica's 75 instances became 309, which nearly doubled
 # the sim bench's run time. Fingers in parallel, alike in length and finger width, become one device of as many
 # fingers with their junction areas summed, as LVS merges them; a device with every terminal on one net is dropped.
+# The kit draws a length error of 2 nm once an instance, unscaled by area, so only fingers of 1 um or longer merge,
+# where it is 0.2 % or less; shorter ones (the followers, the quad-type devices) keep a draw each, as drawn.
+MERGE_LENGTH = 1e-6
 def value(text):
     text = text.lower()
     return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
@@ -84,7 +87,8 @@ def merge(text):
             dropped += 1
             continue
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if model not in MOS or any(value(params.get(name, "0")) <= 0 for name in AREAS):
+        if (model not in MOS or value(params.get("l", "0")) < MERGE_LENGTH
+                or any(value(params.get(name, "0")) <= 0 for name in AREAS)):
             out.append(line)
             continue
         drain, gate, source, body = nets

@@ -51,7 +51,7 @@ The target a(T) is 0.1767 V at -40 C, 0.1615 V at 27 C and 0.1541 V at 85 C. It 
 - celtam_reference: the 288 unit junctions in one array, the 32 of single_node at its centre, in a ring of dummies; the ratio resistors in one array of equal segments, R_A and R_1 alternating at its centre; the core, output and threshold-current mirrors in one row of equal PMOS units; the amplifier pair and its degeneration A B B A.
 - celtam_power: both inverters in one row between their ties.
 
-Every leaf block is simulated from its extraction; the top level, with the follower well estimates, is a schematic. The reference is simulated from Magic's extraction with the schematic's selft=0 given back to its junctions (layout/extraction.py), since Magic's netlist loses it and self-heating junctions stall the power-down operating point (doc/notes/extracted-junctions.md). doc/notes/bias-layout.md gives the bias blocks' matched groups, wiring and figures before and after extraction.
+Every leaf block is simulated from its extraction; the top level, with the follower well estimates, is a schematic. The replica and the reference are simulated from the project's own extractions (layout/extraction.py): Magic's netlists, with the schematic's selft=0 given back to the junctions, which Magic's netlist loses and without which the power-down operating point stalls, the parallel fingers of 1 um or longer merged and the shorted dummies dropped, which took the sim bench from 60 to 42.5 s at tt (doc/notes/extracted-junctions.md). doc/notes/bias-layout.md gives the bias blocks' matched groups, wiring and figures before and after extraction.
 
 ## Ports
 
@@ -143,7 +143,7 @@ make -j3 sweeps        # the long runs into doc/sweeps, failures included (the m
 make datasheet         # doc/datasheet.md and its plots, from make test's figures and doc/sweeps
 ```
 
-`make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds, celtam_buffer.gds, celtam_power.gds, celtam_replica.gds and celtam_reference.gds and their pictures in doc/ with the script of each in layout/, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. It then writes the reference's own extraction, build/own/celtam_reference.spice: `signoff extract` gives Magic's netlist, and layout/extraction.py gives its junctions the schematic's selft=0. The runs that use signoff build it first.
+`make layout` builds build/gds/celtam_core.gds, celtam_inbias.gds, celtam_buffer.gds, celtam_power.gds, celtam_replica.gds and celtam_reference.gds and their pictures in doc/ with the script of each in layout/, and for each counts the LU.b and wide-metal spacing violations with layout/rules.py, and fails unless both are zero. It then writes the bias blocks' own extractions, build/own/celtam_replica.spice and celtam_reference.spice: `signoff extract` gives Magic's netlists, and layout/extraction.py gives the junctions the schematic's selft=0, merges parallel fingers and drops shorted dummies. The runs that use signoff build it first.
 
 `make model` runs the model bench at CORNER (celtam/model.py). It runs four two-tone fit runs (x at 25, 100, 150 and 200 mV, y at 50 mV, 4.0 and 3.9 GHz), a check run at the 4.25 GHz centre with x at 100 mV, .ac of the x path, the y path and the output path (benches/paths.sp) and .noise at 85 C (benches/noise.sp), one ngspice process each and all at once, each with PD held low. The model covers the active mode alone. The model is
 

@@ -103,7 +103,7 @@ BEFORE_AFTER_TABLE
 ## Simulation
 
 - Every deck but noise.sp takes the KLU solver. On Sparse, the extracted reference's 3744 coupling capacitors made the sim bench take 21 minutes at fast_hot (doc/notes/extracted-junctions.md).
-- The reference is simulated from the project's own extraction, build/own/celtam_reference.spice. It is Magic's netlist, with the schematic's selft=0 given back to every junction by layout/extraction.py.
+- Both bias blocks are simulated from the project's own extractions, written by layout/extraction.py from Magic's netlists: the junctions get the schematic's selft=0 back, parallel fingers are merged and shorted dummies dropped (doc/notes/extracted-junctions.md).
 
 ## Faults
 
