@@ -49,6 +49,7 @@ signoff: layout
 
 # LAYOUT
 # The kit's PCells load only inside klayout, so the blocks are built there; the rule script needs klayout.db in $(PYTHON).
+# The kit's PCell library writes a fixed file in /tmp, so builds running at once (the faults' copies) take turns.
 # The bias blocks are simulated from the project's own extractions (layout/extraction.py): Magic's, with the
 # junctions' selft=0 given back and the parallel fingers merged. signoff extract refuses a configuration whose own
 # extraction is not there yet, so Magic's is asked for through a copy of the block's configuration without it.
@@ -56,7 +57,8 @@ DRAWN = core inbias buffer power replica reference
 OWN = replica reference
 layout:
 	for block in $(DRAWN); do \
-	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \
+	  flock /tmp/celtam-pcells.lock env KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout \
+	    klayout -zz -r layout/$$block.py || exit 1; \
 	  $(PYTHON) layout/rules.py build/gds/celtam_$$block.gds || exit 1; \
 	done
 	for block in $(OWN); do \

@@ -219,21 +219,21 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
    * - 30
      - Drawing the bias blocks voids the start-up and replica benches, which read devices inside them.
      - serious
-     - None yet: the replica and reference are not drawn. The power-down benches (wake, modes) read nets from the start: I_X as the drop across R_A, Y and the outputs; the startup and replica benches still read devices.
-     - none
-     - Open, not run.
+     - Benches read sources and nets: startup.sp reads I_X through 0 V sources on the reference's two outputs, replica.sp the reference's supply current from its own source and the generator margin from a copy of the output device outside the macro, wake and modes the drop across R_A. The reference's junction nodes and kick, and the replica's node and SREF, are labelled in the drawn cells. Probes follow the rename to xdut.xreference, and every deck that places the reference sets its nodesets, which the extraction drops (``doc/notes/bias-layout.md``).
+     - each changed bench at tt and slow_cold, old against new on the same design, bias blocks as schematics; startup, replica and wake at slow_cold with the bias drawn; refloop in celtam_reference.toml; the sign-off run of CI_COMMIT
+     - ROW30_RESULT
    * - 31
      - The circuit faults stop being caught once the bias is drawn.
      - serious
-     - None yet: the replica and reference are not drawn, so nb_master_width, startup_injector_node and the power-down fault startup_pullup_phase still edit schematics that every bench simulates.
-     - none
-     - Open, not run.
+     - The two reference faults type their slip in the schematic and in layout/reference.py's start-up net table; layout/replica.py reads nb_master_width's width from the schematic. All three build with make layout, and nb_master_width stays on dynamic_range (model.dr_db).
+     - the faults of celtam.toml in the sign-off run of CI_COMMIT; startup_injector_node (startup) and startup_pullup_phase (wake) on patched copies at the five corners
+     - ROW31_RESULT
    * - 32
      - The macro's LVS can not match, with the follower well estimates as ideal capacitors and no layout of the PD cell.
      - serious
-     - None yet: the macro is not assembled and has no PD cell.
-     - none
-     - Open, not run.
+     - The PD cell is drawn (layout/power.py) and signed in celtam_power.toml with the gain row. The top level still holds the two well estimates and is not drawn.
+     - ``signoff run signoff/celtam_power.toml``
+     - PD cell: zero DRC errors, LVS match, power_gain POWER_GAIN. The macro's own LVS is open, not run.
    * - 33
      - The mismatch budget did not close inside the supply row: four times the replica followers' area costs 1.3 mA, and the HBT term was left out.
      - serious

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -51,6 +52,7 @@ SOURCE_REACH = 0.6
 ITEM_GAP = 1.0
 RESISTOR_MARGIN = 0.4  # pSD of the rppd 0.18 beyond its body
 LYING = 8.0  # resistors longer than the row's devices are tall lie along it
+FINGER_LIMIT = 10.0
 PTAP_GAP = 1.0
 PTAP_HEIGHT = 0.6
 TIE_GAP = 0.5
@@ -227,6 +229,8 @@ class Replica(Drawing):
         if body != "VSS":
             raise LayoutError("%s: an NMOS body other than VSS needs an isolated well" % name)
         w, l, ng = self.size(name)
+        # A finger taller than the row's ties reach for LU.b is folded into as many fingers as keep it short.
+        ng *= math.ceil(w / ng / FINGER_LIMIT)
         self.mark(name)
         tied = source == "VSS"
         left = not tied and l + 0.38 < 0.6
