@@ -220,20 +220,20 @@ The plan's block budgets and the margin rows are stretch rows of the project's c
      - Drawing the bias blocks voids the start-up and replica benches, which read devices inside them.
      - serious
      - Benches read sources and nets: startup.sp reads I_X through 0 V sources on the reference's two outputs, replica.sp the reference's supply current from its own source and the generator margin from a copy of the output device outside the macro, wake and modes the drop across R_A. The reference's junction nodes and kick, and the replica's node and SREF, are labelled in the drawn cells. Probes follow the rename to xdut.xreference, and every deck that places the reference sets its nodesets, which the extraction drops (``doc/notes/bias-layout.md``).
-     - each changed bench at tt and slow_cold, old against new on the same design, bias blocks as schematics; startup, replica and wake at slow_cold with the bias drawn; refloop in celtam_reference.toml; the sign-off run of CI_COMMIT
-     - ROW30_RESULT
+     - each changed bench at tt and slow_cold, old against new on the same design, bias blocks as schematics; startup, replica and wake at slow_cold with the bias drawn; refloop in celtam_reference.toml; the sign-off run of c5a6703
+     - On the same design, the new benches give the old figures: a, the reference current, the generator margin and the junction offset to the printed digit, and reference_startup 1032 and 1143 ns against 1028 and 1140 ns (two devices' current in place of one's). With the bias drawn, every row of celtam.toml is met at the five corners and in the samples: reference_startup at most 1256 ns (slow_hot), loop_startup 1172 ns, wake_ns 1199 ns; refloop 70.9 deg at slow_cold in celtam_reference.toml (SIGNOFF PASS).
    * - 31
      - The circuit faults stop being caught once the bias is drawn.
      - serious
      - The two reference faults type their slip in the schematic and in layout/reference.py's start-up net table; layout/replica.py reads nb_master_width's width from the schematic. All three build with make layout, and nb_master_width stays on dynamic_range (model.dr_db).
-     - the faults of celtam.toml in the sign-off run of CI_COMMIT; startup_injector_node (startup) and startup_pullup_phase (wake) on patched copies at the five corners
-     - ROW31_RESULT
+     - the faults of celtam.toml in the sign-off run of c5a6703; startup_injector_node (startup) and startup_pullup_phase (wake) on patched copies at the five corners
+     - Open. In the CI run of c5a6703 startup_pullup_phase was caught (wake_ns 2500 ns at four corners on the patched copy before it); startup_injector_node gave errors in place of a miss (its started operating point not started at four corners) and nb_master_width left dynamic_range met. Both are in signoff/pending.
    * - 32
      - The macro's LVS can not match, with the follower well estimates as ideal capacitors and no layout of the PD cell.
      - serious
      - The PD cell is drawn (layout/power.py) and signed in celtam_power.toml with the gain row. The top level still holds the two well estimates and is not drawn.
      - ``signoff run signoff/celtam_power.toml``
-     - PD cell: zero DRC errors, LVS match, power_gain POWER_GAIN. The macro's own LVS is open, not run.
+     - PD cell: zero DRC errors, LVS match, power_gain 12.90 dBV^-1 at fast_hot (12). The macro's own LVS is open, not run.
    * - 33
      - The mismatch budget did not close inside the supply row: four times the replica followers' area costs 1.3 mA, and the HBT term was left out.
      - serious

@@ -67,62 +67,65 @@ Every leaf block is simulated from its extraction; the top level, with the follo
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `make datasheet` from the figures of a clean clone's CI run of 5e87e5b (1150 s on 8 cores), in which every configuration gave SIGNOFF PASS and celtam.toml's three faults were caught. The commit after it changes comments and generated documents only. The table below gives every row of the specification, the margin rows and the power-down rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with the three drawn blocks (celtam_inbias, celtam_core, celtam_buffer) simulated from their extracted layouts (Magic, wiring capacitance only) and the replica, reference and power-down cell from their schematics, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
+The datasheet, doc/datasheet.md, gives every row at its worst corner with its margin, the sweeps of doc/sweeps and the plots. The committed one was written by `python3 -m celtam.datasheet` from the figures of a clean clone's CI run of c5a6703 (35.2 min on 8 cores). In that run the six block configurations gave SIGNOFF PASS and celtam.toml met all 21 spec items, but only one of its three faults was caught, so celtam.toml gave SIGNOFF FAIL; the two misses are in signoff/pending, added after the run, and CI was not run again with them. The commits after it change comments, pending and generated documents only. The table below gives every row of the specification, the margin rows and the power-down rows with their source, from that run: transistor rows from the benches at the five corners of the specification (tt; ss at 1.08 V, wcs, -40 and 85 C; ff at 1.32 V, bcs, -40 and 85 C), with all six leaf blocks simulated from their extracted layouts (Magic, wiring capacitance only; the bias blocks from the project's own extractions of it) and the top level from its schematic, and model rows from the model bench, fitted to those transistors at each corner. Mismatch figures are ten fixed-seed samples, and the 100-sample records are `make sweeps-mismatch`.
 
 | row | figure | tt | worst corner | limit | source | status |
 |---|---|---|---|---|---|---|
 | function_tt, function | quadrants correct | 4 | 4 | 4 | transistors (quadrant) | met |
-| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.02 dBV^-1 | 12.55 (fast_hot) | at least 12 | transistors (sim) | met |
-| core_gain, inbias_gain, buffer_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.58, 12.83, 12.84 (fast_hot) | at least 12 | transistors (sim) | met |
-| flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.103 dB | 0.123 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
-| linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.4 mV | 157.8 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
-| linear_range_mismatch | lowest of ten samples at tt (mean 164.0 mV, sigma 1.7 mV) | 162.3 mV | | at least 150 | transistors (linear) | met |
-| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | 92.1 uVrms | 93.1 uVrms (slow) | at most 300 | transistors (noise) | met |
+| gain | conversion gain, 4.0 and 3.9 GHz tones of 50 mV (3.95 GHz centre) | 13.02 dBV^-1 | 12.54 (fast_hot) | at least 12 | transistors (sim) | met |
+| core_gain, inbias_gain, buffer_gain, power_gain | the same in each drawn block's own configuration, that block alone extracted | | 12.62, 12.87, 12.89, 12.90 (fast_hot) | at least 12 | transistors (sim) | met |
+| replica_loop_margin, reference_loop_margin | the two loops' margins in the bias blocks' own configurations | 87.8, 74.7 deg | 78.1 (fast_hot), 70.9 deg (slow_cold) | at least 55 | transistors (loop, refloop) | met |
+| flatness, flatness_stretch | gain about the 4.0 GHz centre, centres 3.75 to 4.25 GHz | 0.104 dB | 0.123 dB (slow_hot) | at most 1 (stretch 0.5) | transistors (flat) | met, stretch met |
+| linear_range, linear_range_stretch | linear range, 50 mV y tone | 164.2 mV | 158.4 mV (slow_hot) | at least 150 (stretch 200) | transistors (linear) | met, stretch unmet |
+| linear_range_mismatch | lowest of ten samples at tt | 160.2 mV | | at least 150 | transistors (linear) | met |
+| noise | output noise 1 to 250 MHz at 85 C, estimate from .noise at the operating point | | 92.9 uVrms (slow_hot) | at most 300 | transistors (noise) | met |
 | dynamic_range | rms difference tone at the model's range edge over the noise | 47.9 dB | 47.3 dB (slow_hot) | at least 32 | model | met |
 | model_agreement | model gain against the transistors, 4.25 GHz centre, x at 100 mV | 0.015 dB | 0.028 dB (fast_hot) | at most 1 | model against transistors | met |
-| loop_phase_margin | replica loop phase margin | 88.5 deg | 78.5 deg (fast_hot) | at least 55 | transistors (loop) | met |
-| reference_phase_margin | reference loop phase margin | 76.5 deg | 73.2 deg (slow_cold) | at least 55 | transistors (refloop) | met |
-| loop_startup | start-up from the zero state to Y within 1 % of its started value | 953 ns | 1302 ns (slow_hot) | at most 2000 | transistors (startup) | met |
-| reference_startup | start-up of the reference within 1 % of its started value | 1028 ns | 1328 ns (slow_hot) | at most 2000 | transistors (startup) | met |
-| reference_startup_mismatch | the same, longest of ten samples at tt | 1033 ns | | at most 2000 | transistors (startup) | met |
+| loop_phase_margin | replica loop phase margin | 87.8 deg | 78.1 deg (fast_hot) | at least 55 | transistors (loop) | met |
+| reference_phase_margin | reference loop phase margin | 74.7 deg | 70.9 deg (slow_cold) | at least 55 | transistors (refloop) | met |
+| loop_startup | start-up from the zero state to Y within 1 % of its started value | 842 ns | 1172 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup | start-up of the reference within 1 % of its started value | 951 ns | 1256 ns (slow_hot) | at most 2000 | transistors (startup) | met |
+| reference_startup_mismatch | the same, longest of ten samples at tt | 957 ns | | at most 2000 | transistors (startup) | met |
 | supply_current | supply current, VDD and IREF | 3.81 mA | | at most 4.2 (tt) | transistors (supply) | met |
-| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.13 mV | | at most 20 | transistors (supply) | met |
-| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.95 % | 6.15 % (slow_hot), 6.13 % in ten samples | at most 15 | transistors (node) | met |
-| margin_gain_band | lowest gain over the five centres (stretch) | 12.89 dBV^-1 | 12.41 (fast_hot) | at least 12.3 | transistors (flat) | met |
-| margin_range | linear range (stretch) | 164.4 mV | 157.8 mV (slow_hot) | at least 155 | transistors (linear) | met |
-| margin_range_mismatch | lowest of ten samples at tt (stretch) | 162.3 mV | | at least 153 | transistors (linear) | met |
-| margin_range_mismatch_hot | lowest of ten samples at slow_hot (stretch; mean 157.4 mV, sigma 1.7 mV) | | 155.4 mV | at least 153 | transistors (linear) | met |
-| pd_current | VDD current with PD high and IREF off | 0.036 uA | | at most 1 (tt) | transistors (pd) | met |
-| pd_current_hot | the same at fast_hot (stretch) | | 1.65 uA (fast_hot) | at most 10 | transistors (pd) | met |
-| wake_ns | PD falling to Y and I_X within 1 % and OUTP - OUTN within 1 mV of the started operating point | 1000 ns | 1598 ns (slow_hot) | at most 2000 | transistors (wake) | met |
-| wake_ns_mismatch | the same, longest of ten samples at tt | 1046 ns | | at most 2000 | transistors (wake) | met |
-| mode_changes | slowest of a 50 ns PD pulse, PD high through the supply ramp and IREF 200 ns after PD falls | 1106 ns | 1540 ns (slow_hot) | at most 2000 | transistors (modes) | met |
+| offset | untrimmed output offset, 3 sigma of ten samples (stretch, reported only) | 4.14 mV | | at most 20 | transistors (supply) | met |
+| budget_cross_drive | cross-driven sinks' negative conductance over the node's, 100 MHz (gating) | 5.94 % | 6.10 % (slow_hot), 6.18 % in ten samples | at most 15 | transistors (node) | met |
+| margin_gain_band | lowest gain over the five centres (stretch) | 12.89 dBV^-1 | 12.40 (fast_hot) | at least 12.3 | transistors (flat) | met |
+| margin_range | linear range (stretch) | 164.2 mV | 158.4 mV (slow_hot) | at least 155 | transistors (linear) | met |
+| margin_range_mismatch | lowest of ten samples at tt (stretch) | 160.2 mV | | at least 153 | transistors (linear) | met |
+| margin_range_mismatch_hot | lowest of ten samples at slow_hot (stretch) | | 154.9 mV | at least 153 | transistors (linear) | met |
+| pd_current | VDD current with PD high and IREF off | 0.035 uA | | at most 1 (tt) | transistors (pd) | met |
+| pd_current_hot | the same at fast_hot (stretch) | | 1.64 uA (fast_hot) | at most 10 | transistors (pd) | met |
+| wake_ns | PD falling to Y and I_X within 1 % and OUTP - OUTN within 1 mV of the started operating point | 929 ns | 1199 ns (slow_hot) | at most 2000 | transistors (wake) | met |
+| wake_ns_mismatch | the same, longest of ten samples at tt | 949 ns | | at most 2000 | transistors (wake) | met |
+| mode_changes | slowest of a 50 ns PD pulse, PD high through the supply ramp and IREF 200 ns after PD falls | 973 ns | 1323 ns (slow_hot) | at most 2000 | transistors (modes) | met |
 
-Over 100 samples (doc/sweeps/mismatch.csv) the range's mean less three sigma is 155.2 mV at tt and 149.7 mV at slow_hot, against the 150 mV aimed at (section Open). That record, and the linear, gain, model, noise and correlation records, were made before the power-down switches and not run again; the switches moved a by 0.03 % at most and the loop margins, noise and gain by under 0.01 in their units at tt and the hot corners (doc/notes/power-down.md). The ten-sample rows above draw somewhat other mismatch than before, since the added devices take their own draws.
+Over 100 samples (doc/sweeps/mismatch.csv) the range's mean less three sigma is 155.2 mV at tt and 149.7 mV at slow_hot, against the 150 mV aimed at (section Open). That record, and the linear, gain, model, noise, correlation, startup, loops, power and wake records of doc/sweeps, were made before the bias blocks were drawn and not run again; the datasheet marks each of them so. With the bias drawn, a moved by 0.5 % and R_2 was set again for it (doc/notes/bias-layout.md), and the ten-sample rows above draw other mismatch than before, since the extracted blocks' devices take their own draws.
 
 ### Power-down
 
-PD high turns every current off (doc/notes/power-down.md). From `make sweeps-power` (doc/sweeps/power.csv), with the core, input networks and buffer extracted:
+PD high turns every current off (doc/notes/power-down.md). From the CI run of c5a6703, every leaf block extracted:
 
-| corner | VDD current, IREF off | with IREF at 100 uA | OUTP, OUTN | wake-up | 50 ns pulse | PD through the ramp | IREF 200 ns late |
-|---|---|---|---|---|---|---|---|
-| tt | 0.036 uA | 0.040 uA | 0.600 V | 1000 ns | 937 ns | 898 ns | 1106 ns |
-| slow_cold | 0.060 uA | 0.060 uA | 0.600 V | 1434 ns | 1169 ns | 1390 ns | 1417 ns |
-| slow_hot | 0.089 uA | 0.105 uA | 0.600 V | 1598 ns | 1294 ns | 1540 ns | 1501 ns |
-| fast_cold | 0.012 uA | 0.012 uA | 0.600 V | 665 ns | 680 ns | 672 ns | 849 ns |
-| fast_hot | 1.65 uA | 1.74 uA | 0.600 V | 783 ns | 732 ns | 779 ns | 760 ns |
+| corner | wake-up | slowest mode change |
+|---|---|---|
+| tt | 929 ns | 973 ns |
+| slow_cold | 1016 ns | 1209 ns |
+| slow_hot | 1199 ns | 1323 ns |
+| fast_cold | 833 ns | 873 ns |
+| fast_hot | 1035 ns | 995 ns |
+
+The VDD current with PD high and IREF off is 0.035 uA at tt and 1.64 uA at fast_hot. doc/sweeps/power.csv and wake.csv, and the wake-up plot below, are of the design before the bias was drawn (`make sweeps-power` was not run again).
 
 <img src="doc/datasheet/wake.png" alt="wake-up at slow_cold" width="400">
 
-The wake-up is slower than the start-up from the supply ramp at slow_hot (1598 against 1328 ns), since the core leaves power-down with its mirror gate at VDD and X charges the x input network through R_A; the note gives the phases and a second injector that was tried and not kept. PD floating is not supported. The supply-ramp start-up now starts from the zero state; before, a uic transient took the nodesets as initial values and read 50 to 330 ns short (doc/notes/startup-zero-state.md).
+With the reference first drawn, the wake-up took 1917 ns at slow_cold: the start-up's kick net carried 36 fF of wiring, which its weak pull-up charges. The kick net now runs beside its devices, at 7.7 fF, and the pull-up is 20u long in place of 40u (doc/notes/kick-wiring.md). PD floating is not supported. The supply-ramp start-up starts from the zero state (doc/notes/startup-zero-state.md).
 
-At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.40 dBV^-1 and the range at least 154.7 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew.
+At the four MOS against HBT skews (`make crossings`, doc/crossings.md) gain is at least 12.40 dBV^-1 and the range at least 154.7 mV (ss_hbt_bcs_hot), so the specification's rows hold there; the 155 mV of margin_range, which is asked of the corners, is not reached at that skew. doc/crossings.md was made before the bias was drawn and not run again; at the skews and crossings the replica bench alone was run again for a(T), with the replica drawn and the reference as a schematic: a lies within 1.41 % of its target (doc/notes/bias-layout.md).
 
 Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, celtam_buffer.toml, celtam_replica.toml, celtam_reference.toml, celtam_power.toml) holds it to zero DRC errors (the kit's KLayout deck) and an LVS match (Magic and netgen), and simulates its own row with that block extracted: the sim bench's gain for the core, input network, buffer and power-down cell, the replica loop's margin for the replica, and the reference loop's margin for the reference. `make layout` counts zero LU.b and zero wide-metal spacing violations in each (layout/rules.py). The quad drains carry 25 to 28 fF of wiring, most of it inside the followers and bleed sinks (doc/notes/core-wiring-capacitance.md).
 
 ### Open
 
-`signoff/pending` is empty: every row of the specification is built and met, and so are the three margin rows. Left open beyond the specification:
+`signoff/pending` holds two faults that the CI run of c5a6703 did not catch, startup_injector_node and nb_master_width (their reasons are in the file). Every row of the specification is built and met, and so are the three margin rows. Left open beyond the specification:
 
 - The range under mismatch at slow_hot: over 100 fixed-seed samples (`make sweeps-mismatch`, doc/sweeps/mismatch.csv) the mean less three sigma is 149.67 mV, 0.33 mV short of the 150 mV aimed at (mean 157.63 mV, sigma 2.65 mV, lowest 150.65 mV). At tt it is 155.24 mV (mean 164.30 mV, sigma 3.02 mV). The levers and what is left are in doc/notes/replica-mismatch.md; no trim is built.
 - a still moves about 2 % between the HBT corners at 85 C, not the 0.5 % aimed at (doc/notes/reference-hbt-skew.md, measured before the mismatch levers); at the skews a lies within 1.7 % of its target (doc/crossings.md).
@@ -131,7 +134,7 @@ Each drawn block's configuration (signoff/celtam_core.toml, celtam_inbias.toml, 
 - At the ff_wcs_cold crossing the sim and linear benches stall inside their transient since the mismatch levers, so doc/crossings.md has no gain or range there (doc/notes/crossing-ff-wcs-cold-stall.md).
 - The top level is not drawn: the macro's layout, its LVS across the blocks and its abstract are the next step of the plan.
 
-The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 0.7 % of its target a(T) at the corners, u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.2 uA at tt (budget_reference_current) with 0.49 mV sigma between its junction nodes. CI took 1150 s on 8 cores against the 30 minutes aimed at (doc/notes/ci-time.md has the cuts).
+The follower transfer (0.62 to 0.68 at the crossings, doc/crossings.md) is no budget any more. The overdrive stays within 1.3 % of its target a(T) at the corners (fast_cold, -1.28 %), u lies between 0.0041 V (slow_cold) and 0.0083 V (fast_hot), and the reference draws 48.3 uA at tt (budget_reference_current) with 0.35 mV sigma between its junction nodes. CI took 35.2 min on 8 cores in the run of c5a6703, over the 30 minutes aimed at: celtam.toml's spec run took 1677 s and its faults 367 s (doc/notes/ci-time.md has the earlier cuts).
 
 ## Use
 

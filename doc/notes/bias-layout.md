@@ -8,7 +8,7 @@ The three leaf blocks that were still schematics are drawn, each by its own scri
 | celtam_reference | layout/reference.py | 327.8 by 168.0 um | celtam_reference.toml, reference_loop_margin (refloop.pm_deg at least 55) |
 | celtam_power | layout/power.py | 2.6 by 6.1 um | celtam_power.toml, power_gain (sim.gain_db at least 12, PD low) |
 
-The limits files of the three configurations are copies of those the specification's plan gives for blocks being drawn.
+The three limits files are copied unchanged from the limits given for blocks being drawn.
 
 ## Hierarchy
 
@@ -98,7 +98,21 @@ The start-up bench once read the old xm3 alone, one of the two output devices. T
 
 ## Before and after extraction
 
-BEFORE_AFTER_TABLE
+The same circuit (R_2 at 99 segments, the 20u start-up pull-up) with the bias blocks as schematics (`signoff sim` on a copy of celtam.toml without their layout keys, the bias_before run) and with every leaf block extracted (the sign-off run of CI, commit c5a6703):
+
+| figure | tt, schematic | tt, extracted | slow_hot, schematic | slow_hot, extracted | fast_hot, schematic | fast_hot, extracted |
+|---|---|---|---|---|---|---|
+| a against a(T) | -0.64 % | -0.11 % | -0.08 % | 0.61 % | -0.87 % | -0.40 % |
+| u | 6.23 mV | 6.18 mV | 7.90 mV | 7.82 mV | 8.37 mV | 8.32 mV |
+| replica loop margin | 88.47 deg | 87.79 deg | 85.00 deg | 84.46 deg | 78.49 deg | 78.13 deg |
+| reference loop margin | 76.63 deg | 74.70 deg | 77.60 deg | 75.78 deg | 78.83 deg | 77.25 deg |
+| loop_startup | 862 ns | 842 ns | 1189 ns | 1172 ns | 795 ns | 783 ns |
+| reference_startup | 943 ns | 951 ns | 1224 ns | 1256 ns | 909 ns | 947 ns |
+| wake_ns | 1069 ns | 929 ns | 1526 ns | 1199 ns | 755 ns | 1035 ns |
+
+- a rises about 0.5 % with the replica extracted, at every corner; R_2 was set for the extracted design, so the schematic column sits low.
+- The reference loop loses 1.6 to 1.9 deg to the wiring on GATE and DRIVE, and keeps at least 70.9 deg (slow_cold). The replica loop loses under 0.7 deg.
+- The wake-up is shorter drawn than as a schematic at tt and slow_hot, and longer at fast_hot; every corner keeps at least 40 % of the 2000 ns limit (slow_hot, 1199 ns).
 
 ## Simulation
 
@@ -112,8 +126,8 @@ A circuit fault in a drawn block is the same slip in schematic and layout (desig
 - nb_master_width edits the schematic alone, and layout/replica.py reads the width from it.
 - startup_injector_node and startup_pullup_phase edit the schematic and the reference's start-up net table.
 
-FAULT_LINE
+In the sign-off run of CI (commit c5a6703) only startup_pullup_phase was caught. startup_injector_node's started operating point landed not started (15.3 mV across R_1) at four corners, so its row gave errors, not a miss; nb_master_width left dynamic_range met. Both are in signoff/pending; on patched copies before the pull-up and extraction changes, startup_injector_node read 3000 ns at all five corners.
 
 ## CI
 
-CI_LINE
+CI took 35.2 min on 8 cores (c5a6703): celtam.toml's spec run 1677 s, its faults 367 s, over the 30 minutes aimed at. The six block configurations gave SIGNOFF PASS; celtam.toml gave SIGNOFF FAIL on the two faults above.

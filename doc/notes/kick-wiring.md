@@ -35,15 +35,15 @@ kick's wiring by partner, before and after the layout change:
 | others | 3.96 fF | 1.29 fF |
 | total | 35.69 fF | 7.75 fF |
 
-Wake-up at each step, `signoff sim signoff/celtam.toml wake --corner CORNER --samples 0`, every leaf block extracted:
+Wake-up at each step, every leaf block extracted: `signoff sim signoff/celtam.toml wake --corner CORNER --samples 0` for the first three columns, and the sign-off run of CI (commit c5a6703, fingers of 1 um or longer merged) for the last:
 
 | corner | first drawing, 40u | layout change, 40u | pull-up change, 20u, first layout | both |
 |---|---|---|---|---|
-| tt | 1535.6 ns | 1244.0 ns | 1196.9 ns | in CI |
-| slow_cold | 1917.2 ns | 1489.4 ns | 1407.4 ns | 1059.2 ns |
-| slow_hot | 1791.4 ns | 1394.0 ns | 1375.0 ns | in CI |
-| fast_cold | 1178.7 ns | 1008.7 ns | 984.5 ns | in CI |
-| fast_hot | 1266.8 ns | 1125.0 ns | 1152.2 ns | in CI |
+| tt | 1535.6 ns | 1244.0 ns | 1196.9 ns | 929.0 ns |
+| slow_cold | 1917.2 ns | 1489.4 ns | 1407.4 ns | 1015.5 ns |
+| slow_hot | 1791.4 ns | 1394.0 ns | 1375.0 ns | 1198.6 ns |
+| fast_cold | 1178.7 ns | 1008.7 ns | 984.5 ns | 833.4 ns |
+| fast_hot | 1266.8 ns | 1125.0 ns | 1152.2 ns | 1034.9 ns |
 
 The kick dip just after PD falls comes from the devices, mainly xm17's gate on DOWN. The schematic, with no wiring, dips deepest (-0.38 V at slow_cold, against -0.35 V now).
 
