@@ -52,8 +52,8 @@ xreplica iref x generator drive sense reference_control bias nb pb down active v
 xreference x generator reference_control reference_control bias down active vdd 0 celtam_reference
 
 * STARTED STATE
-* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
-* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
+* The drawn reference is simulated from its extraction, which drops its subcircuit's nodeset, so the deck gives the
+* same guesses of its started state, and the start-up bench's guess at kick.
 .nodeset v(xreference.single_node)=0.65 v(xreference.ratio_node)=0.65
 .nodeset v(xreference.ratio_emitter)=0.6 v(xreference.kick)=0.1
 

@@ -41,8 +41,8 @@ routn outn cm 10k
 xdut xp xn yp yn outp outn iref pd vdd 0 celtam
 
 * STARTED STATE
-* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
-* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
+* The drawn reference is simulated from its extraction, which drops its subcircuit's nodeset, so the deck gives the
+* same guesses of its started state, and the start-up bench's guess at kick.
 .nodeset v(xdut.xreference.single_node)=0.65 v(xdut.xreference.ratio_node)=0.65
 .nodeset v(xdut.xreference.ratio_emitter)=0.6 v(xdut.xreference.kick)=0.1
 

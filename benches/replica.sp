@@ -51,14 +51,14 @@ cwellp outp 0 53f
 cwelln outn 0 53f
 xreplica iref x generator y y reference_control bias nb pb down active vdd 0 celtam_replica
 xreference x reference_generator reference_control reference_control bias down active reference_vdd 0 celtam_reference
-
-* STARTED STATE
-* The drawn reference is simulated from its extraction, which carries no nodeset, so the deck guesses its started
-* state: without it the refloop bench's operating point took over 4 minutes of gmin stepping at fast_hot.
-.nodeset v(xreference.single_node)=0.65 v(xreference.ratio_node)=0.65
-.nodeset v(xreference.ratio_emitter)=0.6 v(xreference.kick)=0.1
 vreference reference_vdd 0 {vdd}
 vix reference_generator generator 0
+
+* STARTED STATE
+* The drawn reference is simulated from its extraction, which drops its subcircuit's nodeset, so the deck gives the
+* same guesses of its started state, and the start-up bench's guess at kick.
+.nodeset v(xreference.single_node)=0.65 v(xreference.ratio_node)=0.65
+.nodeset v(xreference.ratio_emitter)=0.6 v(xreference.kick)=0.1
 
 * PROBES
 * Copies outside the macro, which load none of its nets: M1 of the quad for V_T, held by unity-gain sources at

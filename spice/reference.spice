@@ -309,7 +309,7 @@ xq288 ratio_emitter ratio_emitter VSS VSS npn13G2 Nx=1 selft=0
 * R_1 sets the PTAT share and the slope of a(T), R_2 the V_BE share, R_3 below the share that follows the MOS process.
 * At a quarter of the density V_BE / R_2 loses V_T ln 4 / R_2, a PTAT part, which R_1 gives back.
 * One segment, w=1u l=3.24u, about 0.9 kohm with its two heads: 8 of them make the single R_A's 7.2 kohm.
-* R_A, 8 segments, about 7.2 kohm; with R_1 at 10 the ratio is 1.25, where the single resistors had 1.258
+* R_A, 8 segments, about 7.2 kohm; R_1 to R_A is 10 to 8, 1.25, where the single resistors had 1.258
 xra1 X ra1 VSS rppd w=1u l=3.24u
 xra2 ra1 ra2 VSS rppd w=1u l=3.24u
 xra3 ra2 ra3 VSS rppd w=1u l=3.24u
