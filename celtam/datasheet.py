@@ -326,7 +326,9 @@ def build(values_paths):
         "",
         "Every row of the specification at its worst corner (the five corners, or the samples where a row has them). "
         "Margin is in the row's unit, positive when met. Noise is an estimate from .noise at the operating point, "
-        "since ngspice has no noise in transient.",
+        "since ngspice has no noise in transient. Ax and Ay are the amplitudes at the pins (XP and YP, one pin of a "
+        "pair), not the 50 ohm source's amplitude into a matched load. The on-chip termination moves with the rppd "
+        "corner, so a given source puts a different amplitude on the pins at each corner.",
         "",
         *results_table(values),
         "",
@@ -389,8 +391,9 @@ def build(values_paths):
         "pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of "
         "power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. "
         "The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD "
-        "falls, each counted from its last event. OUTP - OUTN swings by up to about 0.3 V during a wake-up, so "
-        "the integrator is held until it has ended. The model covers the active mode alone (PD low).",
+        "falls, each counted from its last event. OUTP - OUTN and the outputs' common level move by several "
+        "hundred millivolts during a wake-up, so the integrator is held until it has ended. The model covers the "
+        "active mode alone (PD low).",
         "",
         *power_section(power_rows, power_comments),
         "",

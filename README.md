@@ -59,8 +59,8 @@ Every leaf block is simulated from its extraction; the top level, with the follo
 |---|---|---|---|
 | VDD | supply | 1.2 V | 1.08 to 1.32 V |
 | VSS | ground | 0 V | substrate |
-| XP, XN | input | 0 V | template x in antiphase, 50 ohm on chip |
-| YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip |
+| XP, XN | input | 0 V | template x in antiphase, 50 ohm on chip; the rows take the signal amplitude at the pin |
+| YP, YN | input | 0 V | received pulse y in antiphase, 50 ohm on chip; the rows take the signal amplitude at the pin |
 | OUTP, OUTN | output | 0.604 V | each loaded by 0.5 pF and 10 kohm to 0.6 V |
 | IREF | input | about 0.6 V | 100 uA sourced into the pin |
 | PD | input | 0 V | power-down, high = down, VDD-level CMOS; floating is not supported |

@@ -18,7 +18,7 @@ Celtam is a four-quadrant multiplier macro in IHP SG13G2 for the impulse-radio U
 
 ## Rows
 
-Every row of the specification at its worst corner (the five corners, or the samples where a row has them). Margin is in the row's unit, positive when met. Noise is an estimate from .noise at the operating point, since ngspice has no noise in transient.
+Every row of the specification at its worst corner (the five corners, or the samples where a row has them). Margin is in the row's unit, positive when met. Noise is an estimate from .noise at the operating point, since ngspice has no noise in transient. Ax and Ay are the amplitudes at the pins (XP and YP, one pin of a pair), not the 50 ohm source's amplitude into a matched load. The on-chip termination moves with the rppd corner, so a given source puts a different amplitude on the pins at each corner.
 
 | row | figure | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Transistor run from `signoff sim signoff/celtam.toml correlation --corner tt --o
 
 ## Power-down
 
-PD high turns every current of the macro off: an inverter pair (celtam_power) hands PD and its inverse to the bias blocks, which pull the NMOS mirror gates, NB, X and Y to VSS and the PMOS mirror gates and PB to VDD and hold the reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest at the loads' 0.6 V. The tag's IREF may stay on: its 100 uA then flows to VSS through the IREF mirror's pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD falls, each counted from its last event. OUTP - OUTN swings by up to about 0.3 V during a wake-up, so the integrator is held until it has ended. The model covers the active mode alone (PD low).
+PD high turns every current of the macro off: an inverter pair (celtam_power) hands PD and its inverse to the bias blocks, which pull the NMOS mirror gates, NB, X and Y to VSS and the PMOS mirror gates and PB to VDD and hold the reference's start-up off, and two minimum PMOS in the buffer pull A and B to VDD, so that OUTP and OUTN rest at the loads' 0.6 V. The tag's IREF may stay on: its 100 uA then flows to VSS through the IREF mirror's pull-down. PD floating is not supported. Wake-up is counted from PD falling (1 ns edge, after 1 us of power-down) until Y and I_X are within 1 % and OUTP - OUTN within 1 mV of the started operating point. The mode changes are a 50 ns PD pulse, PD high through the supply ramp, and IREF arriving 200 ns after PD falls, each counted from its last event. OUTP - OUTN and the outputs' common level move by several hundred millivolts during a wake-up, so the integrator is held until it has ended. The model covers the active mode alone (PD low).
 
 | corner | VDD, IREF off (uA) | VDD, IREF at 100 uA (uA) | from the loads' 0.6 V (uA) | OUTP (V) | OUTN (V) | IREF mirror gate, IREF on (V) | wake (ns) | 50 ns pulse (ns) | PD through the ramp (ns) | IREF 200 ns late (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
